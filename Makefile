@@ -1,0 +1,37 @@
+# neguard: thick-oxide (sg13_hv) cell library and latch-up test chip for IHP SG13G2.
+#   make lib    build every cell from source and all of its views (GDS, LEF, Liberty, Verilog, CDL)
+#   make test   run every sign-off gate (each fails on a miss) and print the not-yet-met list (GAPS.md)
+# Each gate is also a target of its own: see `make help`.
+include env.mk
+include core.mk
+
+.PHONY: all help deps venv core lib test gates clean
+all: lib
+
+help:
+	@echo "make deps     install system packages (apt) and the test venv"
+	@echo "make lib      build the library and its views"
+	@echo "make test     all gates; ends with 'N passed, N failed'"
+	@echo "gates: $(GATES)"
+
+# Stages, in the order a cell goes through them.
+STAGES := realize drc lvs rings pex char lef xor block spec nokit
+include $(foreach s,$(STAGES),$(wildcard $(s)/stage.mk))
+
+venv: $(VENV)/.done
+$(VENV)/.done: .ci/requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r .ci/requirements.txt
+	@touch $@
+
+deps:
+	bash .ci/install-deps
+	$(MAKE) venv
+
+lib: $(LIB_TARGETS)
+
+test: venv
+	$(PY) tests/run_all.py
+
+clean:
+	rm -rf $(BUILD)

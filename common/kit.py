@@ -1,0 +1,79 @@
+"""Where the IHP SG13G2 kit is, and the one error every kit-dependent step raises when it is not.
+
+Every stage that needs the kit calls `kit_root()` (or one of the path helpers) first. With PDK_ROOT unset or
+pointing at a folder without ihp-sg13g2, it raises NoKit, whose message starts with `nokit`; tests turn that
+into a failure, never a skip.
+"""
+import os
+from pathlib import Path
+
+
+class NoKit(RuntimeError):
+    pass
+
+
+KIT_NAME = "ihp-sg13g2"
+# Files whose absence means the kit is not usable for our flow.
+_REQUIRED = [
+    "libs.tech/klayout/tech/sg13g2.lyp",
+    "libs.tech/klayout/tech/drc/run_drc.py",
+    "libs.tech/klayout/tech/lvs/run_lvs.py",
+    "libs.tech/ngspice/models/cornerMOShv.lib",
+]
+
+
+def kit_root() -> Path:
+    pdk = os.environ.get("PDK_ROOT", "")
+    if not pdk:
+        raise NoKit("nokit: PDK_ROOT is not set")
+    root = Path(pdk) / KIT_NAME
+    missing = [r for r in _REQUIRED if not (root / r).exists()]
+    if missing:
+        raise NoKit(f"nokit: {root} is not a usable {KIT_NAME} kit (missing {missing[0]})")
+    return root
+
+
+def klayout_path() -> Path:
+    """Value for KLAYOUT_PATH so that `klayout -zz` finds the SG13_dev PCells."""
+    return kit_root() / "libs.tech" / "klayout"
+
+
+def lyp() -> Path:
+    return kit_root() / "libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def run_drc_py() -> Path:
+    return kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
+
+
+def run_lvs_py() -> Path:
+    return kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
+
+
+def ngspice_models() -> Path:
+    return kit_root() / "libs.tech/ngspice/models"
+
+
+def spiceinit() -> Path:
+    return kit_root() / "libs.tech/ngspice/.spiceinit"
+
+
+def stdcell(*parts) -> Path:
+    """A file of the kit's sg13g2_stdcell library, e.g. stdcell('gds', 'sg13g2_stdcell.gds')."""
+    p = kit_root() / "libs.ref/sg13g2_stdcell"
+    return p.joinpath(*parts)
+
+
+def kit_python() -> str:
+    """The Python that has klayout, docopt and pandas for the kit's run_drc.py and run_lvs.py."""
+    return os.environ.get("PYTHON_EXE") or "python3"
+
+
+def kit_env(**extra) -> dict:
+    """Environment for kit tools: KLAYOUT_PATH set, PDK for ngspice's .spiceinit, one thread."""
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = str(klayout_path())
+    env["PDK"] = KIT_NAME
+    env["OMP_NUM_THREADS"] = "1"
+    env.update({k: str(v) for k, v in extra.items()})
+    return env

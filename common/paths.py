@@ -1,0 +1,46 @@
+"""Where each stage reads and writes. Everything generated is under build/ (never committed);
+committed views are under views/."""
+import os
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+BUILD = Path(os.environ.get("NEGUARD_BUILD", REPO / "build"))
+LIBRARY = "neguard_hv"
+CELLS_DIR = REPO / "cells"
+VIEWS = REPO / "views"
+
+# The library's cells in build order: central cells first.
+CELLS = ["ng_hv_inv_1", "ng_hv_fill_1"]
+
+LIB_GDS = BUILD / "lib" / f"{LIBRARY}.gds"
+LIB_CDL = BUILD / "lib" / f"{LIBRARY}.cdl"
+TEMPLATE_JSON = BUILD / "template" / f"{LIBRARY}.json"
+LEF = VIEWS / "lef" / f"{LIBRARY}.lef"
+VERILOG = VIEWS / "verilog" / f"{LIBRARY}.v"
+
+
+def liberty(corner: str) -> Path:
+    """Committed Liberty file of a corner ('typ', 'slow')."""
+    from . import spec
+    c = spec.corner(corner)
+    v = f"{c['vdd']:.2f}".replace(".", "p")
+    t = f"{c['temp']}".replace("-", "m")
+    return VIEWS / "lib" / f"{LIBRARY}_{corner}_{v}V_{t}C.lib"
+
+
+def cell_source(cell: str, ext: str) -> Path:
+    return CELLS_DIR / cell / f"{cell}.{ext}"
+
+
+def cell_build(cell: str, ext: str) -> Path:
+    return BUILD / "cells" / cell / f"{cell}.{ext}"
+
+
+def run_dir(*parts) -> Path:
+    """A fresh run folder of its own for one worker/test: build/run/<parts>/ (emptied first)."""
+    import shutil
+    d = BUILD.joinpath("run", *parts)
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d

@@ -1,0 +1,41 @@
+"""The sign-off specification (../shared/spec/neguard.yaml).
+
+The project never copies a value from the spec by hand: generators and tests read it here.
+Lookup order: $NEGUARD_SPEC, then ../shared/spec/neguard.yaml beside the repository, then the committed
+fixture tests/fixtures/shared/spec/neguard.yaml (a clean clone has no ../shared). The fixture must equal the
+shared file whenever both exist (spec/test_spec.py checks that), so it cannot drift.
+"""
+import os
+from functools import lru_cache
+from pathlib import Path
+
+import yaml
+
+REPO = Path(__file__).resolve().parents[1]
+SHARED_SPEC = REPO.parent / "shared" / "spec" / "neguard.yaml"
+FIXTURE_SPEC = REPO / "tests" / "fixtures" / "shared" / "spec" / "neguard.yaml"
+
+
+def spec_path() -> Path:
+    env = os.environ.get("NEGUARD_SPEC")
+    if env:
+        return Path(env)
+    if SHARED_SPEC.exists():
+        return SHARED_SPEC
+    return FIXTURE_SPEC
+
+
+@lru_cache(maxsize=None)
+def load(path: str = "") -> dict:
+    p = Path(path) if path else spec_path()
+    with open(p) as f:
+        return yaml.safe_load(f)
+
+
+def corner(name: str) -> dict:
+    """A characterisation corner with its RC pair resolved: {'mos','res','vdd','temp','rc','r','c'}."""
+    s = load()
+    c = dict(s["corners"][name])
+    c.update(s["rc_corners"][c["rc"]])
+    c["name"] = name
+    return c

@@ -1,0 +1,76 @@
+// Maze router for a cell's own nets on Metal1..Metal5 (Boost.Graph, Dijkstra on a 3-D grid graph).
+//
+// The grid is the 0.42 um track grid in x and y on every layer. Fixed shapes (rails, straps, device terminals)
+// carry nets; a net's terminals are the connected groups of its fixed shapes, and the router joins them one
+// group at a time (nearest first). Spacing is checked on real geometry (Euclidean, the kit's space and wide-space
+// rules) against everything already placed, including the nets routed before, so a route that is found is
+// spacing-clean. A net that cannot be routed is an error naming the net and the group left unconnected.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "neguard/geom.hpp"
+
+namespace neguard::route {
+
+constexpr int kMetals = 5;  // Metal1..Metal5
+constexpr int kViaBase = 10;  // shape layer kViaBase+k is Via(k+1), joining metal k and k+1
+
+struct MetalRules {
+  Coord width = 0, space = 0;
+  Coord wide_width = 0, wide_space = 0;  // space grows to wide_space next to shapes wider than wide_width
+  bool horizontal = true;                 // preferred direction (tech LEF)
+};
+
+struct ViaRules {
+  Coord size = 0, space = 0;
+  Coord below_enc = 0, below_end = 0;  // enclosure by the lower metal: sides, and the end in the wire direction
+  Coord above_enc = 0, above_end = 0;
+};
+
+struct Rules {
+  MetalRules metal[kMetals];
+  ViaRules via[kMetals - 1];
+  int top = kMetals - 1;  // highest metal the router may use (0 = Metal1)
+};
+
+struct Grid {
+  Coord x0 = 0, y0 = 0, pitch = 0;
+  int cols = 0, rows = 0;
+  Coord x(int c) const { return x0 + c * pitch; }
+  Coord y(int r) const { return y0 + r * pitch; }
+};
+
+struct Shape {
+  int layer = 0;    // 0..4 metal, kViaBase+k via
+  Box box;
+  std::string net;  // empty: an obstruction of no net
+  std::string what; // for messages: "MN1.d", "rail VSS", ...
+};
+
+struct NetRoute {
+  std::string net;
+  std::vector<Shape> shapes;  // wires, via cuts and via pads added by the router
+  int vias = 0;
+  Coord wire_length = 0;
+};
+
+std::string layer_name(int layer);
+
+class Router {
+ public:
+  Router(const Grid& grid, const Rules& rules);
+  void add_fixed(const Shape& s);
+  // Routes the nets in the given order; throws neguard::Error (RTE-*) when one cannot be routed.
+  std::vector<NetRoute> route(const std::vector<std::string>& nets);
+  const std::vector<Shape>& shapes() const { return shapes_; }
+
+ private:
+  struct Impl;
+  Grid grid_;
+  Rules rules_;
+  std::vector<Shape> shapes_;  // fixed shapes, then each routed net's shapes
+  NetRoute route_net(const std::string& net);
+};
+
+}  // namespace neguard::route

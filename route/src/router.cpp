@@ -1,0 +1,306 @@
+#include <algorithm>
+#include <boost/graph/adjacency_list.hpp>
+#include <boost/graph/dijkstra_shortest_paths.hpp>
+#include <boost/graph/filtered_graph.hpp>
+#include <limits>
+#include <map>
+#include <numeric>
+
+#include "neguard/log.hpp"
+#include "neguard/route.hpp"
+
+namespace neguard::route {
+
+std::string layer_name(int layer) {
+  if (layer >= kViaBase) return "Via" + std::to_string(layer - kViaBase + 1);
+  return "Metal" + std::to_string(layer + 1);
+}
+
+namespace {
+
+using EdgeProps = boost::property<boost::edge_weight_t, long, boost::property<boost::edge_index_t, int>>;
+using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::undirectedS, boost::no_property, EdgeProps>;
+using Vertex = boost::graph_traits<Graph>::vertex_descriptor;
+
+struct Allowed {
+  const std::vector<char>* ok = nullptr;
+  const Graph* g = nullptr;
+  template <typename E>
+  bool operator()(const E& e) const {
+    return (*ok)[boost::get(boost::edge_index, *g, e)];
+  }
+};
+
+// Union-find over shape indices, to group a net's fixed shapes into terminals.
+struct Dsu {
+  std::vector<int> p;
+  explicit Dsu(int n) : p(n) { std::iota(p.begin(), p.end(), 0); }
+  int find(int x) { return p[x] == x ? x : p[x] = find(p[x]); }
+  void join(int a, int b) { p[find(a)] = find(b); }
+};
+
+}  // namespace
+
+struct Router::Impl {
+  const Grid& grid;
+  const Rules& rules;
+  int layers;
+  int n_nodes;
+  Graph g;
+  Vertex source;
+  struct EdgeInfo {
+    int a, b;  // node ids
+    bool via;
+  };
+  std::vector<EdgeInfo> edges;      // by edge index; super-source edges are last
+  int first_source_edge = 0;
+
+  Impl(const Grid& gr, const Rules& ru) : grid(gr), rules(ru), layers(ru.top + 1) {
+    n_nodes = layers * grid.rows * grid.cols;
+    g = Graph(n_nodes + 1);
+    source = n_nodes;
+    auto add = [&](int a, int b, long w, bool via) {
+      int idx = static_cast<int>(edges.size());
+      boost::add_edge(a, b, EdgeProps(w, idx), g);
+      edges.push_back({a, b, via});
+    };
+    const long p = grid.pitch;
+    for (int L = 0; L < layers; ++L)
+      for (int r = 0; r < grid.rows; ++r)
+        for (int c = 0; c < grid.cols; ++c) {
+          // Non-preferred direction costs three times as much; higher layers cost a little more, so
+          // routes stay low and short.
+          long layer_cost = L * p / 4;
+          bool hor = rules.metal[L].horizontal;
+          if (c + 1 < grid.cols) add(id(c, r, L), id(c + 1, r, L), (hor ? p : 3 * p) + layer_cost, false);
+          if (r + 1 < grid.rows) add(id(c, r, L), id(c, r + 1, L), (hor ? 3 * p : p) + layer_cost, false);
+          if (L + 1 < layers) add(id(c, r, L), id(c, r, L + 1), 2 * p, true);
+        }
+    first_source_edge = static_cast<int>(edges.size());
+    for (int v = 0; v < n_nodes; ++v) add(static_cast<int>(source), v, 0, false);
+  }
+
+  int id(int c, int r, int L) const { return (L * grid.rows + r) * grid.cols + c; }
+  int col(int v) const { return v % grid.cols; }
+  int row(int v) const { return (v / grid.cols) % grid.rows; }
+  int lay(int v) const { return v / (grid.cols * grid.rows); }
+  Coord vx(int v) const { return grid.x(col(v)); }
+  Coord vy(int v) const { return grid.y(row(v)); }
+
+  Box node_square(int v) const {
+    Coord h = rules.metal[lay(v)].width / 2;
+    return Box(vx(v) - h, vy(v) - h, vx(v) + h, vy(v) + h);
+  }
+
+  Coord spacing(int layer, const Box& a, const Box& b) const {
+    if (layer >= kViaBase) return rules.via[layer - kViaBase].space;
+    const MetalRules& m = rules.metal[layer];
+    Coord wa = std::min(a.width(), a.height()), wb = std::min(b.width(), b.height());
+    return std::max(wa, wb) > m.wide_width ? m.wide_space : m.space;
+  }
+
+  // A box of `net` may go on `layer` if every shape of another net (or of no net) is at least the spacing
+  // away. Shapes of the same net are ignored: a path that comes near one goes on to join it (the kit's DRC would
+  // still flag a notch, and gate 1 runs it on every cell).
+  bool clear(const std::vector<Shape>& shapes, int layer, const Box& b, const std::string& net) const {
+    for (const auto& s : shapes) {
+      if (s.layer != layer) continue;
+      if (!net.empty() && s.net == net) continue;
+      Coord sp = spacing(layer, s.box, b);
+      if (dist2(s.box, b) < sp * sp) return false;
+    }
+    return true;
+  }
+
+  Coord pad_half(int via, bool lower) const {
+    const ViaRules& v = rules.via[via];
+    return v.size / 2 + (lower ? std::max(v.below_enc, v.below_end) : std::max(v.above_enc, v.above_end));
+  }
+};
+
+Router::Router(const Grid& grid, const Rules& rules) : grid_(grid), rules_(rules) {
+  if (grid.cols < 1 || grid.rows < 1 || grid.pitch <= 0) error("RTE", 1, "empty routing grid");
+  if (rules.top < 0 || rules.top >= kMetals) error("RTE", 2, "top routing layer out of range");
+}
+
+void Router::add_fixed(const Shape& s) { shapes_.push_back(s); }
+
+std::vector<NetRoute> Router::route(const std::vector<std::string>& nets) {
+  // Try the given order; when a net fails, rip everything up and route it first. At most one attempt per
+  // net: a limit by count, so the result never depends on the machine's speed.
+  const std::vector<Shape> fixed = shapes_;
+  std::vector<std::string> order = nets;
+  std::string first_error;
+  for (size_t attempt = 0; attempt <= nets.size(); ++attempt) {
+    shapes_ = fixed;
+    std::vector<NetRoute> out;
+    size_t k = 0;
+    try {
+      for (; k < order.size(); ++k) {
+        out.push_back(route_net(order[k]));
+        shapes_.insert(shapes_.end(), out.back().shapes.begin(), out.back().shapes.end());
+      }
+      if (attempt > 0) info("RTE", 10, cat("routed after ", attempt, " rip-up(s), order ", order.front(), " first"));
+      return out;
+    } catch (const Error& e) {
+      if (first_error.empty()) first_error = e.what();
+      if (k == 0) break;  // failed as the first net: no order helps
+      std::string failed = order[k];
+      order.erase(order.begin() + static_cast<long>(k));
+      order.insert(order.begin(), failed);
+    }
+  }
+  shapes_ = fixed;
+  throw Error("RTE", 3, first_error);
+}
+
+NetRoute Router::route_net(const std::string& net) {
+  Impl im(grid_, rules_);
+  NetRoute result;
+  result.net = net;
+
+  // Terminals: the net's fixed metal shapes grouped by contact (touching on a layer, or joined by a via).
+  std::vector<int> mine;
+  for (int i = 0; i < static_cast<int>(shapes_.size()); ++i)
+    if (shapes_[i].net == net) mine.push_back(i);
+  if (mine.empty()) error("RTE", 4, "net " + net + " has no terminal shape in the cell");
+  Dsu dsu(static_cast<int>(mine.size()));
+  for (size_t i = 0; i < mine.size(); ++i)
+    for (size_t j = i + 1; j < mine.size(); ++j) {
+      const Shape &a = shapes_[mine[i]], &b = shapes_[mine[j]];
+      bool joined = false;
+      if (a.layer == b.layer) joined = a.box.touches(b.box);
+      else if (a.layer >= kViaBase && b.layer < kViaBase)
+        joined = (b.layer == a.layer - kViaBase || b.layer == a.layer - kViaBase + 1) && a.box.overlaps(b.box);
+      else if (b.layer >= kViaBase && a.layer < kViaBase)
+        joined = (a.layer == b.layer - kViaBase || a.layer == b.layer - kViaBase + 1) && a.box.overlaps(b.box);
+      if (joined) dsu.join(static_cast<int>(i), static_cast<int>(j));
+    }
+  std::map<int, std::vector<int>> groups;  // root -> shape indices
+  for (size_t i = 0; i < mine.size(); ++i) groups[dsu.find(static_cast<int>(i))].push_back(mine[i]);
+  if (groups.size() < 2) return result;  // already one piece
+
+  struct Terminal {
+    std::string what;
+    std::vector<int> nodes;
+  };
+  std::vector<Terminal> terms;
+  for (const auto& kv : groups) {
+    Terminal t;
+    for (int si : kv.second) {
+      const Shape& s = shapes_[si];
+      if (t.what.empty() || (!s.what.empty() && t.what.find(s.what) == std::string::npos))
+        t.what += (t.what.empty() ? "" : "+") + (s.what.empty() ? layer_name(s.layer) : s.what);
+      if (s.layer >= kViaBase || s.layer > rules_.top) continue;
+      for (int r = 0; r < grid_.rows; ++r)
+        for (int c = 0; c < grid_.cols; ++c)
+          if (s.box.contains(grid_.x(c), grid_.y(r))) t.nodes.push_back(im.id(c, r, s.layer));
+    }
+    std::sort(t.nodes.begin(), t.nodes.end());
+    t.nodes.erase(std::unique(t.nodes.begin(), t.nodes.end()), t.nodes.end());
+    if (t.nodes.empty())
+      error("RTE", 5, "net " + net + ": terminal " + t.what + " covers no grid node; move it onto the 0.42 um grid");
+    terms.push_back(std::move(t));
+  }
+
+  // Which grid edges this net may use, judged on the geometry already in place.
+  std::vector<char> ok(im.edges.size(), 0);
+  for (int e = 0; e < im.first_source_edge; ++e) {
+    const auto& ed = im.edges[e];
+    if (!ed.via) {
+      int L = im.lay(ed.a);
+      ok[e] = im.clear(shapes_, L, im.node_square(ed.a).united(im.node_square(ed.b)), net);
+    } else {
+      int L = im.lay(ed.a), x = static_cast<int>(im.vx(ed.a)), y = static_cast<int>(im.vy(ed.a));
+      const ViaRules& vr = rules_.via[L];
+      Box cut(x - vr.size / 2, y - vr.size / 2, x + vr.size / 2, y + vr.size / 2);
+      Coord lo = im.pad_half(L, true), hi = im.pad_half(L, false);
+      ok[e] = im.clear(shapes_, kViaBase + L, cut, "") && im.clear(shapes_, L, Box(x - lo, y - lo, x + lo, y + lo), net) &&
+              im.clear(shapes_, L + 1, Box(x - hi, y - hi, x + hi, y + hi), net);
+    }
+  }
+
+  std::vector<char> in_tree(im.n_nodes + 1, 0);
+  std::vector<char> joined(terms.size(), 0);
+  for (int v : terms[0].nodes) in_tree[v] = 1;
+  joined[0] = 1;
+  std::vector<std::pair<int, int>> path_edges;
+  std::vector<Vertex> pred(boost::num_vertices(im.g));
+  std::vector<long> dist(boost::num_vertices(im.g));
+  for (size_t done = 1; done < terms.size(); ++done) {
+    for (int v = 0; v < im.n_nodes; ++v) ok[im.first_source_edge + v] = in_tree[v];
+    Allowed pred_ok{&ok, &im.g};
+    boost::filtered_graph<Graph, Allowed> fg(im.g, pred_ok);
+    boost::dijkstra_shortest_paths(
+        fg, im.source,
+        boost::predecessor_map(boost::make_iterator_property_map(pred.begin(), boost::get(boost::vertex_index, fg)))
+            .distance_map(boost::make_iterator_property_map(dist.begin(), boost::get(boost::vertex_index, fg))));
+    long best = std::numeric_limits<long>::max();
+    int best_node = -1;
+    size_t best_term = 0;
+    for (size_t t = 0; t < terms.size(); ++t) {
+      if (joined[t]) continue;
+      for (int v : terms[t].nodes)
+        if (dist[v] < best) best = dist[v], best_node = v, best_term = t;
+    }
+    if (best_node < 0) {
+      std::string left;
+      for (size_t t = 0; t < terms.size(); ++t)
+        if (!joined[t]) left += (left.empty() ? "" : ", ") + terms[t].what;
+      error("RTE", 6, "net " + net + ": cannot join " + left + " to " + terms[0].what +
+                          ": every path on Metal1..Metal" + std::to_string(rules_.top + 1) + " is blocked");
+    }
+    for (int v = best_node; !in_tree[v];) {
+      int u = static_cast<int>(pred[v]);
+      if (u == v || u == static_cast<int>(im.source)) break;
+      path_edges.push_back({u, v});
+      in_tree[v] = 1;
+      v = u;
+    }
+    for (int v : terms[best_term].nodes) in_tree[v] = 1;
+    joined[best_term] = 1;
+  }
+
+  // Geometry of the path: wires of minimum width between node centres, and vias with pads that take their
+  // end-of-line enclosure along the wire that meets them.
+  auto planar_dir = [&](int v, int L) {  // 1 horizontal, 2 vertical, 3 both, 0 none
+    int d = 0;
+    for (const auto& pe : path_edges) {
+      int a = pe.first, b = pe.second;
+      if (a != v && b != v) continue;
+      if (im.lay(a) != L || im.lay(b) != L) continue;
+      d |= im.row(a) == im.row(b) ? 1 : 2;
+    }
+    return d;
+  };
+  auto terminal_dir = [&](int v, int L) {  // orientation of the fixed same-net shape under a node
+    for (const auto& s : shapes_)
+      if (s.net == net && s.layer == L && s.box.contains(im.vx(v), im.vy(v)))
+        return s.box.height() > s.box.width() ? 2 : 1;
+    return rules_.metal[L].horizontal ? 1 : 2;
+  };
+  for (const auto& pe : path_edges) {
+    int a = pe.first, b = pe.second;
+    if (im.lay(a) == im.lay(b)) {
+      result.shapes.push_back({im.lay(a), im.node_square(a).united(im.node_square(b)), net, ""});
+      result.wire_length += grid_.pitch;
+      continue;
+    }
+    int L = std::min(im.lay(a), im.lay(b));
+    const ViaRules& vr = rules_.via[L];
+    Coord x = im.vx(a), y = im.vy(a), h = vr.size / 2;
+    result.shapes.push_back({kViaBase + L, Box(x - h, y - h, x + h, y + h), net, ""});
+    for (int side = 0; side < 2; ++side) {
+      int ML = L + side;
+      int d = planar_dir(im.id(im.col(a), im.row(a), ML), ML);
+      if (d == 0) d = terminal_dir(im.id(im.col(a), im.row(a), ML), ML);
+      Coord enc = side ? vr.above_enc : vr.below_enc, end = side ? vr.above_end : vr.below_end;
+      Coord ex = (d & 1) ? end : enc, ey = (d & 2) ? end : enc;
+      result.shapes.push_back({ML, Box(x - h - ex, y - h - ey, x + h + ex, y + h + ey), net, ""});
+    }
+    ++result.vias;
+  }
+  return result;
+}
+
+}  // namespace neguard::route

@@ -1,0 +1,118 @@
+// Unit tests of the maze router on small grids with the kit's Metal1/Metal2 numbers.
+#include <cstdio>
+#include <string>
+
+#include "neguard/check.hpp"
+#include "neguard/log.hpp"
+#include "neguard/route.hpp"
+
+using namespace neguard;
+using namespace neguard::route;
+
+static Rules kit_like_rules() {
+  Rules r;
+  r.metal[0] = {160, 180, 300, 220, true};
+  for (int i = 1; i < kMetals; ++i) r.metal[i] = {200, 210, 390, 240, i % 2 == 0};
+  r.via[0] = {190, 220, 10, 50, 5, 50};
+  for (int i = 1; i < kMetals - 1; ++i) r.via[i] = {190, 220, 5, 50, 5, 50};
+  r.top = kMetals - 1;
+  return r;
+}
+
+// Every pair of shapes of different nets on one layer keeps the layer's spacing.
+static Coord worst_margin(const std::vector<Shape>& all, const Rules& r) {
+  Coord worst = 1 << 30;
+  for (size_t i = 0; i < all.size(); ++i)
+    for (size_t j = i + 1; j < all.size(); ++j) {
+      const Shape &a = all[i], &b = all[j];
+      if (a.layer != b.layer || a.net == b.net) continue;
+      Coord sp = a.layer >= kViaBase ? r.via[a.layer - kViaBase].space : r.metal[a.layer].space;
+      Coord d2 = dist2(a.box, b.box);
+      Coord d = 0;
+      while ((d + 1) * (d + 1) <= d2) ++d;
+      worst = std::min(worst, d - sp);
+    }
+  return worst;
+}
+
+int main() {
+  Grid g{0, 0, 420, 8, 8};
+  Rules rules = kit_like_rules();
+
+  {  // two M1 pads on one row: a straight Metal1 wire, no via
+    Router rt(g, rules);
+    rt.add_fixed({0, Box(-100, 740, 100, 940), "A", "A1"});
+    rt.add_fixed({0, Box(2840, 740, 3040, 940), "A", "A2"});
+    auto out = rt.route({"A"});
+    CHECK_EQ(out.size(), size_t(1));
+    CHECK_EQ(out[0].vias, 0);
+    CHECK_EQ(out[0].wire_length, Coord(7 * 420));
+  }
+  {  // a Metal1 wall of another net between them: the route climbs to Metal2 and keeps spacing
+    Router rt(g, rules);
+    rt.add_fixed({0, Box(-100, 740, 100, 940), "A", "A1"});
+    rt.add_fixed({0, Box(2840, 740, 3040, 940), "A", "A2"});
+    rt.add_fixed({0, Box(1400, -200, 1560, 3200), "VSS", "wall"});
+    auto out = rt.route({"A"});
+    CHECK(out[0].vias >= 2);
+    CHECK(worst_margin(rt.shapes(), rules) >= 0);
+  }
+  {  // walls on every layer: a clear error that names the net and the terminal left over
+    Rules one = rules;
+    one.top = 0;
+    Router rt(g, one);
+    rt.add_fixed({0, Box(-100, 740, 100, 940), "A", "MN1.g"});
+    rt.add_fixed({0, Box(2840, 740, 3040, 940), "A", "MP1.g"});
+    rt.add_fixed({0, Box(1400, -200, 1560, 3200), "VSS", "wall"});
+    bool thrown = false;
+    try {
+      rt.route({"A"});
+    } catch (const Error& e) {
+      thrown = true;
+      std::string w = e.what();
+      CHECK(w.find("RTE-") != std::string::npos);
+      CHECK(w.find("net A") != std::string::npos);
+      CHECK(w.find("MP1.g") != std::string::npos || w.find("MN1.g") != std::string::npos);
+    }
+    CHECK(thrown);
+  }
+  {  // a terminal off the grid is an error, never a silent open
+    Router rt(g, rules);
+    rt.add_fixed({0, Box(-100, 740, 100, 940), "A", "A1"});
+    rt.add_fixed({0, Box(500, 500, 600, 600), "A", "offgrid"});
+    bool thrown = false;
+    try {
+      rt.route({"A"});
+    } catch (const Error& e) {
+      thrown = std::string(e.what()).find("covers no grid node") != std::string::npos;
+    }
+    CHECK(thrown);
+  }
+  {  // two crossing nets: both routed, different layers where they cross, spacing kept
+    Router rt(g, rules);
+    rt.add_fixed({0, Box(-100, 1160, 100, 1360), "A", "A1"});
+    rt.add_fixed({0, Box(2840, 1160, 3040, 1360), "A", "A2"});
+    rt.add_fixed({0, Box(1160, -100, 1360, 100), "B", "B1"});
+    rt.add_fixed({0, Box(1160, 2840, 1360, 3040), "B", "B2"});
+    auto out = rt.route({"A", "B"});
+    CHECK_EQ(out.size(), size_t(2));
+    CHECK(worst_margin(rt.shapes(), rules) >= 0);
+  }
+  {  // rip-up: B's straight path closes A's only way; B has a detour. Given B first, the router must
+     // rip up and route A first.
+    Grid small{0, 0, 420, 5, 3};
+    Rules m1 = rules;
+    m1.top = 0;
+    Router rt(small, m1);
+    rt.add_fixed({0, Box(-80, 340, 80, 500), "A", "A1"});
+    rt.add_fixed({0, Box(760, 340, 920, 500), "A", "A2"});
+    rt.add_fixed({0, Box(340, -80, 500, 80), "B", "B1"});
+    rt.add_fixed({0, Box(340, 760, 500, 920), "B", "B2"});
+    auto out = rt.route({"B", "A"});
+    CHECK_EQ(out.size(), size_t(2));
+    CHECK_EQ(out[0].net, std::string("A"));
+    CHECK(out[1].wire_length > 2 * 420);  // B took the detour
+    CHECK(worst_margin(rt.shapes(), m1) >= 0);
+  }
+  return check_summary("route");
+}

@@ -1,0 +1,101 @@
+// Sticks: the symbolic description of a cell on the 0.42 um track grid, and of the row template it sits in.
+//
+// Both files are line based: `keyword [name] key=value ...`, `#` starts a comment. Lengths are in um.
+// Every statement remembers its file and line so that later stages can point back at it in errors.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "neguard/geom.hpp"
+
+namespace neguard::sticks {
+
+struct Source {
+  std::string file;
+  int line = 0;
+  std::string at() const;  // "file:line: "
+};
+
+// ---- row template ----------------------------------------------------------------------------------------
+struct Rail {
+  std::string net, layer, edge;  // edge: bottom | top
+  Coord width = 0;
+  Source src;
+};
+
+// A horizontal tap strap of the template, one side of a loop (kind ptap on VSS, ntap on VDD).
+struct Strap {
+  std::string kind, net, role;  // role: outer (on the row edge) | inner
+  Coord y0 = 0, y1 = 0;
+  Source src;
+};
+
+struct Template {
+  std::string library, site_name;
+  Coord site_width = 0, pitch = 0;
+  int tracks = 0;
+  std::vector<Rail> rails;
+  std::vector<Strap> straps;
+  Coord edge_strap_width = 0;   // vertical loop sides, centred on the cell's left and right edges
+  Coord edge_metal_width = 0;   // Metal1 over those sides
+  Coord strap_metal_inset = 0;  // Metal1 over a horizontal strap is its Activ less this on each side
+  Coord cont_pitch_x = 0, cont_offset_x = 0;  // contacts on horizontal straps
+  Source src;
+  Coord height() const { return pitch * tracks; }
+};
+
+Template read_template(const std::string& path);
+
+// ---- cell -------------------------------------------------------------------------------------------------
+struct Device {
+  std::string name, pcell;  // pcell: nmosHV | pmosHV (kit library SG13_dev)
+  Coord w = 0, l = 0;       // total W (all fingers) and L
+  int ng = 1;
+  std::map<std::string, std::string> nets;  // d, g, s -> net
+  int col = 0;              // grid column of the aligned terminal
+  std::string align = "d";  // which terminal sits on `col`: d | s
+  int gate_col = 0;         // grid column of the gate contact
+  Source src;
+};
+
+struct Pin {
+  std::string net, layer;  // layer: rail | Metal1..Metal5
+  Source src;
+};
+
+// A tap loop declared around devices; its geometry comes from the template's straps.
+struct Loop {
+  std::string kind, net;
+  std::vector<std::string> around;
+  Coord width = 0;
+  Source src;
+};
+
+struct Cell {
+  std::string name, template_name;
+  int sites = 0;
+  std::vector<Device> devices;
+  std::vector<Pin> pins;
+  std::vector<Loop> loops;
+  std::vector<std::string> route_order;  // nets in the order the router takes them
+  int route_top = 1;                     // highest metal the cell's own routing may use (0 = Metal1)
+  Source src;
+  const Device* device(const std::string& name) const;
+  const Pin* pin(const std::string& net) const;
+};
+
+Cell read_cell(const std::string& path);
+
+// Tokenised statement, exposed for the unit tests.
+struct Statement {
+  std::string keyword;
+  std::vector<std::string> args;
+  std::map<std::string, std::string> kv;
+  std::vector<std::string> kv_order;
+  Source src;
+};
+std::vector<Statement> read_statements(const std::string& path);
+std::vector<Statement> parse_statements(const std::string& text, const std::string& file);
+
+}  // namespace neguard::sticks

@@ -1,0 +1,135 @@
+// Reads a cell's sticks (cells/<cell>/<cell>.sticks).
+#include <set>
+#include <sstream>
+
+#include "fields.hpp"
+
+namespace neguard::sticks {
+
+const Device* Cell::device(const std::string& n) const {
+  for (const auto& d : devices)
+    if (d.name == n) return &d;
+  return nullptr;
+}
+
+const Pin* Cell::pin(const std::string& n) const {
+  for (const auto& p : pins)
+    if (p.net == n) return &p;
+  return nullptr;
+}
+
+static std::vector<std::string> split_list(const std::string& s) {
+  std::vector<std::string> out;
+  std::stringstream ss(s);
+  std::string item;
+  while (std::getline(ss, item, ','))
+    if (!item.empty()) out.push_back(item);
+  return out;
+}
+
+// The kit's PCell limits are not enforced by the PCells themselves (see the notes), so the reader does it.
+struct PcellLimits {
+  const char* name;
+  Coord wmin, lmin;
+};
+static const PcellLimits kPcells[] = {{"nmosHV", 300, 450}, {"pmosHV", 300, 400}};
+
+Cell read_cell(const std::string& path) {
+  Cell c;
+  bool have_cell = false;
+  for (const auto& st : read_statements(path)) {
+    if (st.keyword != "cell" && !have_cell)
+      error("STK", 40, st.src.at() + "the first statement must be 'cell NAME template=... sites=...'");
+    if (st.keyword == "cell") {
+      if (have_cell) error("STK", 41, st.src.at() + "a second 'cell' statement; one cell per file");
+      Fields f(st, {"template", "sites"});
+      c.name = f.arg(0, "cell name");
+      f.max_args(1);
+      c.template_name = f.str("template");
+      c.sites = f.integer("sites");
+      if (c.sites <= 0) error("STK", 42, st.src.at() + "sites must be positive");
+      c.src = st.src;
+      have_cell = true;
+    } else if (st.keyword == "pin") {
+      Fields f(st, {"layer"});
+      Pin p{f.arg(0, "pin net"), f.one_of("layer", {"rail", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"}),
+            st.src};
+      f.max_args(1);
+      if (c.pin(p.net)) error("STK", 43, st.src.at() + "pin " + p.net + " declared twice");
+      c.pins.push_back(p);
+    } else if (st.keyword == "device") {
+      Fields f(st, {"w", "l", "ng", "d", "g", "s", "col", "align", "gate_col"});
+      Device d;
+      d.name = f.arg(0, "device name");
+      d.pcell = f.arg(1, "PCell name (nmosHV|pmosHV)");
+      f.max_args(2);
+      d.w = f.length("w");
+      d.l = f.length("l");
+      d.ng = f.integer("ng", 1);
+      for (const char* t : {"d", "g", "s"}) d.nets[t] = f.str(t);
+      d.col = f.integer("col");
+      d.align = f.one_of("align", {"d", "s"});
+      d.gate_col = f.integer("gate_col");
+      d.src = st.src;
+      const PcellLimits* lim = nullptr;
+      for (const auto& p : kPcells)
+        if (d.pcell == p.name) lim = &p;
+      if (!lim) error("STK", 44, st.src.at() + "device " + d.name + ": PCell '" + d.pcell + "' is not nmosHV or pmosHV");
+      if (d.ng < 1) error("STK", 45, st.src.at() + "device " + d.name + ": ng must be at least 1");
+      if (d.w / d.ng < lim->wmin)
+        error("STK", 46, st.src.at() + "device " + d.name + ": finger width " + um(d.w / d.ng) + " um is below the " +
+                             d.pcell + " minimum " + um(lim->wmin) + " um");
+      if (d.l < lim->lmin)
+        error("STK", 47, st.src.at() + "device " + d.name + ": L " + um(d.l) + " um is below the " + d.pcell +
+                             " minimum " + um(lim->lmin) + " um");
+      if (d.w % (d.ng * kMfgGrid) != 0)
+        error("STK", 48, st.src.at() + "device " + d.name + ": W/ng is off the 5 nm grid");
+      if (c.device(d.name)) error("STK", 49, st.src.at() + "device " + d.name + " declared twice");
+      c.devices.push_back(d);
+    } else if (st.keyword == "loop") {
+      Fields f(st, {"net", "around", "width"});
+      Loop l{f.arg(0, "loop kind (ptap|ntap)"), f.str("net"), split_list(f.str("around")), f.length("width"), st.src};
+      f.max_args(1);
+      if (l.kind != "ptap" && l.kind != "ntap")
+        error("STK", 50, st.src.at() + "loop: kind '" + l.kind + "' is not ptap or ntap");
+      for (const auto& n : l.around)
+        if (!c.device(n)) error("STK", 51, st.src.at() + "loop: no device '" + n + "' declared above");
+      c.loops.push_back(l);
+    } else if (st.keyword == "route") {
+      Fields f(st, {"order", "top"});
+      f.max_args(0);
+      c.route_order = split_list(f.str("order"));
+      std::string top = f.has("top") ? f.one_of("top", {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5"}) : std::string("Metal2");
+      c.route_top = top.back() - '1';
+    } else {
+      error("STK", 52, st.src.at() + "unknown statement '" + st.keyword + "'");
+    }
+  }
+  if (!have_cell) error("STK", 53, path + ": no 'cell' statement");
+  // Every device terminal net that is not a pin must still be named consistently; every pin must be used
+  // by a device or be a rail.
+  for (const auto& p : c.pins) {
+    if (p.layer == "rail") continue;
+    bool used = false;
+    for (const auto& d : c.devices)
+      for (const auto& kv : d.nets) used |= kv.second == p.net;
+    if (!used) error("STK", 54, p.src.at() + "pin " + p.net + " is on no device terminal");
+  }
+  for (const auto& n : c.route_order) {
+    bool known = c.pin(n) != nullptr;
+    for (const auto& d : c.devices)
+      for (const auto& kv : d.nets) known |= kv.second == n;
+    if (!known) error("STK", 55, c.src.at() + "route order names net '" + n + "', which no pin or device has");
+  }
+  // Each device must be inside a declared loop of the right kind: that is the point of the library.
+  for (const auto& d : c.devices) {
+    std::string kind = d.pcell == "nmosHV" ? "ptap" : "ntap";
+    bool ringed = false;
+    for (const auto& l : c.loops)
+      for (const auto& n : l.around) ringed |= (n == d.name && l.kind == kind);
+    if (!ringed) error("STK", 56, d.src.at() + "device " + d.name + " is in no declared " + kind + " loop");
+  }
+  return c;
+}
+
+}  // namespace neguard::sticks
