@@ -33,3 +33,10 @@ LIB_TARGETS += cells
 GATES += realize
 realize-test: venv cells
 	$(PYTEST) realize
+
+# Pictures for the template page and the reports (regenerated, never drawn by hand).
+.PHONY: figures
+FIGURES := $(REPO)/reports/figures
+figures: cells
+	$(NEED_KIT)
+	$(KLAYOUT_RUN) -r $(REPO)/realize/render.py -rd gds=$(LIB_GDS) -rd cell=ng_hv_inv_1 -rd out=$(FIGURES)/ng_hv_inv_1.png -rd width=700

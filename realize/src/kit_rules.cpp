@@ -12,9 +12,9 @@ namespace neguard {
 
 std::string KitRules::default_path() {
   const char* pdk = std::getenv("PDK_ROOT");
-  if (!pdk || !*pdk) throw Error("RLZ", 1, "nokit: PDK_ROOT is not set");
+  if (!pdk || !*pdk) error("RLZ", 1, "nokit: PDK_ROOT is not set");
   std::string p = std::string(pdk) + "/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
-  if (!std::ifstream(p)) throw Error("RLZ", 2, "nokit: " + p + " does not exist (PDK_ROOT holds no ihp-sg13g2 kit)");
+  if (!std::ifstream(p)) error("RLZ", 2, "nokit: " + p + " does not exist (PDK_ROOT holds no ihp-sg13g2 kit)");
   return p;
 }
 

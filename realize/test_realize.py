@@ -1,0 +1,107 @@
+"""Tests of the realize stage: ngcell's plans, its errors on bad cells, and realize.py against the kit's PCells."""
+import json
+import os
+import subprocess
+
+import pytest
+
+from common import kit as kitmod, paths
+
+REPO = paths.REPO
+NGCELL = paths.BUILD / "bin" / "ngcell"
+TMPL = REPO / "template" / "neguard_hv.tmpl"
+CASES = REPO / "tests" / "cases" / "realize"
+
+
+def ngcell(*args, env=None):
+    if not NGCELL.exists():
+        pytest.fail(f"{NGCELL} is missing: run `make core`", pytrace=False)
+    return subprocess.run([str(NGCELL), *map(str, args)], capture_output=True, text=True, env=env)
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("cell", paths.CELLS)
+def test_plan_is_deterministic(kit, cell, tmp_path):
+    outs = []
+    for i in range(2):
+        out = tmp_path / f"{i}.json"
+        r = ngcell("plan", paths.cell_source(cell, "sticks"), "--template", TMPL, "-o", out)
+        assert r.returncode == 0, r.stderr
+        outs.append(out.read_text())
+    assert outs[0] == outs[1]
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("case,needle", [
+    ("inv_metal1_only.sticks", "RTE-0006] net A: cannot join"),
+    ("inv_device_off_edge.sticks", "RLZ-0024]"),
+    ("inv_pmos_too_wide.sticks", "RLZ-0023]"),
+])
+def test_bad_cell_is_a_clear_error(kit, case, needle, tmp_path):
+    r = ngcell("plan", CASES / case, "--template", TMPL, "-o", tmp_path / "p.json")
+    assert r.returncode == 1
+    assert needle in r.stderr, r.stderr
+    assert f"{case}:" in r.stderr, "the error must name the sticks file (and line)"
+    assert not (tmp_path / "p.json").exists(), "no plan may be written for a cell that failed"
+
+
+def test_ngcell_without_kit_says_nokit(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    r = ngcell("template", TMPL, env=env)
+    assert r.returncode == 1 and r.stderr.startswith("[ERROR RLZ-0002] nokit"), r.stderr
+
+
+@pytest.mark.kit
+def test_rings_declare_every_device(kit):
+    for cell in paths.CELLS:
+        plan = json.loads(paths.cell_build(cell, "plan.json").read_text())
+        rings = paths.cell_build(cell, "rings").read_text()
+        for dev in plan["devices"]:
+            kind = "ptap" if dev["pcell"] == "nmosHV" else "ntap"
+            assert f"loop {kind}.{dev['name']} " in rings
+
+
+@pytest.mark.kit
+def test_pcell_model_mismatch_stops_the_build(kit, tmp_path):
+    """realize.py compares the planner's model of each PCell with what the kit draws; a wrong model must stop it."""
+    plan = json.loads(paths.cell_build("ng_hv_inv_1", "plan.json").read_text())
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps(plan))
+    plan["devices"][0]["expect"]["GatPoly"][0][2] += 5  # the model thinks the gate is 5 nm longer
+    bad = tmp_path / "bad.json"
+    bad.write_text(json.dumps(plan))
+    env = kitmod.kit_env()
+    script = REPO / "realize" / "realize.py"
+    ok = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"plans={good}", "-rd", f"out={tmp_path}/g.gds"],
+                        capture_output=True, text=True, env=env)
+    assert ok.returncode == 0, ok.stderr
+    r = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"plans={bad}", "-rd", f"out={tmp_path}/b.gds"],
+                       capture_output=True, text=True, env=env)
+    assert r.returncode == 1 and "RLZ-0101" in r.stderr, r.stderr
+
+
+@pytest.mark.kit
+def test_gds_holds_exactly_the_plan(kit, built):
+    """Every drawn shape of the plan is in the GDS and the GDS has nothing on those layers beyond the plan and
+    the PCells: the emitter and KLayout agree."""
+    import klayout.db as db
+    from common import layers
+    ly = db.Layout()
+    ly.read(str(paths.LIB_GDS))
+    for cell in paths.CELLS:
+        plan = json.loads(paths.cell_build(cell, "plan.json").read_text())
+        top = ly.cell(cell)
+        by_layer = {}
+        for s in plan["shapes"]:
+            by_layer.setdefault(s["layer"], db.Region()).insert(db.Box(*s["box"]))
+        for name, want in by_layer.items():
+            li = ly.find_layer(*layers.gds(name))
+            got = db.Region(top.begin_shapes_rec(li)) if li is not None else db.Region()
+            # The PCells add their own Activ, GatPoly, Cont, Metal1, pSD, NWell and ThickGateOx inside the cell.
+            missing = want - got
+            assert missing.is_empty(), f"{cell}: {name} of the plan is missing in the GDS: {missing}"
+            own = db.Region()
+            for inst in top.each_inst():
+                own += db.Region(inst.cell.begin_shapes_rec(li)).transformed(inst.trans) if li is not None else db.Region()
+            extra = got - want - own
+            assert extra.is_empty(), f"{cell}: {name} in the GDS beyond plan and PCells: {extra}"

@@ -1,0 +1,59 @@
+# neguard_hv row template
+
+The row every thick-oxide (3.3 V, sg13_hv) cell of `neguard_hv` sits in. Source: `neguard_hv.tmpl` (the choices);
+`ngcell template` derives the other edges from the kit's own rule values (its DRC deck's JSON) and writes them to
+`build/template/neguard_hv.json`. `template/test_template.py` checks every figure below against that file, so this
+page cannot drift. No DigiBnd is drawn: the full thick-oxide well rules (NW.c1/d1/e1/f1 = 0.62 um) apply.
+
+![ng_hv_inv_1 in its row](../reports/figures/ng_hv_inv_1.png)
+
+Cross-section of a cell of width W (y up from the VSS row edge; um):
+
+```
+ 7.52  -------------------------------------------  NWell top (NW.e1 beyond the outer N+ strap)
+ 6.90  ===== outer N+ strap (VDD) ===============    under the VDD rail (Metal1 6.48..6.96)
+ 6.72  ---- row edge --------------------------------
+ 6.11  ... PMOS Activ zone top
+ 4.49  ... PMOS Activ zone bottom (pmosHV pSD keeps pSD.d1 from the N+ strap)
+ 4.06  ===== inner N+ strap (VDD) ===============
+ 3.70
+ 3.08  -------------------------------------------  NWell bottom (NW.f1 above the P+ strap, NW.e1 below the N+ one)
+ 2.46  ===== inner P+ strap (VSS) ===============
+ 2.10
+ 1.67  ... NMOS Activ zone top (pSD.j1 from the strap's pSD)
+ 0.61  ... NMOS Activ zone bottom
+ 0.18  ===== outer P+ strap (VSS) ===============    under the VSS rail (Metal1 -0.24..0.24)
+ 0.00  ---- row edge --------------------------------
+```
+The loops close on the cell edges: a 0.36 um side of each loop is centred on x = 0 and on x = W, so two cells
+side by side, or a flipped row above, draw the same shapes where they meet, and a lone cell's loops are closed.
+Where the two sides of a cell would stand closer than Act.b (a one-site filler), they become one solid tap.
+
+| figure | value | from |
+|---|---|---|
+| site | neguard_hv_site | template |
+| site width | 0.48 | template (Metal2 pitch of the tech LEF) |
+| row height | 6.72 | 16 tracks x 0.42 |
+| tracks | 16 | template |
+| track pitch | 0.42 | template (Metal1 pitch of the tech LEF) |
+| rail layer | Metal1 | template |
+| rail width | 0.48 | template, centred on the row edge |
+| strap width | 0.36 | template: Cont 0.16 + 2 x 0.10 |
+| outer P+ strap | -0.18 .. 0.18 | template |
+| inner P+ strap | 2.10 .. 2.46 | template |
+| inner N+ strap | 3.70 .. 4.06 | template |
+| outer N+ strap | 6.54 .. 6.90 | template |
+| NWell | 3.08 .. 7.52 | inner P+ + NW.f1; outer N+ + NW.e1 |
+| NWell beyond the cell edges | 0.80 | half strap + NW.e1 |
+| ThickGateOx beyond the cell | 0.45 | half strap + TGO.a |
+| pSD beyond P+ Activ | 0.03 | pSD.c1 |
+| NMOS Activ zone | 0.61 .. 1.67 | straps' pSD + pSD.j1 |
+| PMOS Activ zone | 4.49 .. 6.11 | N+ straps + pSD.d1 + pmosHV's pSD (0.40) |
+| device Activ from a cell edge | 0.39 | half strap + pSD.c1 + pSD.d |
+| strap contacts | x = 0.24 + k x 0.48 | site centres, the same in every cell |
+
+For comparison, the kit's sg13g2_stdcell row is 3.78 um (9 tracks) on the same 0.48 um site: the thick-oxide
+row is 16 tracks because of the two tap loops and the 0.62 um well rules between them.
+
+Device sizes are the cells' choice (their sticks files); `ng_hv_inv_1` uses L = 0.60 um (nmos) and 0.50 um (pmos),
+above the kit minimum, because the process quotes 3.3 V operation for L >= 0.60 / 0.50 um.
