@@ -30,8 +30,13 @@ deps:
 
 lib: $(LIB_TARGETS)
 
-test: venv
+test: venv core lib
 	$(PY) tests/run_all.py
 
 clean:
 	rm -rf $(BUILD)
+
+# Gate 11: every damaged copy and every just-past-the-limit case of every gate (also run by `make test`).
+.PHONY: damage
+damage: venv core lib
+	$(PYTEST) -m damage

@@ -31,6 +31,7 @@ def junit_counts(xml_path: Path):
 def main() -> int:
     results = BUILD / "test-results"
     results.mkdir(parents=True, exist_ok=True)
+    (results / "summary.txt").unlink(missing_ok=True)
     totals = [0, 0]
 
     ctest_xml = results / "ctest.xml"
@@ -50,7 +51,9 @@ def main() -> int:
     gaps = REPO / "GAPS.md"
     print("\n==== GAPS.md (figures not yet met) ====")
     print(gaps.read_text() if gaps.exists() else "GAPS.md is missing")
-    print(f"{totals[0]} passed, {totals[1]} failed")
+    line = f"{totals[0]} passed, {totals[1]} failed"
+    (results / "summary.txt").write_text(line + "\n")
+    print(line)
     return 0 if totals[1] == 0 and totals[0] > 0 else 1
 
 

@@ -1,0 +1,59 @@
+# neguard
+
+A latch-up and substrate-isolation test chip for IHP SG13G2, with its own thick-oxide (3.3 V, sg13_hv) cell
+library, `neguard_hv`. The kit's flow does not see latch-up; neguard draws tap loops, well spacings and bias
+paths on purpose, checks them on purpose, and breaks them on purpose to show that the checks catch it.
+
+This stage of the project carries the whole chain on the smallest real content: the row template, one inverter
+(`ng_hv_inv_1`) and a filler (`ng_hv_fill_1`), from sticks through every sign-off gate.
+
+## On a fresh machine
+
+```
+make deps lib     # install system packages and the test venv, then build the library and all its views
+make test         # every sign-off gate; prints GAPS.md and ends with `N passed, N failed`
+```
+
+`make lib` writes into `build/` (never committed): the cells' GDS (`build/lib/neguard_hv.gds`), their CDL
+(`build/lib/neguard_hv.cdl`, the hand-written schematics), the template's numbers, RC-extracted netlists, and
+freshly characterised LEF, Liberty (typ and slow) and Verilog. The committed views in `views/` are what a user
+takes; the gates compare the rebuilt ones with them. `make test` rebuilds everything from source first.
+`.ci/run` is what CI runs: it installs what is missing (apt packages, the venv) and calls `make test`.
+
+Needs: the machine's EDA tools (klayout, magic, ngspice, openroad, sta, yosys, iverilog), the kit at
+`$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts at `$FLOW_HOME`, and `$PYTHON_EXE` (a Python with klayout, docopt
+and pandas for the kit's run_drc.py/run_lvs.py). Without the kit every kit-dependent step and test says `nokit`
+and fails.
+
+## Stages
+
+Each stage is a folder with its sources, its tests and a short README; each gate is a make target and fails on a
+miss.
+
+| stage | what | gate (make target) |
+|---|---|---|
+| `template/` | the row template `neguard_hv` (site, tracks, rails, tap loops, well edges) | `template` |
+| `cells/` | each cell's sticks and hand-written CDL | |
+| `sticks/` (C++) | reader of sticks and template, errors with file:line | ctest |
+| `route/` (C++) | maze router, Metal1..Metal5, Boost.Graph | ctest |
+| `realize/` (C++ + KLayout) | placement, gate contacts, pin access, emitter; `klayout -zz` draws with SG13_dev PCells | `realize-test` |
+| `abut/` | abutment array (rows edge to edge, a flipped row sharing a rail) | |
+| `drc/` | the kit's run_drc.py on each cell and the array (gate 1) | `drc` |
+| `lvs/` | the kit's run_lvs.py against the hand CDL, decided from the .lvsdb (gate 2) | `lvs` |
+| `rings/` (C++) | tap loops closed and wide enough, wells of different domains >= NW.b1, measured on GDS (gate 3) | `rings` |
+| `pex/` | RC extraction and ngspice against the Verilog model (gate 4) | `sim` |
+| `lef/` | LEF from the GDS; regenerated equals committed, pins on their shapes (gate 5) | `lef-check` |
+| `char/` | ngspice characterisation, Liberty, Verilog model (gates 6 and 7) | `lib-check`, `indep` |
+| `xor/` | no cell equals a kit cell (gate 8) | `xor` |
+| `block/` | OpenROAD block of our cells only, merged DRC/LVS, OpenSTA (gate 9) | `block` |
+| `spec/` | SDC, derates, limits, corner-RC pairs against the spec (gate 10) | `spec` |
+| `nokit/` | every kit test says `nokit` and fails without the kit (gate 12) | `nokit` |
+
+`make damage` runs gate 11: every damaged copy and every case just past a limit, each of which the named gate
+must catch.
+
+The sign-off values (corners, RC pairs, SDC, derates, limits) are read from `../shared/spec/neguard.yaml`; a clean
+clone without `../shared` reads the committed copy `tests/fixtures/shared/spec/neguard.yaml`, which a test keeps
+byte-identical to the shared file whenever that exists.
+
+`GAPS.md` is the one list of figures not yet met; CI prints it, and no release is cut while it holds a row.
