@@ -15,7 +15,7 @@ help:
 	@echo "gates: $(GATES)"
 
 # Stages, in the order a cell goes through them.
-STAGES := realize drc lvs rings pex char lef xor block spec nokit
+STAGES := realize abut drc lvs rings pex char lef xor block spec nokit
 include $(foreach s,$(STAGES),$(wildcard $(s)/stage.mk))
 
 venv: $(VENV)/.done
@@ -30,7 +30,8 @@ deps:
 
 lib: $(LIB_TARGETS)
 
-test: venv core lib
+# Stages add what their tests read beyond the library (e.g. the abutment array) to TEST_PREREQS.
+test: venv core lib $(TEST_PREREQS)
 	$(PY) tests/run_all.py
 
 clean:

@@ -2,6 +2,7 @@
 # Kit-dependent recipes start with $(NEED_KIT), which stops the build with a `nokit` message.
 REPO        := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 BUILD       ?= $(REPO)/build
+export NEGUARD_BUILD := $(BUILD)
 LIBRARY     := neguard_hv
 KIT         := $(PDK_ROOT)/ihp-sg13g2
 NEED_KIT     = @test -f "$(KIT)/libs.tech/klayout/tech/sg13g2.lyp" || { echo "nokit: PDK_ROOT='$(PDK_ROOT)' holds no usable ihp-sg13g2 kit" >&2; exit 1; }

@@ -1,0 +1,1 @@
+"""abut: the abutment array (library cells placed edge to edge, a second row mirrored)."""

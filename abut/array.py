@@ -1,0 +1,192 @@
+"""Abutment array: library cells placed edge to edge on the site grid, a second row mirrored (MX) sharing a rail.
+
+Reads the library GDS (build/lib/neguard_hv.gds), the template (build/template/neguard_hv.json) and a row
+description (abut/neguard_hv_array.rows), and writes build/array/neguard_hv_array.gds (top cell ng_hv_array)
+plus its schematic build/array/neguard_hv_array.cdl (for LVS of the array).
+
+The library cells are COPIED into the array layout (klayout.db copy_tree), never redrawn, so the array checks
+what the library ships. Each rail of the array gets a supply label (Metal1.text) in the top cell, as a block's
+top level would, so that LVS of the array knows its ports.
+
+    python -m abut.array [--rows FILE] [--gds LIB_GDS] [--out OUT_GDS]
+"""
+import argparse
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from common import layers, paths
+
+TOP = "ng_hv_array"
+ROWS = Path(__file__).resolve().parent / "neguard_hv_array.rows"
+OUT_GDS = paths.BUILD / "array" / "neguard_hv_array.gds"
+OUT_CDL = paths.BUILD / "array" / "neguard_hv_array.cdl"
+
+
+class ArrayError(RuntimeError):
+    pass
+
+
+@dataclass
+class Placement:
+    row: int
+    col: int
+    cell: str
+    x: int          # left edge of the cell's prBoundary in the array, dbu
+    y: int          # bottom edge of the row, dbu
+    width: int
+    flipped: bool   # mirrored about x (MX)
+
+
+def read_rows(path: Path):
+    """Row description: one row per line (bottom first), cell names separated by blanks, '#' comments."""
+    rows = []
+    for lineno, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].split()
+        if text:
+            rows.append((lineno, text))
+    if not rows:
+        raise ArrayError(f"{path}: no rows (one row of cell names per line)")
+    return rows
+
+
+def template():
+    """Site and rails from the template JSON written by `ngcell template --json` (nm integers)."""
+    p = paths.TEMPLATE_JSON
+    if not p.exists():
+        raise ArrayError(f"{p} is missing: run `make lib` (the template is written with the cells)")
+    t = json.loads(p.read_text())
+    try:
+        site = t["site"]
+        out = {"site_w": int(site["width"]), "height": int(site["height"]),
+               "rails": {r["net"]: (int(r["y0"]), int(r["y1"])) for r in t["rails"]}}
+    except (KeyError, TypeError, ValueError) as e:
+        raise ArrayError(f"{p}: template lacks {e}") from None
+    for net in ("VDD", "VSS"):
+        if net not in out["rails"]:
+            raise ArrayError(f"{p}: template has no {net} rail")
+    return out
+
+
+def boundary(cell: db.Cell, li: int) -> db.Box:
+    b = cell.bbox_per_layer(li)
+    if b.empty():
+        raise ArrayError(f"cell {cell.name} has no prBoundary")
+    return b
+
+
+def plan(rows, lib: db.Layout, tpl, rows_path="rows") -> list:
+    """Where every cell goes. Checks each cell against the template before anything is placed."""
+    li = lib.layer(*layers.gds("prBoundary.boundary"))
+    site_w, height = tpl["site_w"], tpl["height"]
+    out = []
+    for r, (lineno, names) in enumerate(rows):
+        x = 0
+        y = r * height
+        for c, name in enumerate(names):
+            if not lib.has_cell(name):
+                raise ArrayError(f"{rows_path}:{lineno}: cell {name!r} is not in the library GDS")
+            b = boundary(lib.cell(name), li)
+            if b.left != 0 or b.bottom != 0 or b.height() != height:
+                raise ArrayError(f"{rows_path}:{lineno}: cell {name} prBoundary {b} is not [0,W]x[0,{height}]")
+            if b.width() % site_w:
+                raise ArrayError(f"{rows_path}:{lineno}: cell {name} width {b.width()} is not a whole number "
+                                 f"of sites ({site_w})")
+            out.append(Placement(r, c, name, x, y, b.width(), bool(r % 2)))
+            x += b.width()
+    return out
+
+
+def assemble(ly: db.Layout, places, tpl, top: str = TOP) -> db.Cell:
+    """Place the planned cells in layout `ly`, which already holds the library cells (read from the library
+    GDS, so they are the shipped cells, not a redraw). Returns the new top cell."""
+    arr = ly.create_cell(top)
+    height = tpl["height"]
+    for p in places:
+        # MX: y -> -y, then lift by the row height so the mirrored row occupies [y, y+H]
+        t = db.Trans(db.Trans.M0, p.x, p.y + height) if p.flipped else db.Trans(p.x, p.y)
+        arr.insert(db.CellInstArray(ly.cell(p.cell).cell_index(), t))
+
+    # One supply label per rail at the array's left edge. Row edge k carries VSS when k is even and VDD when
+    # it is odd (rows alternate MX); the template must put VSS across y=0 and VDD across y=H for that.
+    (s0, s1), (d0, d1) = tpl["rails"]["VSS"], tpl["rails"]["VDD"]
+    if not (s0 < 0 < s1 and d0 < height < d1):
+        raise ArrayError(f"{paths.TEMPLATE_JSON}: rails must straddle the row edges (VSS at 0, VDD at {height})")
+    txt = ly.layer(*layers.gds("Metal1.text"))
+    nrows = 1 + max(p.row for p in places)
+    for k in range(nrows + 1):
+        arr.shapes(txt).insert(db.Text("VSS" if k % 2 == 0 else "VDD", tpl["site_w"] // 2, k * height))
+    return arr
+
+
+def read_library(lib_gds: Path = paths.LIB_GDS) -> db.Layout:
+    if not Path(lib_gds).exists():
+        raise ArrayError(f"{lib_gds} is missing: run `make lib`")
+    ly = db.Layout()
+    ly.read(str(lib_gds))
+    return ly
+
+
+def write_cell(ly: db.Layout, cell: db.Cell, out: Path):
+    """Write `cell` and its subcells only (the library's other top cells stay out)."""
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(cell.cell_index())
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out), opt)
+
+
+def build(rows_path: Path = ROWS, lib_gds: Path = paths.LIB_GDS, out_gds: Path = OUT_GDS,
+          out_cdl: Path = OUT_CDL, top: str = TOP):
+    tpl = template()
+    rows = read_rows(rows_path)
+    ly = read_library(lib_gds)
+    places = plan(rows, ly, tpl, str(rows_path))
+    arr = assemble(ly, places, tpl, top)
+    write_cell(ly, arr, out_gds)
+    Path(out_cdl).write_text(schematic(places, top))
+    return places
+
+
+def schematic(places, top=TOP) -> str:
+    """The array's netlist: one instance per placement. Port order of each cell is read from the library CDL."""
+    ports = cdl_ports(paths.LIB_CDL)
+    # The cells' own subcircuits are not repeated here: LVS reads this file after the library CDL.
+    lines = [f"* {top}: abutment array written by abut/array.py from {ROWS.name}", f".SUBCKT {top} VDD VSS"]
+    for i, p in enumerate(places):
+        if p.cell not in ports:
+            raise ArrayError(f"{paths.LIB_CDL}: no .SUBCKT {p.cell}")
+        nets = [n if n in ("VDD", "VSS") else f"{n}_{i}" for n in ports[p.cell]]
+        lines.append(f"X{i} {' '.join(nets)} {p.cell}")
+    lines.append(f".ENDS {top}")
+    return "\n".join(lines) + "\n"
+
+
+def cdl_ports(path: Path) -> dict:
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        w = line.split()
+        if len(w) >= 2 and w[0].upper() == ".SUBCKT":
+            out[w[1]] = w[2:]
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--rows", type=Path, default=ROWS)
+    ap.add_argument("--gds", type=Path, default=paths.LIB_GDS)
+    ap.add_argument("--out", type=Path, default=OUT_GDS)
+    a = ap.parse_args(argv)
+    try:
+        places = build(a.rows, a.gds, a.out, a.out.with_suffix(".cdl"))
+    except ArrayError as e:
+        print(f"array: error: {e}", file=sys.stderr)
+        return 1
+    print(f"array: {a.out} ({len(places)} cells)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,412 @@
+#!/usr/bin/env python3
+"""Gate 9: the routed block. Places and routes a chain of `ng_hv_inv_1` (with fill) with OpenROAD-flow-scripts
+on the project's own SITE, LEF, Liberty and GDS, then signs it off:
+
+  netlist  the routed .odb holds exactly the chain that the structural netlist asked for, plus fill cells,
+           and no cell that is not ours (a kit cell fails)
+  DRC      the kit's run_drc.py on the merged GDS (--no_density, extra rules on, --mp=1 --density_thr=1);
+           its exit code and the .lyrdb item count must agree, and the count must be zero
+  LVS      the kit's run_lvs.py --run_mode=deep against a CDL written from the routed .odb (write_cdl
+           -include_fillers) with the cells' CDL appended; decided from the .lvsdb (run_lvs.py exits 0 on a
+           mismatch), every circuit, net, device, pin and subcircuit pair must be a Match and the top ports agree
+  STA      OpenROAD's OpenSTA at typ and slow: the corner's Liberty, the spec's SDC (clock, IO, limits,
+           derates), the corner's RC pair; no negative setup or hold slack, no max transition, capacitance
+           or fanout violation. Parasitics, both checked: (1) the spec's model, the platform's setRC.tcl values
+           times the corner's rc pair, estimated on the routed block's global routes (OpenROAD has no
+           setRC-based estimate of detailed routes; on this block's short nets it runs 2-10x above the
+           extraction); (2) OpenRCX's extraction of the detailed routes, its R and C times the same pair
+
+Everything is written into one run folder. `python block/flow.py` runs it all and exits non-zero on a miss.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from common import kit, paths, spec
+
+HERE = Path(__file__).resolve().parent
+ORFS = HERE / "orfs"
+DESIGN = "ng_chain"
+VARIANT = "base"
+FILL = "ng_hv_fill_1"
+STA_CORNERS = ("typ", "slow")
+ROWS = 2
+UTILISATION = 0.67          # placement target; the rest of each row is fill
+MARGIN_X_SITES = 6          # die margin left/right of the core: holds the NWell (0.8 um) and the IO pins
+STRAP_WIDTH_UM = 1.0        # Metal4 straps, two pairs across the core
+NUM_CORES = 2               # CI plans for two cores
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------------------------ inputs
+def inputs(lib_dir: Path = None) -> dict:
+    """The block's input files. The Liberty files are the committed views (common.paths.liberty); lib_dir
+    replaces their folder (same file names) for development before they exist."""
+    libs = {c: paths.liberty(c) for c in STA_CORNERS}
+    if lib_dir:
+        libs = {c: Path(lib_dir).resolve() / p.name for c, p in libs.items()}
+    files = {"lef": paths.LEF, "gds": paths.LIB_GDS, "cdl": paths.LIB_CDL, "template": paths.TEMPLATE_JSON,
+             **{f"lib_{c}": p for c, p in libs.items()}}
+    for k, p in files.items():
+        if not Path(p).exists():
+            raise FlowError(f"block input {k} is missing: {p}")
+    return {k: Path(v).resolve() for k, v in files.items()}
+
+
+def floorplan(stages: int, lef: Path, template: Path) -> dict:
+    """Die, core (um) and Metal4 strap pitch/offset for the chain: ROWS rows of whole sites, filled to about
+    UTILISATION. ORFS snaps the core's lower edge to a whole row height, so the bottom margin is one row."""
+    from lef.lefcheck import parse_lef
+    tpl = json.loads(Path(template).read_text())
+    sw, sh = tpl["site"]["width"], tpl["site"]["height"]
+    rails = {r["net"]: r for r in tpl["rails"]}
+    rail_w = {r["y1"] - r["y0"] for r in rails.values()}
+    if len(rail_w) != 1:
+        raise FlowError(f"{template}: rails of different widths {sorted(rail_w)}; followpins need one")
+    inv = parse_lef(lef)["macros"]["ng_hv_inv_1"]["size"]
+    if inv[1] != sh or inv[0] % sw:
+        raise FlowError(f"{lef}: ng_hv_inv_1 SIZE {inv} nm is not whole sites of {sw}x{sh}")
+    sites = math.ceil(stages * (inv[0] // sw) / ROWS / UTILISATION)
+    mx, my = MARGIN_X_SITES * sw, sh
+    core = (mx, my, mx + sites * sw, my + ROWS * sh)
+    die = (0, 0, core[2] + mx, core[3] + my)
+    pitch = (sites * sw // 2) // sw * sw            # two VDD/VSS pairs across the core, on the site grid
+    um = lambda v: f"{v / 1000:.3f}"
+    return {"die": " ".join(map(um, die)), "core": " ".join(map(um, core)), "rail_width": um(rail_w.pop()),
+            "strap_pitch": um(pitch), "strap_offset": um(pitch // 4 // 5 * 5), "sites_per_row": sites}
+
+
+def check_structural_netlist(path: Path, our_cells: set) -> list:
+    """Cells a netlist instantiates that are not ours (before any tool runs)."""
+    bad = []
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        m = re.match(r"\s*(\w+)\s+\w+\s*\(", line)
+        if m and m.group(1) not in ("module", "input", "output", "wire") and m.group(1) not in our_cells:
+            bad.append(f"{path}:{n}: instance of {m.group(1)}, which is not a cell of {paths.LIBRARY}")
+    return bad
+
+
+# ------------------------------------------------------------------------------------------------ tools
+def _run(cmd, log: Path, cwd: Path, env=None) -> subprocess.CompletedProcess:
+    with open(log, "w") as f:
+        p = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env, stdout=f, stderr=subprocess.STDOUT)
+    return p
+
+
+def _tail(log: Path, n=25) -> str:
+    return "\n".join(Path(log).read_text(errors="replace").splitlines()[-n:])
+
+
+def openroad(script: Path, log: Path, cwd: Path, **env) -> list:
+    """Run an openroad Tcl script; returns its `NG key value` lines as (key, value) pairs."""
+    e = dict(os.environ, **{k: str(v) for k, v in env.items()})
+    p = _run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", script], log, cwd, e)
+    if p.returncode:
+        raise FlowError(f"openroad {script.name} failed (exit {p.returncode}), {log}:\n{_tail(log)}")
+    out = []
+    for line in Path(log).read_text().splitlines():
+        if line.startswith("NG "):
+            parts = line.split(None, 2)
+            out.append((parts[1], parts[2] if len(parts) > 2 else ""))
+    return out
+
+
+def prepare(run: Path, stages: int, files: dict) -> dict:
+    """Write the run's own inputs (netlist, SDC, per-corner RC) and return the flow's NG_* environment."""
+    from block import chain, rc, sdc
+    (run / f"{DESIGN}.v").write_text(chain.netlist(stages))
+    (run / f"{DESIGN}.sdc").write_text(sdc.sdc_text())
+    rc.write_all(run)
+    fp = floorplan(stages, files["lef"], files["template"])
+    return {"NG_RUN": run, "NG_SRC": HERE, "NG_LEF": files["lef"], "NG_GDS": files["gds"],
+            "NG_LIB_TYP": files["lib_typ"], "NG_DIE_AREA": fp["die"], "NG_CORE_AREA": fp["core"],
+            "NG_VDD_TYP": spec.corner("typ")["vdd"], "NG_RAIL_WIDTH": fp["rail_width"],
+            "NG_STRAP_WIDTH": f"{STRAP_WIDTH_UM:.3f}", "NG_STRAP_PITCH": fp["strap_pitch"],
+            "NG_STRAP_OFFSET": fp["strap_offset"]}
+
+
+def place_and_route(run: Path, ng_env: dict) -> Path:
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (Path(flow_home) / "Makefile").exists():
+        raise FlowError(f"FLOW_HOME={flow_home!r} is not an OpenROAD-flow-scripts flow/ folder")
+    env = dict(os.environ, **{k: str(v) for k, v in ng_env.items()})
+    log = run / "orfs.log"
+    p = _run(["make", "-f", Path(flow_home) / "Makefile", f"DESIGN_CONFIG={ORFS / 'config.mk'}",
+              f"WORK_HOME={run / 'orfs'}", f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={NUM_CORES}"], log, run, env)
+    if p.returncode:
+        raise FlowError(f"OpenROAD-flow-scripts failed (exit {p.returncode}), see {log}:\n{_tail(log)}")
+    res = run / "orfs" / "results" / "ihp-sg13g2" / DESIGN / VARIANT
+    for f in ("6_final.odb", "6_final.gds"):
+        if not (res / f).exists():
+            raise FlowError(f"the flow ended without {res / f}")
+    return res
+
+
+# ------------------------------------------------------------------------------------------------ checks
+def dump_block(odb: Path, run: Path, name="dump") -> dict:
+    rows = openroad(ORFS / "dump.tcl", run / f"{name}.log", run, NG_ODB=odb)
+    insts, ports = {}, {}
+    for key, val in rows:
+        t = val.split()
+        if key == "inst":
+            conns = dict(c.split("=", 1) for c in t[4].split(",")) if len(t) > 4 else {}
+            insts[t[0]] = {"master": t[1], "lib": t[2], "type": t[3], "pins": conns}
+        elif key == "port":
+            ports[t[0]] = {"net": t[1], "io": t[2]}
+    return {"insts": insts, "ports": ports}
+
+
+def netlist_problems(dump: dict, stages: int, our_cells: set) -> list:
+    """The routed block against the structural netlist: same instances, masters and connections, fill cells
+    only besides them, every master one of ours."""
+    from block import chain
+    want = chain.expected_connections(stages)
+    probs = []
+    for name, i in sorted(dump["insts"].items()):
+        if i["master"] not in our_cells:
+            probs.append(f"instance {name} is a {i['master']} (library {i['lib']}), not a cell of {paths.LIBRARY}")
+            continue
+        if name in want:
+            master, pins = want[name]
+            got = {p: n for p, n in i["pins"].items() if p not in ("VDD", "VSS")}
+            if i["master"] != master or got != pins:
+                probs.append(f"instance {name}: {i['master']} {got}, the netlist asked for {master} {pins}")
+        elif i["master"] != FILL:
+            probs.append(f"instance {name} ({i['master']}) is not in the structural netlist")
+        if i["master"] in our_cells and (i["pins"].get("VDD"), i["pins"].get("VSS")) != ("VDD", "VSS"):
+            probs.append(f"instance {name}: supply pins on {i['pins'].get('VDD')}/{i['pins'].get('VSS')}")
+    for name in sorted(set(want) - set(dump["insts"])):
+        probs.append(f"instance {name} of the structural netlist is missing from the routed block")
+    if sorted(dump["ports"]) != sorted(["din", "dout", "VDD", "VSS"]):
+        probs.append(f"block ports {sorted(dump['ports'])}, expected din dout VDD VSS")
+    return probs
+
+
+def drc(gds: Path, run: Path, top: str = DESIGN) -> dict:
+    """The kit's run_drc.py; {'exit', 'items', 'by_rule', 'problems'}. Exit code and item count must agree."""
+    d = run / f"drc_{Path(gds).stem}"
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    log = d / "run_drc.log"
+    p = _run([kit.kit_python(), kit.run_drc_py(), f"--path={gds}", f"--topcell={top}", "--no_density",
+              "--mp=1", "--density_thr=1", f"--run_dir={d}"], log, d, kit.kit_env())
+    dbs = sorted(d.glob("*_full.lyrdb"))
+    if len(dbs) != 1:
+        raise FlowError(f"run_drc.py (exit {p.returncode}) wrote {len(dbs)} *_full.lyrdb in {d}:\n{_tail(log)}")
+    root = ET.parse(dbs[0]).getroot()
+    by_rule = {}
+    for item in root.iter("item"):
+        cat = (item.findtext("category") or "?").strip("'")
+        by_rule[cat] = by_rule.get(cat, 0) + 1
+    items = sum(by_rule.values())
+    probs = []
+    if (p.returncode == 0) != (items == 0):
+        probs.append(f"run_drc.py exit code {p.returncode} disagrees with {items} items in {dbs[0].name}")
+    if p.returncode not in (0, 1):
+        probs.append(f"run_drc.py failed (exit {p.returncode}):\n{_tail(log)}")
+    if items:
+        probs.append(f"DRC: {items} violations: {by_rule}")
+    return {"exit": p.returncode, "items": items, "by_rule": by_rule, "lyrdb": str(dbs[0]), "problems": probs}
+
+
+def write_block_cdl(odb: Path, cells_cdl: Path, run: Path, name=DESIGN) -> Path:
+    d = run / "lvs"
+    d.mkdir(exist_ok=True)
+    top = d / f"{name}.top.cdl"
+    tcl = d / "write_cdl.tcl"
+    # write_cdl takes the cells' CDL for each master's port order; fillers included (they carry the taps).
+    tcl.write_text(f"read_db {{{odb}}}\nwrite_cdl -include_fillers -masters {{{cells_cdl}}} {{{top}}}\n")
+    openroad(tcl, d / "write_cdl.log", run)
+    full = d / f"{name}.cdl"
+    full.write_text(top.read_text() + "\n" + Path(cells_cdl).read_text())
+    return full
+
+
+def lvsdb_problems(lvsdb: Path, top: str) -> list:
+    """Everything in the LVS cross-reference that is not a match; also top ports present on one side only
+    (a missing pin can read as Match in the cross-reference)."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    if xref is None:
+        return [f"{lvsdb}: no cross-reference (the comparison did not run)"]
+    M = kdb.NetlistCrossReference
+    ok = {M.Match}
+    probs = []
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        cname = (a or b).name
+        if a is None or b is None:
+            probs.append(f"circuit {cname} only in the {'schematic' if a is None else 'layout'}")
+        if cp.status() not in ok:
+            probs.append(f"circuit {cname}: {cp.status()}")
+        for kind, pairs in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
+                            ("pin", xref.each_pin_pair(cp)), ("subcircuit", xref.each_subcircuit_pair(cp))):
+            for pp in pairs:
+                if pp.status() not in ok:
+                    x = pp.first() or pp.second()
+                    nm = x.expanded_name() if hasattr(x, "expanded_name") else x.name
+                    probs.append(f"circuit {cname}: {kind} {nm}: {pp.status()}")
+    # The SPICE reader upper-cases names: find the top circuit by name, case-insensitively.
+    by_name = lambda nl: next((c for c in nl.each_circuit() if c.name.upper() == top.upper()), None)
+    lay, ref = by_name(lvs.netlist()), by_name(lvs.reference)
+    if lay is None or ref is None:
+        probs.append(f"top circuit {top} missing from the {'layout' if lay is None else 'schematic'} netlist")
+    else:
+        lp = {p.name().upper() for p in lay.each_pin()}
+        rp = {p.name().upper() for p in ref.each_pin()}
+        if lp != rp:
+            probs.append(f"top ports differ: layout {sorted(lp)}, schematic {sorted(rp)}")
+    return probs
+
+
+def lvs(gds: Path, cdl: Path, run: Path, top: str = DESIGN, name: str = "lvs_run") -> dict:
+    d = run / name
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    log = d / "run_lvs.log"
+    p = _run([kit.kit_python(), kit.run_lvs_py(), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
+              f"--run_dir={d}", "--run_mode=deep"], log, d, kit.kit_env())
+    dbs = sorted(d.glob("*.lvsdb"))
+    if len(dbs) != 1:
+        return {"exit": p.returncode, "problems": [f"run_lvs.py (exit {p.returncode}) wrote no .lvsdb:\n"
+                                                    f"{_tail(log)}"]}
+    probs = lvsdb_problems(dbs[0], top)
+    logs = "".join(f.read_text(errors="replace") for f in d.glob("*.log"))
+    if "Netlists match" not in logs:
+        probs.append("the deck's log does not say 'Netlists match'")
+    return {"exit": p.returncode, "lvsdb": str(dbs[0]), "problems": probs}
+
+
+def rcx_spef(run: Path, odb: Path) -> Path:
+    """OpenRCX extraction of the detailed routes (the platform's pattern rules), nominal."""
+    rules = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "ihp-sg13g2" / "rcx_patterns.rules"
+    out = run / "rcx_nominal.spef"
+    openroad(ORFS / "rcx.tcl", run / "rcx.log", run, NG_ODB=odb, NG_RCX_RULES=rules, NG_SPEF_OUT=out)
+    return out
+
+
+def scale_spef(src: Path, dst: Path, r: float, c: float) -> Path:
+    """A SPEF with every capacitance (ground and coupling, and each net's total) times c and every resistance
+    times r: the corner's rc pair applied to an extraction of the routed block."""
+    out, section = [], None
+    for line in Path(src).read_text().splitlines():
+        t = line.split()
+        if t and t[0].startswith("*"):
+            section = t[0]
+            if t[0] == "*D_NET" and len(t) == 3:
+                line = f"*D_NET {t[1]} {float(t[2]) * c:.6g}"
+        elif t and section in ("*CAP", "*RES") and len(t) >= 3:
+            f = c if section == "*CAP" else r
+            line = " ".join(t[:-1] + [f"{float(t[-1]) * f:.6g}"])
+        out.append(line)
+    Path(dst).write_text("\n".join(out) + "\n")
+    return Path(dst)
+
+
+def sta(run: Path, corner: str, odb: Path, lib: Path, sdc: Path, name: str = None, spef: Path = None) -> dict:
+    """OpenSTA at one corner. Returns the worst slacks, the limit checks (slack, limit, violations, and the
+    worst value = limit - slack), the wire capacitance of each net (F) and the cells used. Parasitics: the spec's
+    model (setRC of the corner on the routed block's global routes), or a corner SPEF when one is given."""
+    name = name or f"sta_{corner}"
+    rows = openroad(ORFS / "sta.tcl", run / f"{name}.log", run, NG_LIB=lib, NG_ODB=odb, NG_SDC=sdc,
+                    NG_RC=run / f"setRC_{corner}.tcl", NG_OUT=run / name, NG_SPEF=spef or "")
+    r = {"corner": corner, "parasitics": "rcx" if spef else "setRC", "wire_cap_F": {}, "cells": {}}
+    for k, v in rows:
+        if k.startswith("wire_cap_F:"):
+            r["wire_cap_F"][k.split(":", 1)[1]] = float(v)
+        elif k.startswith("cell:"):
+            r["cells"][k.split(":", 1)[1]] = v
+        else:
+            r[k] = float(v)
+    for c in ("slew", "capacitance", "fanout"):
+        r[f"worst_{c}"] = r[f"max_{c}_limit"] - r[f"max_{c}_slack"]
+    probs = []
+    corner = f"{corner} ({r['parasitics']})"
+    if r["setup_ws"] < 0 or r["setup_violations"]:
+        probs.append(f"{corner}: setup slack {r['setup_ws']:.4f} ns ({r['setup_violations']:.0f} endpoints)")
+    if r["hold_ws"] < 0 or r["hold_violations"]:
+        probs.append(f"{corner}: hold slack {r['hold_ws']:.4f} ns ({r['hold_violations']:.0f} endpoints)")
+    for c in ("slew", "capacitance", "fanout"):
+        if r[f"max_{c}_violations"] or r[f"max_{c}_slack"] < 0:
+            probs.append(f"{corner}: {r[f'max_{c}_violations']:.0f} max {c} violations (worst "
+                         f"{r[f'worst_{c}']:.4g}, limit {r[f'max_{c}_limit']:.4g})")
+    r["problems"] = probs
+    return r
+
+
+# ------------------------------------------------------------------------------------------------ all
+def parse_lef_macros(lef: Path) -> dict:
+    from lef.lefcheck import parse_lef
+    return parse_lef(lef)["macros"]
+
+
+def run_all(run: Path, stages: int = 8, lib_dir: Path = None) -> dict:
+    kit.kit_root()
+    files = inputs(lib_dir)
+    ours = set(parse_lef_macros(files["lef"]))
+    ng_env = prepare(run, stages, files)
+    bad = check_structural_netlist(run / f"{DESIGN}.v", ours)
+    if bad:
+        raise FlowError("\n".join(bad))
+    res = place_and_route(run, ng_env)
+    odb, gds = res / "6_final.odb", res / "6_final.gds"
+    s = {"run": str(run), "results": str(res), "stages": stages, "files": {k: str(v) for k, v in files.items()}}
+    s["netlist"] = {"problems": netlist_problems(dump_block(odb, run), stages, ours)}
+    s["drc"] = drc(gds, run)
+    s["lvs"] = lvs(gds, write_block_cdl(odb, files["cdl"], run), run)
+    nominal = rcx_spef(run, odb)
+    for c in STA_CORNERS:
+        s[f"sta_{c}"] = sta(run, c, odb, files[f"lib_{c}"], run / f"{DESIGN}.sdc")
+        k = spec.corner(c)
+        spef = scale_spef(nominal, run / f"rcx_{c}.spef", k["r"], k["c"])
+        s[f"sta_{c}_rcx"] = sta(run, c, odb, files[f"lib_{c}"], run / f"{DESIGN}.sdc", f"sta_{c}_rcx", spef)
+    s["problems"] = [p for k in ("netlist", "drc", "lvs", *(f"sta_{c}{m}" for c in STA_CORNERS
+                                                             for m in ("", "_rcx")))
+                     for p in s[k]["problems"]]
+    (run / "summary.json").write_text(json.dumps(s, indent=1, default=str))
+    return s
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", help="run folder, emptied first (default build/run/block-flow)")
+    ap.add_argument("--stages", type=int, default=8)
+    ap.add_argument("--lib-dir", help="folder with the corner Liberty files, instead of views/lib (development)")
+    a = ap.parse_args(argv)
+    if a.run:
+        # a fresh folder: ORFS would skip every step whose results an earlier run left there
+        run = Path(a.run)
+        shutil.rmtree(run, ignore_errors=True)
+        run.mkdir(parents=True)
+    else:
+        run = paths.run_dir("block-flow")
+    try:
+        s = run_all(run.resolve(), a.stages, a.lib_dir)
+    except (FlowError, kit.NoKit) as e:
+        print(f"block: {e}", file=sys.stderr)
+        return 1
+    for c in (f"{c}{m}" for c in STA_CORNERS for m in ("", "_rcx")):
+        t = s[f"sta_{c}"]
+        print(f"block: {c}: setup slack {t['setup_ws']:.4f} ns, hold slack {t['hold_ws']:.4f} ns, worst slew "
+              f"{t['worst_slew']:.4f} ns, worst cap {t['worst_capacitance'] * 1e3:.2f} fF")
+    print(f"block: DRC {s['drc']['items']} items; LVS {'match' if not s['lvs']['problems'] else 'MISMATCH'}")
+    for p in s["problems"]:
+        print(f"block: FAIL: {p}", file=sys.stderr)
+    print(f"block: {'FAIL' if s['problems'] else 'pass'} ({run / 'summary.json'})")
+    return 1 if s["problems"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+# OpenROAD-flow-scripts design config of the neguard block: the inverter chain on the project's own SITE, LEF,
+# Liberty and GDS, with no kit cell. block/flow.py sets the NG_* variables (all inputs of one run folder).
+export DESIGN_NAME     = ng_chain
+export PLATFORM        = ihp-sg13g2
+
+# Structural netlist straight in: no Yosys, no ABC.
+export SYNTH_NETLIST_FILES := $(NG_RUN)/ng_chain.v
+export SDC_FILE            := $(NG_RUN)/ng_chain.sdc
+
+# Our cells only (nothing of the kit's sg13g2_stdcell: its LEF, Liberty and GDS are replaced, not added to).
+export SC_LEF      := $(NG_LEF)
+export LIB_FILES   := $(NG_LIB_TYP)
+export GDS_FILES   := $(NG_GDS)
+export FILL_CELLS  := ng_hv_fill_1
+override export PLACE_SITE = neguard_hv_site
+# No tie, buffer or clock-gate cell exists in the library: the steps that would use one are switched off below,
+# and the kit names the platform sets here can never be instantiated (their LEF is not read).
+override export MATCH_CELL_FOOTPRINT = 0
+
+# The platform's helpers replaced by ours: taps (none: every cell rings itself with tap loops), tracks (per the
+# tech LEF), power grid (Metal1 followpins + Metal4 straps tying the rails), RC (the spec's typ pair).
+export TAPCELL_TCL           := $(NG_SRC)/orfs/tapcell.tcl
+export MAKE_TRACKS           := $(NG_SRC)/orfs/make_tracks.tcl
+export PDN_TCL               := $(NG_SRC)/orfs/pdn.tcl
+export LAYER_PARASITICS_FILE := $(NG_RUN)/setRC_typ.tcl
+
+# Floorplan from flow.py (um): rows of whole sites, margins that hold the NWell and tap overhangs.
+export DIE_AREA  := $(NG_DIE_AREA)
+export CORE_AREA := $(NG_CORE_AREA)
+export MIN_ROUTING_LAYER = Metal2
+export MAX_ROUTING_LAYER = Metal5
+
+# Keep OpenROAD from changing the netlist: no port buffers, no timing-driven placement (it removes and adds
+# buffers), remove_buffers instead of repair_timing at floorplan (it finds no buffer, and every instance is
+# dont_touch), no resizer repair, no CTS repair, no tie-fanout repair, no power recovery, no incremental repair.
+export PRE_FLOORPLAN_TCL      := $(NG_SRC)/orfs/pre_floorplan.tcl
+export PRE_RESIZE_TCL         := $(NG_SRC)/orfs/pre_resize.tcl
+export PRE_CTS_TCL            := $(NG_SRC)/orfs/pre_cts.tcl
+export DONT_BUFFER_PORTS       = 1
+export GPL_TIMING_DRIVEN       = 0
+export SKIP_REPAIR_TIE_FANOUT  = 1
+export SKIP_CTS_REPAIR_TIMING  = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP          = 1
+export RECOVER_POWER           = 0
+export REMOVE_ABC_BUFFERS      = 1
+
+export PLACE_DENSITY  = 0.60
+export OR_SEED        = 1
+export PWR_NETS_VOLTAGES := VDD $(NG_VDD_TYP)
+export GND_NETS_VOLTAGES := VSS 0.0

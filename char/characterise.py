@@ -1,0 +1,272 @@
+"""NLDM characterisation of the library's cells with ngspice at one spec corner.
+
+Deck structure (one deck per input transition; gate 7's independent bench is built differently on purpose):
+each deck holds one copy of the cell per output load (7 copies), every copy with its own input source and its
+own VDD source, so that delay, output transition, supply energy and input charge of every (transition, load)
+point come out of one transient. The input is a linear ramp whose 20-80 % time is the table's input transition
+(full swing in transition / 0.6). Waveforms are read from the raw file and measured here in Python:
+
+  cell_rise/fall      50 % of the input to 50 % of the output (delay_threshold_pct)
+  rise/fall_transition 20-80 % (slew_threshold_pct) of the output
+  rise/fall_power     energy from VDD over the edge (edge start until the next edge), minus C_load * VDD^2 on
+                      a rising output (that part is the load's switching energy, which STA adds itself as
+                      0.5 C V^2 per transition), minus the leakage energy over the window. Units pJ (pF * V^2).
+  rise/fall_capacitance charge into the input during the input ramp / VDD, at REF_POINT of the tables (over
+                      the whole edge the charge is a state function and rise equals fall; during the ramp
+                      the Miller charge makes them differ, as a driver sees it); capacitance = the larger
+  leakage_power       static power at DC for each input state, from the supply and the input (gate leakage)
+                      (pW); cell_leakage_power is the MAX over states
+  function, timing_sense  read from the DC levels and from the direction the output moves
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+from common import kit, paths, spec
+
+from . import cells as cellinfo
+from . import netlist as netlist_mod
+from . import ngspice
+
+# Table indices (ns, pF). Input transitions up to the spec's default_max_transition (3.0 ns) and loads up to its
+# default_max_capacitance (0.3 pF): a 3.3 V thick-oxide x1 inverter drives 5-50 fF in normal use, so the load
+# index is dense at the low end. The last values are asserted equal to the spec in index_transition/index_load.
+_TRANSITION = [0.02, 0.06, 0.15, 0.35, 0.8, 1.6]
+_LOAD = [0.001, 0.005, 0.015, 0.035, 0.075, 0.15]
+# (index_1, index_2) positions of the point where the input capacitance is quoted.
+REF_POINT = (2, 2)
+# 20-80 % of a linear ramp is 60 % of its full swing time.
+RAMP_FULL_PER_SLEW = 1.0 / 0.6
+# largest transient step (ns)
+TMAX_NS = 0.01
+
+
+def index_transition():
+    return _TRANSITION + [float(spec.load()["liberty"]["default_max_transition"])]
+
+
+def index_load():
+    return _LOAD + [float(spec.load()["liberty"]["default_max_capacitance"])]
+
+
+def thresholds():
+    lib = spec.load()["liberty"]
+    lo, hi = lib["slew_threshold_pct"]
+    return lib["delay_threshold_pct"] / 100.0, lo / 100.0, hi / 100.0
+
+
+def preamble(c: dict) -> str:
+    """Model and corner lines of a deck for spec corner c (common.spec.corner())."""
+    return (f".lib cornerMOShv.lib {c['mos']}\n"
+            f".lib cornerRES.lib {c['res']}\n"
+            f".temp {c['temp']}\n"
+            f".options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-17\n")
+
+
+def crossing(t, v, level, rising: bool, after: float) -> float:
+    """First time after `after` at which v crosses level in the given direction (linear interpolation)."""
+    i0 = int(np.searchsorted(t, after))
+    seg = v[i0:]
+    if rising:
+        idx = np.nonzero((seg[:-1] < level) & (seg[1:] >= level))[0]
+    else:
+        idx = np.nonzero((seg[:-1] > level) & (seg[1:] <= level))[0]
+    if idx.size == 0:
+        return math.nan
+    k = i0 + idx[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def integral(t, y, t0, t1) -> float:
+    """Trapezoidal integral of y over [t0, t1] (interpolating the ends)."""
+    m = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[m], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2.0)
+
+
+class Corner:
+    """Characterises every cell at one spec corner into a run folder."""
+
+    def __init__(self, name: str, run: Path, source: str = ""):
+        self.c = spec.corner(name)
+        self.name = name
+        self.vdd = float(self.c["vdd"])
+        self.run = Path(run)
+        self.source = source or netlist_mod.SOURCE
+        self.nets = {cell: netlist_mod.load(cell, self.c["r"], self.c["c"], self.source) for cell in cellinfo.CELLS}
+
+    # ---- timing and power tables --------------------------------------------------------------------------
+    def _edge_times(self, slew):
+        ramp = slew * RAMP_FULL_PER_SLEW
+        settle = 40.0 + 8 * ramp                  # ns; the slowest output (0.3 pF, slow corner) settles in < 30
+        t1 = 0.2
+        t2 = t1 + ramp + settle
+        tend = t2 + ramp + settle
+        return ramp, t1, t2, tend
+
+    def _table_deck(self, cell, slew, loads):
+        net = self.nets[cell]
+        ramp, t1, t2, tend = self._edge_times(slew)
+        inp, out = cellinfo.CELLS[cell]["inputs"][0], cellinfo.CELLS[cell]["outputs"][0]
+        v = self.vdd
+        lines = [f"* {cell} {self.name}: input transition {slew} ns, one copy per load", preamble(self.c),
+                 net.text]
+        save = []
+        for k, cl in enumerate(loads):
+            lines += [f"Vdd{k} vdd{k} 0 {v}",
+                      f"Vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp}n {v} {t2}n {v} {t2 + ramp}n 0)",
+                      net.instance(f"dut{k}", {inp: f"in{k}", out: f"out{k}", cellinfo.POWER: f"vdd{k}",
+                                               cellinfo.GROUND: "0"}),
+                      f"Cload{k} out{k} 0 {cl}p"]
+            save += [f"v(out{k})", f"i(vdd{k})", f"i(vin{k})"]
+        # gear, not trap: trap rings in the supply currents and the energies then drift by tens of %;
+        # a 10 ps step cap keeps 20-80 % times of the fastest outputs (~20 ps) within 0.3 % of a 0.5 ps run
+        lines += [".control", "set filetype=binary", f"save v(in0) {' '.join(save)}",
+                  f"tran 1p {tend}n 0 {TMAX_NS}n", "write tran.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def _measure_table(self, cell, slew, loads, raw):
+        ramp, t1, t2, tend = self._edge_times(slew)
+        d, lo, hi = thresholds()
+        v = self.vdd
+        t = raw["time"] * 1e9                                # ns
+        tin_r = t1 + ramp * d                                 # input 50 % on its rising edge (exact: PWL)
+        tin_f = t2 + ramp * (1 - d)
+        rows = []
+        for k, cl in enumerate(loads):
+            y = raw[f"v(out{k})"]
+            idd = -raw[f"i(vdd{k})"]                          # current delivered by the supply (A)
+            iin = -raw[f"i(vin{k})"]                          # current into the cell's input (A)
+            # the output must have settled before each next edge, else the window was too short
+            for te, want in ((t2, None), (tend, None)):
+                vy = float(np.interp(te, t, y))
+                if min(abs(vy), abs(vy - v)) > 0.005 * v:
+                    raise ngspice.SpiceError(f"{self.run}: {cell} load {cl} pF slew {slew} ns: output at "
+                                             f"{vy:.3f} V at {te:.1f} ns, not settled")
+            y_after_rise = float(np.interp(t2, t, y))
+            out_falls_on_rise = y_after_rise < v / 2
+            # edge 1: input rises; edge 2: input falls
+            res = {"out_falls_on_input_rise": out_falls_on_rise}
+            for edge, (ts, te, tin) in (("in_rise", (t1, t2, tin_r)), ("in_fall", (t2, tend, tin_f))):
+                out_rising = (edge == "in_fall") == out_falls_on_rise
+                t50 = crossing(t, y, d * v, out_rising, ts)
+                tlo = crossing(t, y, lo * v if out_rising else hi * v, out_rising, ts)
+                thi = crossing(t, y, hi * v if out_rising else lo * v, out_rising, ts)
+                if any(math.isnan(x) for x in (t50, tlo, thi)):
+                    raise ngspice.SpiceError(f"{self.run}: {cell} slew {slew} load {cl}: output did not cross "
+                                             f"its thresholds on {edge}")
+                e_supply = v * integral(t, idd, ts, te) * 1e-9   # J
+                leak = v * float(np.interp(ts - 0.01, t, idd))     # W, static just before the edge
+                e = e_supply - leak * (te - ts) * 1e-9
+                if out_rising:
+                    e -= cl * 1e-12 * v * v
+                q_in = integral(t, iin, ts, ts + ramp) * 1e-9      # C, over the input ramp only
+                res[edge] = {"delay": t50 - tin, "transition": thi - tlo, "energy_pJ": e * 1e12,
+                             "cin_pF": abs(q_in) / v * 1e12, "out_rising": out_rising}
+            rows.append(res)
+        return rows
+
+    def tables(self, cell):
+        """All 7x7 tables of a one-input cell: {'cell_rise': [[...]], ..., 'rise_cap', 'fall_cap', 'sense'}."""
+        ins = cellinfo.CELLS[cell]["inputs"]
+        if len(ins) != 1 or len(cellinfo.CELLS[cell]["outputs"]) != 1:
+            raise NotImplementedError(f"char: {cell}: only one-input, one-output cells are characterised so far "
+                                      f"(side-input states are not written yet)")
+        slews, loads = index_transition(), index_load()
+        decks = [(self._table_deck(cell, s, loads), self.run / f"{cell}_tab{i}") for i, s in enumerate(slews)]
+        ngspice.run_many(decks)
+        grid = [self._measure_table(cell, s, loads, ngspice.read_raw(self.run / f"{cell}_tab{i}" / "tran.raw"))
+                for i, s in enumerate(slews)]
+        senses = {r["out_falls_on_input_rise"] for row in grid for r in row}
+        if len(senses) != 1:
+            raise ngspice.SpiceError(f"{self.run}: {cell}: output direction differs between table points")
+        negative = senses.pop()
+        out = {"sense": "negative_unate" if negative else "positive_unate", "index_1": slews, "index_2": loads}
+        # output rises on the input edge that is the opposite of the output for a negative-unate arc
+        rise_edge = "in_fall" if negative else "in_rise"
+        fall_edge = "in_rise" if negative else "in_fall"
+        for name, edge, key in (("cell_rise", rise_edge, "delay"), ("cell_fall", fall_edge, "delay"),
+                                ("rise_transition", rise_edge, "transition"),
+                                ("fall_transition", fall_edge, "transition"),
+                                ("rise_power", rise_edge, "energy_pJ"), ("fall_power", fall_edge, "energy_pJ")):
+            out[name] = [[grid[i][j][edge][key] for j in range(len(loads))] for i in range(len(slews))]
+        i, j = REF_POINT
+        out["rise_capacitance"] = grid[i][j]["in_rise"]["cin_pF"]
+        out["fall_capacitance"] = grid[i][j]["in_fall"]["cin_pF"]
+        out["cin_table"] = {e: [[grid[a][b][e]["cin_pF"] for b in range(len(loads))] for a in range(len(slews))]
+                            for e in ("in_rise", "in_fall")}
+        return out
+
+    # ---- DC: function and leakage -------------------------------------------------------------------------
+    def dc(self, cell):
+        """{'function': '!A', 'leakage': {'!A': pW, 'A': pW}} from one .op per input state."""
+        net = netlist_mod.dc_view(self.nets[cell])
+        ins, outs = cellinfo.CELLS[cell]["inputs"], cellinfo.CELLS[cell]["outputs"]
+        if net.devices == 0:
+            return {"function": None, "leakage": {}, "no_devices": True}
+        if len(ins) != 1:
+            raise NotImplementedError(f"char: {cell}: DC states of multi-input cells are not written yet")
+        v = self.vdd
+        lines = [f"* {cell} {self.name}: DC state per copy", preamble(self.c), net.text]
+        states = [("!" + ins[0], 0.0), (ins[0], v)]
+        for k, (_, vin) in enumerate(states):
+            nodes = {ins[0]: f"in{k}", cellinfo.POWER: f"vdd{k}", cellinfo.GROUND: "0"}
+            nodes.update({o: f"out{k}_{o}" for o in outs})
+            lines += [f"Vdd{k} vdd{k} 0 {v}", f"Vin{k} in{k} 0 {vin}", net.instance(f"dut{k}", nodes)]
+        lines += [".control", "op"]
+        for k in range(len(states)):
+            lines += [f"print i(vdd{k})", f"print i(vin{k})"] + [f"print v(out{k}_{o})" for o in outs]
+        lines += [".endc", ".end"]
+        log = ngspice.run("\n".join(lines) + "\n", self.run / f"{cell}_dc")
+        vals = ngspice.measures(log)
+        leak, truth = {}, []
+        for k, (when, vin) in enumerate(states):
+            # static power from every source: the supply and the input (gate leakage), pW
+            leak[when] = -(vals[f"i(vdd{k})"] * v + vals[f"i(vin{k})"] * vin) * 1e12
+            y = vals[f"v(out{k}_{outs[0].lower()})"]
+            if min(y, v - y) > 0.1 * v:
+                raise ngspice.SpiceError(f"{self.run}: {cell}: output {y:.3f} V in state {when} is not a logic level")
+            truth.append(y > v / 2)
+        if truth == [True, False]:
+            func = f"!{ins[0]}"
+        elif truth == [False, True]:
+            func = ins[0]
+        else:
+            raise ngspice.SpiceError(f"{self.run}: {cell}: output does not depend on {ins[0]} (truth {truth})")
+        return {"function": func, "leakage": leak, "no_devices": False}
+
+
+def area_um2(cell: str, gds: Path) -> float:
+    """Cell area from its prBoundary (189/4 in the kit's layer table) in the library GDS."""
+    import klayout.db as db
+    from common import layers
+    if not Path(gds).exists():
+        raise FileNotFoundError(f"{gds}: missing (run `make cells`)")
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(cell):
+        raise KeyError(f"{gds}: no cell {cell}")
+    li = ly.find_layer(*layers.gds("prBoundary.boundary"))
+    if li is None:
+        raise KeyError(f"{gds}: no prBoundary shapes at all")
+    box = ly.cell(cell).dbbox_per_layer(li)
+    if box.empty():
+        raise KeyError(f"{gds}: cell {cell} has no prBoundary")
+    return round(box.width() * box.height(), 6)
+
+
+def characterise(corner: str, run: Path, gds: Path = None, source: str = "") -> dict:
+    """Everything the Liberty writer needs for one corner."""
+    gds = Path(gds or paths.LIB_GDS)
+    kit.kit_root()
+    cor = Corner(corner, run, source)
+    out = {"corner": corner, "spec": cor.c, "source": cor.source,
+           "netlists": {c: str(n.path) for c, n in cor.nets.items()}, "cells": {}}
+    for cell in cellinfo.CELLS:
+        d = {"area": area_um2(cell, gds), "dc": cor.dc(cell)}
+        if not cellinfo.is_filler(cell):
+            d["tables"] = cor.tables(cell)
+        out["cells"][cell] = d
+    return out

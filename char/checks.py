@@ -1,0 +1,421 @@
+"""The judging functions of gate 6 (lib-check) and gate 7 (indep), kept apart from the tests so that the
+tests can run them on damaged copies. Every function returns a list of problems (empty = pass); each problem
+names the file, the cell/arc/table and the point.
+"""
+import math
+import re
+import subprocess
+from functools import lru_cache
+from pathlib import Path
+
+from common import kit, paths, spec
+
+from . import cells as cellinfo
+from . import characterise as charz
+from . import indep
+from . import liberty as L
+from . import netlist as netlist_mod
+from . import ngspice
+
+# Gate 7 tolerances (relative, absolute in the Liberty's units: ns, pJ, pF, pW). Both benches agree within
+# ~0.5 % on this cell; these are 6x that and far inside a factor of 2 or a swapped edge (rise and fall differ
+# by 5-15 % at most points; where they are closer, the order is asserted instead, see compare_indep).
+TOL7 = {"delay": (0.03, 0.001), "transition": (0.03, 0.001), "power": (0.05, 0.001),
+        "capacitance": (0.02, 0.0), "leakage": (0.05, 1e-4)}
+KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
+        "fall_transition": "transition", "rise_power": "power", "fall_power": "power"}
+PAIRS = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power")]
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def within(ref: float, got: float, rel: float, abs_: float = 0.0) -> bool:
+    """|got - ref| <= rel * |ref|, or <= abs_ (the looser of the two)."""
+    return abs(got - ref) <= max(rel * abs(ref), abs_) + 1e-15
+
+
+# ------------------------------------------------------------------------------------------------- gate 6
+def regen_tolerance():
+    t = spec.load()["tolerances"]["liberty_regen"]
+    return float(t["rel"]), float(t["abs_ns"])
+
+
+def _numbers(s: str):
+    out = []
+    for tok in re.split(r"[\s,]+", s.strip()):
+        try:
+            out.append(float(tok))
+        except ValueError:
+            return None
+    return out
+
+
+def compare(committed: Path, regenerated: Path, rel: float = None, abs_ns: float = None) -> list:
+    """Gate 6: every figure of the regenerated Liberty within rel of the committed one (or within abs_ns for
+    figures in time units: the delay and transition tables), every non-numeric attribute equal, the same
+    groups in the same order."""
+    if rel is None or abs_ns is None:
+        r, a = regen_tolerance()
+        rel = r if rel is None else rel
+        abs_ns = a if abs_ns is None else abs_ns
+    probs = []
+    try:
+        ca, ra = L.parse(committed), L.parse(regenerated)
+    except (L.LibertyError, OSError) as e:
+        return [str(e)]
+    tu = ca.attr("time_unit")
+    abs_t = abs_ns * 1e-9 / _time_unit_s(tu) if tu else 0.0
+
+    def walk(cg: L.Group, rg: L.Group, where: str, timed: bool):
+        ci, ri = cg.items, rg.items
+        if len(ci) != len(ri):
+            probs.append(f"{regenerated}: {where}: {len(ri)} entries, committed {committed} has {len(ci)}")
+        for c_it, r_it in zip(ci, ri):
+            if isinstance(c_it, L.Group) or isinstance(r_it, L.Group):
+                if not (isinstance(c_it, L.Group) and isinstance(r_it, L.Group)) or \
+                        (c_it.kind, c_it.args) != (r_it.kind, r_it.args):
+                    probs.append(f"{regenerated}:{getattr(r_it, 'line', r_it[-1] if isinstance(r_it, tuple) else '?')}:"
+                                 f" {where}: group differs from the committed one")
+                    continue
+                walk(c_it, r_it, f"{where}/{c_it.kind}({','.join(c_it.args)})",
+                     timed or c_it.kind in TIME_TABLES)
+                continue
+            kind_c, name_c, val_c, _ = c_it
+            kind_r, name_r, val_r, line_r = r_it
+            if (kind_c, name_c) != (kind_r, name_r):
+                probs.append(f"{regenerated}:{line_r}: {where}: {name_r} where the committed file has {name_c}")
+                continue
+            cv = val_c if kind_c == "attr" else list(val_c)
+            rv = val_r if kind_r == "attr" else list(val_r)
+            cs = [cv] if isinstance(cv, str) else cv
+            rs = [rv] if isinstance(rv, str) else rv
+            if len(cs) != len(rs):
+                probs.append(f"{regenerated}:{line_r}: {where}/{name_r}: {len(rs)} values, committed {len(cs)}")
+                continue
+            for k, (a, b) in enumerate(zip(cs, rs)):
+                na, nb = _numbers(a), _numbers(b)
+                if na is None or nb is None:
+                    if a != b:
+                        probs.append(f"{regenerated}:{line_r}: {where}/{name_r}: {b!r}, committed {a!r}")
+                    continue
+                if len(na) != len(nb):
+                    probs.append(f"{regenerated}:{line_r}: {where}/{name_r}[{k}]: {len(nb)} numbers, committed "
+                                 f"{len(na)}")
+                    continue
+                for m, (x, y) in enumerate(zip(na, nb)):
+                    if not within(x, y, rel, abs_t if timed and name_r == "values" else 0.0):
+                        probs.append(f"{regenerated}:{line_r}: {where}/{name_r} row {k} item {m}: {y:g} vs "
+                                     f"committed {x:g} ({100 * (y - x) / x if x else math.inf:+.2f} %)")
+
+    walk(ca, ra, f"library({','.join(ca.args)})", False)
+    return probs
+
+
+def _time_unit_s(tu: str) -> float:
+    from .write_liberty import unit_value
+    return unit_value(tu, "s")
+
+
+def sta_problems(lib_path: Path, run: Path) -> list:
+    """OpenSTA must read the file without a warning or an error."""
+    run.mkdir(parents=True, exist_ok=True)
+    tcl = run / "read.tcl"
+    tcl.write_text(f"read_liberty {{{Path(lib_path).resolve()}}}\nputs \"neguard-sta-read-ok\"\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                       timeout=120)
+    out = p.stdout + p.stderr
+    (run / "sta.out").write_text(out)
+    bad = [ln for ln in out.splitlines() if re.search(r"\b(warning|error)\b", ln, flags=re.I)]
+    if p.returncode != 0 or "neguard-sta-read-ok" not in out or bad:
+        return [f"{lib_path}: OpenSTA: " + ("; ".join(bad[:5]) or f"exit {p.returncode}, no read confirmation")]
+    return []
+
+
+def resim_tolerance():
+    t = spec.load()["tolerances"]["arc_resim"]
+    return float(t["rel"]), float(t["abs_ns"])
+
+
+def resim_problem(what: str, table_value: float, sim_value: float, rel: float = None, abs_ns: float = None):
+    """None when the re-simulated value is within rel or abs_ns (whichever is larger) of the table value."""
+    r, a = resim_tolerance()
+    rel = r if rel is None else rel
+    abs_ns = a if abs_ns is None else abs_ns
+    if within(table_value, sim_value, rel, abs_ns):
+        return None
+    return (f"{what}: table (bilinear) {table_value:.5g} ns, re-simulated {sim_value:.5g} ns "
+            f"({100 * (sim_value - table_value) / table_value:+.2f} %; limit {100 * rel:g} % or {abs_ns * 1e3:g} ps)")
+
+
+def offgrid_point(t: L.Table):
+    """Midway between index_1[3] and [4] and between index_2[3] and [4]: on no grid line of either axis."""
+    return 0.5 * (t.index_1[3] + t.index_1[4]), 0.5 * (t.index_2[3] + t.index_2[4])
+
+
+def resim(lib_path: Path, corner: str, run: Path, cell: str = "ng_hv_inv_1") -> list:
+    """Gate 6's arc re-simulation: the A->Y arc of `cell` at an off-grid point, by the independent bench."""
+    lib = L.parse(lib_path)
+    out = cellinfo.CELLS[cell]["outputs"][0]
+    inp = cellinfo.CELLS[cell]["inputs"][0]
+    a = L.arc(lib, cell, out, inp)
+    tabs = {k: L.table(a.group(k), lib) for k in TIME_TABLES}
+    x, y = offgrid_point(tabs["cell_rise"])
+    t = indep.ours(cell, corner)
+    sense = indep.dc(t, run / "dc")["sense"]
+    sim = indep.arc(t, x, y, run / "arc", sense)
+    probs = []
+    for k in TIME_TABLES:
+        p = resim_problem(f"{lib_path}: {cell} {k} at {x:g} ns, {y:g} pF", tabs[k].at(x, y), sim[k])
+        if p:
+            probs.append(p)
+    return probs
+
+
+def gate6(committed: Path, regenerated: Path, corner: str, run: Path) -> list:
+    """The whole of gate 6 for one corner."""
+    probs = compare(committed, regenerated)
+    probs += sta_problems(committed, run / "sta_committed")
+    probs += sta_problems(regenerated, run / "sta_regenerated")
+    probs += resim(committed, corner, run / "resim")
+    return probs
+
+
+# ------------------------------------------------------------------------------------------------- gate 7
+@lru_cache(maxsize=None)
+def measure(corner: str, cell: str = "ng_hv_inv_1", lib_path: str = "") -> dict:
+    """Independent measurements of `cell` at `corner` at every grid point of the committed Liberty's tables
+    (build/run/indep/<corner>/). Cached for the session: damage tests re-judge copies against the same data."""
+    lib = L.parse(lib_path or paths.liberty(corner))
+    inp, out = cellinfo.CELLS[cell]["inputs"][0], cellinfo.CELLS[cell]["outputs"][0]
+    t0 = L.table(L.arc(lib, cell, out, inp).group("cell_rise"), lib)
+    run = paths.run_dir("indep", corner, cell)
+    tgt = indep.ours(cell, corner)
+    d = indep.dc(tgt, run / "dc")
+    pts = [(i, j) for i in range(len(t0.index_1)) for j in range(len(t0.index_2))]
+    decks = {}
+
+    def one(ij):
+        i, j = ij
+        return ij, indep.arc(tgt, t0.index_1[i], t0.index_2[j], run / f"p{i}_{j}", d["sense"])
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=ngspice.jobs()) as pool:
+        for ij, r in pool.map(one, pts):
+            decks[ij] = r
+    return {"dc": d, "points": decks, "index_1": t0.index_1, "index_2": t0.index_2, "run": str(run)}
+
+
+def filler_devices(cell: str) -> int:
+    """Device lines in the filler's netlist, counted here (not by the characteriser)."""
+    lines, _ = indep._subckt_text(netlist_mod.source_path(cell), cell)
+    return sum(1 for s in lines if s[:1].upper() in "MXQDJ" and not s.lower().startswith(".subckt"))
+
+
+def compare_indep(lib_path: Path, corner: str, meas: dict, cell: str = "ng_hv_inv_1") -> list:
+    """Gate 7 for one corner: every Liberty entry type of `cell` against the independent measurements."""
+    probs = []
+    lib = L.parse(lib_path)
+    c = spec.corner(corner)
+    # the file is the corner it claims to be
+    for attr, want in (("nom_voltage", c["vdd"]), ("nom_temperature", c["temp"])):
+        if not within(float(want), lib.num(attr), 1e-6, 1e-9):
+            probs.append(f"{lib_path}: {attr} {lib.num(attr)} but the spec's {corner} corner is {want}")
+    cg = lib.cell(cell)
+    inp, out = cellinfo.CELLS[cell]["inputs"][0], cellinfo.CELLS[cell]["outputs"][0]
+    d = meas["dc"]
+    pin = cg.group("pin", out)
+    if pin.attr("function", "").replace(" ", "") not in (d["function"], f"({d['function']})"):
+        probs.append(f"{lib_path}: {cell}.{out} function {pin.attr('function')!r}, measured {d['function']!r}")
+    a = L.arc(lib, cell, out, inp)
+    sense = a.attr("timing_sense")
+    seen = {r["sense"] for r in meas["points"].values()}
+    if sense != d["sense"] or seen != {d["sense"]}:
+        probs.append(f"{lib_path}: {cell} {inp}->{out} timing_sense {sense}, measured {d['sense']} (DC) and "
+                     f"{sorted(seen)} (transient)")
+    p = L.internal_power(lib, cell, out, inp)
+    tabs = {k: L.table(a.group(k), lib) for k in TIME_TABLES}
+    tabs.update({k: L.table(p.group(k), lib) for k in ("rise_power", "fall_power")})
+    for k, t in tabs.items():
+        if t.index_1 != meas["index_1"] or t.index_2 != meas["index_2"]:
+            probs.append(f"{lib_path}: {cell} {k}: indices differ from the measured grid")
+            continue
+        rel, ab = TOL7[KIND[k]]
+        for (i, j), r in sorted(meas["points"].items()):
+            if not within(r[k], t.values[i][j], rel, ab):
+                probs.append(f"{lib_path}: {cell} {k}[{i}][{j}] ({t.index_1[i]:g} ns, {t.index_2[j]:g} pF): "
+                             f"{t.values[i][j]:.5g}, independent {r[k]:.5g}")
+    # order of each rise/fall pair wherever the independent bench tells them apart by more than the tolerance
+    for kr, kf in PAIRS:
+        rel, ab = TOL7[KIND[kr]]
+        for (i, j), r in sorted(meas["points"].items()):
+            gap = r[kr] - r[kf]
+            if abs(gap) > 2 * max(rel * max(abs(r[kr]), abs(r[kf])), ab):
+                lib_gap = tabs[kr].values[i][j] - tabs[kf].values[i][j]
+                if lib_gap * gap <= 0:
+                    probs.append(f"{lib_path}: {cell} {kr} vs {kf} at [{i}][{j}]: Liberty order "
+                                 f"{'>' if lib_gap > 0 else '<='}, independent {'>' if gap > 0 else '<'}")
+    # input capacitance at the characteriser's quoted point, pin capacitance = the larger of the two
+    ap = cg.group("pin", inp)
+    ri, rj = charz.REF_POINT
+    ref = meas["points"][(ri, rj)]
+    rel, ab = TOL7["capacitance"]
+    cap = {k: float(ap.attr(k)) for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
+    for k in ("rise_capacitance", "fall_capacitance"):
+        if not within(ref[k], cap[k], rel, ab):
+            probs.append(f"{lib_path}: {cell}.{inp} {k} {cap[k]:.5g}, independent {ref[k]:.5g}")
+    big = max(ref["rise_capacitance"], ref["fall_capacitance"])
+    if not within(big, cap["capacitance"], rel, ab):
+        probs.append(f"{lib_path}: {cell}.{inp} capacitance {cap['capacitance']:.5g}, independent larger of "
+                     f"rise/fall {big:.5g}")
+    if cap["capacitance"] < max(cap["rise_capacitance"], cap["fall_capacitance"]):
+        probs.append(f"{lib_path}: {cell}.{inp} capacitance {cap['capacitance']:.5g} is below the larger of its "
+                     f"rise/fall capacitance")
+    gap = ref["rise_capacitance"] - ref["fall_capacitance"]
+    if abs(gap) > 2 * rel * big and (cap["rise_capacitance"] - cap["fall_capacitance"]) * gap <= 0:
+        probs.append(f"{lib_path}: {cell}.{inp} rise/fall capacitance order differs from the independent one")
+    # leakage per state and the cell's worst state
+    rel, ab = TOL7["leakage"]
+    states = {g.attr("when"): float(g.attr("value")) for g in cg.groups("leakage_power")}
+    if set(states) != set(d["leakage"]):
+        probs.append(f"{lib_path}: {cell} leakage states {sorted(states)}, measured {sorted(d['leakage'])}")
+    for w, v in states.items():
+        if w in d["leakage"] and not within(d["leakage"][w], v, rel, ab):
+            probs.append(f"{lib_path}: {cell} leakage_power when {w}: {v:.5g} pW, independent "
+                         f"{d['leakage'][w]:.5g}")
+    worst = max(d["leakage"].values())
+    if not within(worst, cg.num("cell_leakage_power"), rel, ab):
+        probs.append(f"{lib_path}: {cell} cell_leakage_power {cg.num('cell_leakage_power'):.5g} pW, independent "
+                     f"worst state {worst:.5g}")
+    # the filler: no devices in its netlist, so no leakage
+    for f in (x for x in cellinfo.CELLS if cellinfo.is_filler(x)):
+        n = filler_devices(f)
+        lk = lib.cell(f).num("cell_leakage_power")
+        if n or lk != 0:
+            probs.append(f"{lib_path}: {f}: {n} devices in its netlist, cell_leakage_power {lk}")
+    return probs
+
+
+# ------------------------------------------------------------------------------------- gate 7: the report
+# Our figures: 5 % on the delays and energies (the report interpolates our tables at the kit's index values),
+# tighter where no interpolation is involved. The kit's Liberty figures were characterised by IHP from its
+# extracted layouts, while the only netlist of sg13g2_inv_1 in the kit is the schematic: they measured 2-10 %
+# apart here, hence 15 %, still far inside a factor of 2; the rise/fall order is asserted as well. The kit's
+# input capacitance came out 2.4 % below our bench, while its smaller (fall) capacitance is 5.8 % below: 4 %
+# tells the larger from the smaller (min for max).
+TOL_REPORT = {"ours": {"cin": (0.02, 0), "delay": (0.05, 0.001), "energy": (0.05, 0.001), "leakage": (0.05, 1e-4),
+                       "fo4": (0.03, 0), "area": (0, 1e-4), "tracks": (0, 1e-6)},
+              "kit": {"cin": (0.04, 0), "delay": (0.15, 0), "energy": (0.15, 0), "leakage": (0.15, 0),
+                      "fo4": (0.03, 0), "area": (0, 1e-4), "tracks": (0, 1e-6)}}
+
+
+def _lef_size(text: str, kind: str, name: str):
+    m = re.search(rf"\b{kind}\s+{re.escape(name)}\b.*?\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, flags=re.S)
+    if not m:
+        raise ValueError(f"LEF: no {kind} {name} with a SIZE")
+    return float(m.group(1)), float(m.group(2))
+
+
+def _kit_gds_height(cell: str) -> float:
+    import klayout.db as db
+    from common import layers
+    ly = db.Layout()
+    ly.read(str(kit.stdcell("gds", "sg13g2_stdcell.gds")))
+    li = ly.find_layer(*layers.gds("prBoundary.boundary"))
+    return ly.cell(cell).dbbox_per_layer(li).height()
+
+
+@lru_cache(maxsize=None)
+def measure_report() -> dict:
+    """Independent figures for every row of the report (build/run/indep/report/)."""
+    from . import report as R
+    run = paths.run_dir("indep", "report")
+    kl = R.kit_lib()
+    ol = L.parse(paths.liberty("typ"))
+    ours_t = indep.ours(R.OURS, "typ")
+    kit_t = indep.kit_inv(R.kit_header(kl))
+    out = {}
+    for side, t, lib, cell in (("ours", ours_t, ol, R.OURS), ("kit", kit_t, kl, R.KITS)):
+        d = indep.dc(t, run / side / "dc")
+        ktab = R.arc_tables(kl, R.KITS)["cell_rise"]
+        pts = [(ktab.index_1[i], ktab.index_2[j]) for i, j in R.KIT_POINTS]
+        arcs = [indep.arc(t, x, y, run / side / f"p{n}", d["sense"]) for n, (x, y) in enumerate(pts, 1)]
+        # capacitance where each library quotes it: ours at REF_POINT, the kit's at its first table point
+        otab = R.arc_tables(lib, cell)["cell_rise"]
+        ci, cj = charz.REF_POINT if side == "ours" else (0, 0)
+        capp = indep.arc(t, otab.index_1[ci], otab.index_2[cj], run / side / "cap", d["sense"])
+        fo4 = indep.ring_fo4(t, run / side / "ring", R.liberty_fo4(lib, cell))
+        out[side] = {"dc": d, "points": pts, "arcs": arcs, "fo4": fo4,
+                     "cin": max(capp["rise_capacitance"], capp["fall_capacitance"]),
+                     "leakage": max(d["leakage"].values())}
+    lef = paths.LEF
+    if not lef.exists():
+        raise FileNotFoundError(f"{lef}: missing (gate 5, `make lef`): our area and row height are checked on it")
+    ours_lef = lef.read_text()
+    kit_lef = kit.stdcell("lef", "sg13g2_stdcell.lef").read_text()
+    pitch = float(spec.load()["template"]["track_pitch"])
+    _, kit_pitch = R.lef_site_and_pitch()
+    w, h = _lef_size(ours_lef, "MACRO", R.OURS)
+    out["ours"]["area"] = w * h
+    out["ours"]["tracks"] = _lef_size(ours_lef, "SITE", "neguard_hv_site")[1] / pitch
+    w, h = _lef_size(kit_lef, "MACRO", R.KITS)
+    out["kit"]["area"] = w * h
+    out["kit"]["tracks"] = _kit_gds_height(R.KITS) / kit_pitch
+    return out
+
+
+def compare_report(text: str, m: dict) -> list:
+    """Every figure of the report against the independent measurements `m` (measure_report())."""
+    from . import report as R
+    rows = R.parse(text)
+    probs = []
+
+    def row(prefix):
+        hits = [k for k in rows if k.startswith(prefix)]
+        if len(hits) != 1:
+            probs.append(f"report: {len(hits)} rows start with {prefix!r}")
+            return None
+        return rows[hits[0]]
+
+    def check(label, got, want, kind, side):
+        rel, ab = TOL_REPORT[side][kind]
+        if not within(want, got, rel, ab):
+            probs.append(f"report: {label} ({side}): {got:.5g}, independent {want:.5g}")
+
+    sides = ("ours", "kit")
+    for prefix, kind, key, scale in (("cell area", "area", "area", 1), ("row height", "tracks", "tracks", 1),
+                                     ("input capacitance", "cin", "cin", 1e3), ("leakage", "leakage", "leakage", 1),
+                                     ("FO4 delay", "fo4", "fo4", 1e3)):
+        r = row(prefix)
+        if r:
+            for k, side in enumerate(sides):
+                check(prefix, r[k], m[side][key] * scale, kind, side)
+    for n in range(1, len(R.KIT_POINTS) + 1):
+        rr, rf, re_ = row(f"cell_rise at P{n}:"), row(f"cell_fall at P{n}:"), row(f"internal energy per output "
+                                                                                  f"cycle at P{n}:")
+        for k, side in enumerate(sides):
+            a = m[side]["arcs"][n - 1]
+            if rr:
+                check(f"cell_rise P{n}", rr[k], a["cell_rise"] * 1e3, "delay", side)
+            if rf:
+                check(f"cell_fall P{n}", rf[k], a["cell_fall"] * 1e3, "delay", side)
+            if rr and rf:
+                gap = a["cell_rise"] - a["cell_fall"]
+                if abs(gap) > 0.02 * max(a["cell_rise"], a["cell_fall"]) and (rr[k] - rf[k]) * gap <= 0:
+                    probs.append(f"report: P{n} ({side}): cell_rise/cell_fall order differs from the independent one")
+            if re_:
+                check(f"internal energy P{n}", re_[k], (a["rise_power"] + a["fall_power"]) * 1e3, "energy", side)
+    return probs
+
+
+def compare_report_regen(committed: str, regenerated: str, rel: float = 0.01) -> list:
+    """The committed report must be what `make reports` writes (same rows, figures within rel)."""
+    from . import report as R
+    a, b = R.parse(committed), R.parse(regenerated)
+    probs = []
+    if list(a) != list(b):
+        probs.append(f"report rows differ from a regenerated report: {sorted(set(a) ^ set(b))}")
+    for k in a:
+        if k in b:
+            for x, y in zip(a[k], b[k]):
+                if not within(y, x, rel):
+                    probs.append(f"report: {k}: committed {x:g}, regenerated {y:g}")
+    return probs

@@ -1,0 +1,232 @@
+"""Gate 7's INDEPENDENT ngspice benches (also gate 6's off-grid re-simulation and the report's cross-checks).
+
+Written apart from char/characterise.py on purpose, so that a bug there is not repeated here:
+  * its own corner lines, read straight from the spec (or, for the kit's cell, from the kit's Liberty header);
+  * its own netlist reading: the subcircuit is pasted as text, M devices renamed to X calls by a regex, and the
+    corner's rc factors applied as ngspice parameter expressions ({rc_r*<value>}), not by rewriting numbers;
+  * one cell per deck driven by a PULSE train (measurements on the SECOND period), every figure taken by
+    `.meas` statements inside the deck (TRIG/TARG, INTEG, FIND ... AT), not from waveforms in Python;
+  * input capacitance by integrating the input source's current over the input edge;
+  * leakage from a two-point `.dc` sweep of the input, not from `.op`;
+  * FO4 from a ring oscillator (period / (2 x stages)), where the report uses a driven chain.
+The only things shared with the characteriser are the netlist file choice (char/netlist.py SOURCE, the thing
+being characterised) and the ngspice runner.
+"""
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from common import kit, spec
+
+from . import netlist as netlist_mod
+from . import ngspice
+
+# 20-80 % of a linear ramp is 60 % of its 0-100 % time.
+FULL_OVER_2080 = 1 / 0.6
+
+
+@dataclass
+class Target:
+    """A cell as the independent bench sees it."""
+    cell: str
+    text: str            # subcircuit definition(s)
+    ports: list          # .subckt port order
+    models: str          # .lib / .temp / .param lines
+    vdd: float
+    inp: str = "A"
+    out: str = "Y"
+    power: str = "VDD"
+    ground: str = "VSS"
+
+    def inst(self, name, nodes):
+        m = {k.upper(): v for k, v in nodes.items()}
+        return f"X{name} " + " ".join(m[p.upper()] for p in self.ports) + f" {self.cell}"
+
+
+def _subckt_text(path: Path, cell: str):
+    """The .subckt block of `cell` (with '+' lines folded) and its port list, read independently."""
+    lines, keep, ports = [], False, None
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines and keep:
+            lines[-1] += " " + raw[1:]
+            continue
+        s = raw.strip()
+        head = s.split()
+        if head and head[0].lower() == ".subckt" and len(head) > 1 and head[1] == cell:
+            keep = True
+            ports = [p for p in head[2:] if "=" not in p]
+        if keep and s and not s.startswith("*"):
+            lines.append(s)
+        if keep and head and head[0].lower() == ".ends":
+            break
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt {cell}")
+    return lines, ports
+
+
+def shorted_for_dc(text: str, ports: list) -> str:
+    """Subcircuit text for DC: each parasitic R removed by renaming one of its nodes to the other everywhere
+    (a port name survives), every C dropped. Milliohm resistors otherwise leave ngspice's supply current
+    noisy far above a thick-oxide cell's femtoamp leakage."""
+    lines = text.splitlines()
+    portset = {p.upper() for p in ports}
+    while True:
+        r = next((k for k, s in enumerate(lines) if s[:1] in "Rr"), None)
+        if r is None:
+            break
+        _, n1, n2 = lines.pop(r).split()[:3]
+        if n1.upper() in portset and n2.upper() in portset and n1 != n2:
+            raise ValueError(f"R between ports {n1} and {n2}")
+        old, new = (n1, n2) if n2.upper() in portset else (n2, n1)
+        pat = re.compile(r"(?<=\s)" + re.escape(old) + r"(?=\s|$)")
+        lines = [s if s.lower().startswith(".subckt") else pat.sub(new, s) for s in lines]
+    return "\n".join(s for s in lines if s[:1] not in "Cc") + "\n"
+
+
+def ours(cell: str, corner: str, source: str = "") -> Target:
+    """Our cell at a spec corner, rc factors as parameters."""
+    c = spec.load()["corners"][corner]
+    rc = spec.load()["rc_corners"][c["rc"]]
+    path = netlist_mod.source_path(cell, source)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: missing")
+    lines, ports = _subckt_text(path, cell)
+    out = []
+    for s in lines:
+        s = re.sub(r"^[Mm]", "XM", s)                       # kit HV MOS are subcircuits in ngspice
+        m = re.match(r"^([RrCc]\S*)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", s)
+        if m and not s.lower().startswith((".subckt", ".ends")):
+            f = "rc_r" if m.group(1)[0] in "Rr" else "rc_c"
+            s = f"{m.group(1)} {m.group(2)} {m.group(3)} {{{f}*({m.group(4)})}}{m.group(5)}"
+        out.append(s)
+    models = (f".lib cornerMOShv.lib {c['mos']}\n.lib cornerRES.lib {c['res']}\n.temp {c['temp']}\n"
+              f".param rc_r={rc['r']} rc_c={rc['c']}\n")
+    return Target(cell, "\n".join(out) + "\n", ports, models, float(c["vdd"]))
+
+
+def kit_inv(kit_lib_header: dict) -> Target:
+    """The kit's sg13g2_inv_1 (schematic netlist from libs.ref/sg13g2_stdcell/spice) at the kit Liberty's
+    nominal voltage and temperature, with the typical LV MOS corner."""
+    path = kit.stdcell("spice", "sg13g2_stdcell.spice")
+    lines, ports = _subckt_text(path, "sg13g2_inv_1")
+    models = f".lib cornerMOSlv.lib mos_tt\n.temp {kit_lib_header['temp']}\n"
+    return Target("sg13g2_inv_1", "\n".join(lines) + "\n", ports, models, float(kit_lib_header["vdd"]))
+
+
+OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17\n"
+
+
+def arc(t: Target, slew: float, load: float, folder: Path, sense: str) -> dict:
+    """Delays, output transitions, internal energies and input capacitances at one (transition ns, load pF)
+    point, measured on the second period of a pulse train. `sense` ('negative_unate' or 'positive_unate',
+    from dc()) says which output edge follows which input edge; the transient re-checks it."""
+    lib = spec.load()["liberty"]
+    d = lib["delay_threshold_pct"] / 100
+    lo, hi = (x / 100 for x in lib["slew_threshold_pct"])
+    v = t.vdd
+    ramp = slew * FULL_OVER_2080
+    pw = 45.0 + 3 * ramp                 # ns; the slowest edge (0.3 pF, slow) must settle fully: its junction
+    #                                      charge tail moves the energy by 15 % at 25 ns, < 0.1 % at 45 ns
+    per = 2 * (pw + ramp)
+    td = 1.0
+    r2 = td + per                       # second rising input edge starts
+    f2 = r2 + ramp + pw                 # second falling input edge starts
+    r3 = r2 + per
+    neg = sense == "negative_unate"
+    y_on_in_rise, y_on_in_fall = ("FALL", "RISE") if neg else ("RISE", "FALL")
+    deck = [f"* independent bench: {t.cell}, {slew} ns, {load} pF, pulse train", t.models, OPTIONS, t.text,
+            f"Vdd vdd 0 {v}",
+            f"Vin a 0 PULSE(0 {v} {td}n {ramp}n {ramp}n {pw}n {per}n)",
+            t.inst("dut", {t.inp: "a", t.out: "y", t.power: "vdd", t.ground: "0"}),
+            f"Cl y 0 {load}p",
+            f".tran 1p {r3 + 1.0}n 0 5p",
+            f".meas tran d_inrise TRIG v(a) VAL={d * v} RISE=2 TARG v(y) VAL={d * v} {y_on_in_rise}=2",
+            f".meas tran d_infall TRIG v(a) VAL={d * v} FALL=2 TARG v(y) VAL={d * v} {y_on_in_fall}=2",
+            f".meas tran s_yfall TRIG v(y) VAL={hi * v} FALL=2 TARG v(y) VAL={lo * v} FALL=2",
+            f".meas tran s_yrise TRIG v(y) VAL={lo * v} RISE=2 TARG v(y) VAL={hi * v} RISE=2",
+            f".meas tran q_dd_inrise INTEG i(Vdd) FROM={r2}n TO={f2}n",
+            f".meas tran q_dd_infall INTEG i(Vdd) FROM={f2}n TO={r3}n",
+            f".meas tran i_before_rise FIND i(Vdd) AT={r2 - 0.01}n",
+            f".meas tran i_before_fall FIND i(Vdd) AT={f2 - 0.01}n",
+            f".meas tran q_in_rise INTEG i(Vin) FROM={r2}n TO={r2 + ramp}n",
+            f".meas tran q_in_fall INTEG i(Vin) FROM={f2}n TO={f2 + ramp}n",
+            f".meas tran y_in_high FIND v(y) AT={f2 - 0.01}n",
+            f".meas tran y_in_low FIND v(y) AT={r3 - 0.01}n",
+            ".end"]
+    log = ngspice.run("\n".join(deck) + "\n", folder)
+    m = ngspice.measures(log)
+    need = ["d_inrise", "d_infall", "s_yfall", "s_yrise", "q_dd_inrise", "q_dd_infall", "q_in_rise", "q_in_fall",
+            "y_in_high", "y_in_low", "i_before_rise", "i_before_fall"]
+    miss = [k for k in need if k not in m]
+    if miss:
+        raise ngspice.SpiceError(f"{folder}: measures missing: {miss}")
+    # the transient's own view of the unateness
+    seen_neg = m["y_in_high"] < v / 2 < m["y_in_low"]
+    seen_pos = m["y_in_low"] < v / 2 < m["y_in_high"]
+    seen = "negative_unate" if seen_neg else "positive_unate" if seen_pos else "non_unate?"
+    # energy over a window: -V * charge from the supply, minus the static (leakage) part
+    e_inrise = -v * (m["q_dd_inrise"] - m["i_before_rise"] * (f2 - r2) * 1e-9)
+    e_infall = -v * (m["q_dd_infall"] - m["i_before_fall"] * (r3 - f2) * 1e-9)
+    cv2 = load * 1e-12 * v * v
+    if neg:
+        rise_e, fall_e = e_infall - cv2, e_inrise
+        cell_rise, cell_fall = m["d_infall"], m["d_inrise"]
+    else:
+        rise_e, fall_e = e_inrise - cv2, e_infall
+        cell_rise, cell_fall = m["d_inrise"], m["d_infall"]
+    return {"sense": seen, "cell_rise": cell_rise * 1e9, "cell_fall": cell_fall * 1e9,
+            "rise_transition": m["s_yrise"] * 1e9, "fall_transition": m["s_yfall"] * 1e9,
+            "rise_power": rise_e * 1e12, "fall_power": fall_e * 1e12,
+            "rise_capacitance": -m["q_in_rise"] / v * 1e12, "fall_capacitance": m["q_in_fall"] / v * 1e12}
+
+
+def dc(t: Target, folder: Path) -> dict:
+    """Function, unateness and per-state leakage (pW) from a two-point DC sweep of the input."""
+    v = t.vdd
+    deck = [f"* independent bench: {t.cell} DC states", t.models, OPTIONS, shorted_for_dc(t.text, t.ports),
+            f"Vdd vdd 0 {v}", "Vin a 0 0",
+            t.inst("dut", {t.inp: "a", t.out: "y", t.power: "vdd", t.ground: "0"}),
+            f".dc Vin 0 {v} {v}",
+            ".meas dc i_lo FIND i(Vdd) AT=0", f".meas dc i_hi FIND i(Vdd) AT={v}",
+            ".meas dc y_lo FIND v(y) AT=0", f".meas dc y_hi FIND v(y) AT={v}",
+            f".meas dc iin_hi FIND i(Vin) AT={v}", ".end"]
+    m = ngspice.measures(ngspice.run("\n".join(deck) + "\n", folder))
+    y_lo, y_hi = m["y_lo"] > v / 2, m["y_hi"] > v / 2
+    if y_lo == y_hi:
+        raise ngspice.SpiceError(f"{folder}: {t.cell}: output does not follow the input (y {m['y_lo']:.3f}/"
+                                 f"{m['y_hi']:.3f} V)")
+    return {"function": f"!{t.inp}" if y_lo else t.inp,
+            "sense": "negative_unate" if y_lo else "positive_unate",
+            # static power from the supply and, with the input high, from the input source (gate leakage)
+            "leakage": {f"!{t.inp}": -m["i_lo"] * v * 1e12, t.inp: -(m["i_hi"] + m["iin_hi"]) * v * 1e12},
+            "levels": (m["y_lo"], m["y_hi"])}
+
+
+def ring_fo4(t: Target, folder: Path, estimate_ns: float, stages: int = 5) -> float:
+    """FO4 delay (ns) from a ring oscillator of `stages` inverters, each stage driving the next one and three
+    dummy copies (outputs open): period / (2 * stages), averaged over periods 4 to 9. `estimate_ns` only sets
+    the simulated time (doubled and retried if the ring has not run long enough)."""
+    if stages % 2 == 0:
+        raise ValueError("a ring oscillator of inverters needs an odd number of stages")
+    v = t.vdd
+    deck = [f"* independent bench: {t.cell} FO4 ring oscillator, {stages} stages", t.models, OPTIONS, t.text,
+            f"Vdd vdd 0 {v}"]
+    for k in range(stages):
+        a, y = f"n{k}", f"n{(k + 1) % stages}"
+        deck.append(t.inst(f"s{k}", {t.inp: a, t.out: y, t.power: "vdd", t.ground: "0"}))
+        for j in range(3):
+            deck.append(t.inst(f"d{k}_{j}", {t.inp: y, t.out: f"open{k}_{j}", t.power: "vdd", t.ground: "0"}))
+    # .ic pulls node n0 low at the start, so the ring does not sit at its metastable point
+    deck.append(".ic v(n0)=0")
+    tstop = 12 * 2 * stages * estimate_ns
+    for _ in range(4):
+        meas = [f".tran 1p {tstop:.4g}n 0 {min(5.0, 1000 * estimate_ns / 20):.4g}p",
+                f".meas tran t_a WHEN v(n0)={v / 2} RISE=4", f".meas tran t_b WHEN v(n0)={v / 2} RISE=9", ".end"]
+        try:
+            m = ngspice.measures(ngspice.run("\n".join(deck + meas) + "\n", folder))
+        except ngspice.SpiceError:
+            m = {}
+        if "t_a" in m and "t_b" in m:
+            return (m["t_b"] - m["t_a"]) / 5 / (2 * stages) * 1e9
+        tstop *= 2
+    raise ngspice.SpiceError(f"{folder}: the ring did not oscillate for 9 periods in {tstop / 2:.4g} ns")

@@ -1,0 +1,76 @@
+"""Gate 6 (lib-check): the regenerated Liberty (build/lib, `make liberty`) within 1 % or 0.5 ps of the committed
+one (views/lib) at every figure; OpenSTA reads both corner files without a warning; the A->Y arc re-simulated
+by the independent bench at an off-grid point within 5 % or 2 ps of the table's bilinear value.
+
+Damage: the whole gate on damaged copies in a run folder (one figure 1.1 % off fails, 0.9 % passes; a delay
+halved fails, and gate 7 catches the same copy in char/test_indep.py).
+"""
+import pytest
+
+from char import checks, damage, liberty as L, write_liberty
+from common import paths, spec
+
+pytestmark = pytest.mark.kit
+CORNERS = ["typ", "slow"]
+INV = "ng_hv_inv_1"
+
+
+@pytest.fixture(scope="module")
+def regenerated(kit, built):
+    missing = [write_liberty.build_path(c) for c in CORNERS if not write_liberty.build_path(c).exists()]
+    if missing:
+        pytest.fail(f"{missing[0]} is missing: run `make liberty` (part of `make lib`) first", pytrace=False)
+    return {c: write_liberty.build_path(c) for c in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def committed():
+    missing = [paths.liberty(c) for c in CORNERS if not paths.liberty(c).exists()]
+    if missing:
+        pytest.fail(f"{missing[0]} is missing: the committed Liberty view", pytrace=False)
+    return {c: paths.liberty(c) for c in CORNERS}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_regenerated_matches_committed(corner, regenerated, committed):
+    probs = checks.compare(committed[corner], regenerated[corner])
+    assert not probs, "\n".join(probs[:20])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_without_warning(corner, regenerated, committed):
+    run = paths.run_dir("lib-check", "sta", corner)
+    probs = checks.sta_problems(committed[corner], run / "committed") + \
+        checks.sta_problems(regenerated[corner], run / "regenerated")
+    assert not probs, "\n".join(probs)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", CORNERS)
+def test_offgrid_arc_resimulated(corner, committed, kit):
+    probs = checks.resim(committed[corner], corner, paths.run_dir("lib-check", "resim", corner))
+    assert not probs, "\n".join(probs)
+
+
+@pytest.mark.damage
+@pytest.mark.slow
+@pytest.mark.parametrize("factor,ok", [(1.011, False), (1.009, True)])
+def test_whole_gate_on_copy_one_figure_off(factor, ok, committed, regenerated):
+    """The full gate (compare + OpenSTA + re-simulation) on a committed copy with one figure off."""
+    run = paths.run_dir("lib-check", f"damage-{factor}")
+    copy = run / committed["typ"].name
+    copy.write_text(damage.scale_value(committed["typ"].read_text(), INV, "cell_fall", 5, 5, factor))
+    probs = checks.gate6(copy, regenerated["typ"], "typ", run)
+    assert (probs == []) == ok, "\n".join(probs)
+
+
+@pytest.mark.damage
+@pytest.mark.slow
+def test_whole_gate_catches_halved_delay(committed, regenerated):
+    """A delay halved at a grid point next to the off-grid point: caught by the comparison AND the re-sim."""
+    run = paths.run_dir("lib-check", "damage-halved")
+    copy = run / committed["typ"].name
+    copy.write_text(damage.scale_value(committed["typ"].read_text(), INV, "cell_rise", 3, 3, 0.5))
+    probs = checks.gate6(copy, regenerated["typ"], "typ", run)
+    assert any("cell_rise" in p and "%" in p and "re-simulated" not in p for p in probs), probs
+    assert any("cell_rise" in p and "re-simulated" in p for p in probs), probs

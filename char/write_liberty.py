@@ -1,0 +1,197 @@
+"""Liberty writer: characterise a spec corner with ngspice and write build/lib/neguard_hv_<corner>_<v>V_<t>C.lib.
+
+    python -m char.write_liberty --corner typ [--out FILE] [--gds GDS] [--json DUMP]
+
+Units, thresholds and defaults come from the spec (../shared/spec/neguard.yaml via common/spec.py); the
+numbers from char/characterise.py (which says how each is measured). No date or path goes into the file, so a
+regenerated copy differs from the committed one only where the simulation does.
+"""
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from common import paths, spec
+
+from . import cells as cellinfo
+from . import characterise as charz
+
+_UNIT = {"s": 1.0, "f": 1.0, "w": 1.0, "v": 1.0, "a": 1.0, "ohm": 1.0}
+_PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3}
+
+
+def unit_value(text: str, base: str) -> float:
+    """'1ns' with base 's' -> 1e-9; '1pf' with base 'f' -> 1e-12; '1kohm' with base 'ohm' -> 1e3."""
+    m = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([a-zA-Z]*?)(" + base + r")\s*", text, flags=re.I)
+    if not m or m.group(2).lower() not in _PREFIX:
+        raise ValueError(f"spec liberty.units: cannot read {text!r} as a unit of {base}")
+    return float(m.group(1)) * _PREFIX[m.group(2).lower()]
+
+
+def units():
+    u = spec.load()["liberty"]["units"]
+    return {"time": unit_value(u["time"], "s"), "cap": unit_value(u["capacitance"], "f"),
+            "voltage": unit_value(u["voltage"], "v"), "current": unit_value(u["current"], "a"),
+            "leakage": unit_value(u["leakage_power"], "w"), "resistance": unit_value(u["resistance"], "ohm"),
+            "raw": u}
+
+
+def lib_name(corner: str) -> str:
+    return paths.liberty(corner).stem
+
+
+def build_path(corner: str) -> Path:
+    """The regenerated copy (build/lib/); views/lib/ holds the committed one of the same name."""
+    return paths.BUILD / "lib" / paths.liberty(corner).name
+
+
+def fmt(x: float) -> str:
+    s = f"{x:.6g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def _list(xs):
+    return '"' + ", ".join(fmt(x) for x in xs) + '"'
+
+
+def _table(kind, tmpl, i1, i2, rows, scale, ind):
+    p = " " * ind
+    out = [f"{p}{kind} ({tmpl}) {{", f"{p}  index_1 ({_list(i1)});", f"{p}  index_2 ({_list(i2)});",
+           f"{p}  values ( \\"]
+    for k, r in enumerate(rows):
+        out.append(f"{p}    {_list([v * scale for v in r])}{', ' if k < len(rows) - 1 else ' '}\\")
+    out += [f"{p}  );", f"{p}}}"]
+    return out
+
+
+def render(data: dict) -> str:
+    """Liberty text from characterise() output."""
+    lib = spec.load()["liberty"]
+    u = units()
+    c = data["spec"]
+    corner = data["corner"]
+    name = lib_name(corner)
+    vdd = float(c["vdd"])
+    # our numbers: ns, pF, pJ (= pF * V^2), pW; convert to the spec's units
+    t_s = 1e-9 / u["time"]
+    c_s = 1e-12 / u["cap"]
+    e_s = 1e-12 / (u["cap"] * u["voltage"] ** 2)
+    p_s = 1e-12 / u["leakage"]
+    v_s = 1.0 / u["voltage"]
+    d, (lo, hi) = lib["delay_threshold_pct"], lib["slew_threshold_pct"]
+    ti, li = charz.index_transition(), charz.index_load()
+    n1, n2 = lib["table_size"]
+    if (len(ti), len(li)) != (n1, n2):
+        raise ValueError(f"char: tables are {len(ti)}x{len(li)}, the spec asks {n1}x{n2}")
+    i1 = [x * t_s for x in ti]
+    i2 = [x * c_s for x in li]
+    tdelay, tpower = f"delay_{n1}x{n2}", f"energy_{n1}x{n2}"
+    op = name[len(paths.LIBRARY) + 1:]            # e.g. typ_3p30V_25C
+    L = [f"/* {name}: neguard_hv thick-oxide (sg13_hv, 3.3 V) cells for IHP SG13G2 at spec corner {corner}:",
+         f"   {c['mos']}, {c['res']}, {c['rc']} (parasitic R x {c['r']}, C x {c['c']}), {vdd} V, {c['temp']} C.",
+         f"   Characterised with ngspice from the {data['source']} netlists by char/write_liberty.py; never edit by hand:",
+         "   `make liberty` regenerates build/lib/, `make liberty-promote` copies it to views/lib/.",
+         "   cell_leakage_power is the maximum over the input states; internal power excludes the",
+         "   0.5 C V^2 load switching energy per transition; pin capacitance is the larger of rise/fall. */",
+         f"library ({name}) {{",
+         "  delay_model : table_lookup;",
+         f"  time_unit : \"{u['raw']['time']}\";",
+         f"  voltage_unit : \"{u['raw']['voltage']}\";",
+         f"  current_unit : \"{u['raw']['current']}\";",
+         f"  leakage_power_unit : \"{u['raw']['leakage_power']}\";",
+         f"  pulling_resistance_unit : \"{u['raw']['resistance']}\";",
+         "  capacitive_load_unit (" + ", ".join(re.fullmatch(r"(\d+(?:\.\d*)?)(\w+)", u["raw"]["capacitance"]).groups())
+         + ");"]
+    for edge in ("rise", "fall"):
+        L += [f"  input_threshold_pct_{edge} : {d};", f"  output_threshold_pct_{edge} : {d};",
+              f"  slew_lower_threshold_pct_{edge} : {lo};", f"  slew_upper_threshold_pct_{edge} : {hi};"]
+    L += ["  slew_derate_from_library : 1;",
+          f"  default_max_transition : {fmt(lib['default_max_transition'])};",
+          f"  default_max_capacitance : {fmt(lib['default_max_capacitance'])};",
+          f"  default_max_fanout : {fmt(lib['default_max_fanout'])};",
+          "  default_fanout_load : 1;",
+          "  default_cell_leakage_power : 0;",
+          "  default_input_pin_cap : 0;",
+          "  default_output_pin_cap : 0;",
+          "  default_inout_pin_cap : 0;",
+          "  nom_process : 1;",
+          f"  nom_temperature : {fmt(c['temp'])};",
+          f"  nom_voltage : {fmt(vdd * v_s)};",
+          f"  voltage_map ({cellinfo.POWER}, {fmt(vdd * v_s)});",
+          f"  voltage_map ({cellinfo.GROUND}, 0);",
+          f"  operating_conditions ({op}) {{",
+          "    process : 1;", f"    temperature : {fmt(c['temp'])};", f"    voltage : {fmt(vdd * v_s)};", "  }",
+          f"  default_operating_conditions : {op};",
+          f"  lu_table_template ({tdelay}) {{",
+          "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+          f"    index_1 ({_list(i1)});", f"    index_2 ({_list(i2)});", "  }",
+          f"  power_lut_template ({tpower}) {{",
+          "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
+          f"    index_1 ({_list(i1)});", f"    index_2 ({_list(i2)});", "  }"]
+    for cell in sorted(data["cells"]):
+        cd = data["cells"][cell]
+        info = cellinfo.CELLS[cell]
+        L += [f"  cell ({cell}) {{", f"    area : {fmt(cd['area'])};"]
+        dc = cd["dc"]
+        if dc.get("no_devices"):
+            L += ["    /* no devices in its netlist: no leakage */", "    cell_leakage_power : 0;"]
+        else:
+            leak = dc["leakage"]
+            L.append(f"    cell_leakage_power : {fmt(max(leak.values()) * p_s)};")
+            for when in sorted(leak):
+                L += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {fmt(leak[when] * p_s)};",
+                      "    }"]
+        if cellinfo.is_filler(cell):
+            L.append("    is_filler_cell : true;")
+        L += [f"    pg_pin ({cellinfo.POWER}) {{", f"      voltage_name : {cellinfo.POWER};",
+              "      pg_type : primary_power;", "    }",
+              f"    pg_pin ({cellinfo.GROUND}) {{", f"      voltage_name : {cellinfo.GROUND};",
+              "      pg_type : primary_ground;", "    }"]
+        tabs = cd.get("tables")
+        for pin in info["inputs"]:
+            rc, fc = tabs["rise_capacitance"] * c_s, tabs["fall_capacitance"] * c_s
+            L += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      related_power_pin : {cellinfo.POWER};", f"      related_ground_pin : {cellinfo.GROUND};",
+                  f"      capacitance : {fmt(max(rc, fc))};", f"      rise_capacitance : {fmt(rc)};",
+                  f"      fall_capacitance : {fmt(fc)};",
+                  f"      max_transition : {fmt(lib['default_max_transition'] * 1e-9 / u['time'])};", "    }"]
+        for pin in info["outputs"]:
+            rel = info["inputs"][0]
+            L += [f"    pin ({pin}) {{", "      direction : output;", f"      function : \"{dc['function']}\";",
+                  f"      related_power_pin : {cellinfo.POWER};", f"      related_ground_pin : {cellinfo.GROUND};",
+                  f"      max_capacitance : {fmt(lib['default_max_capacitance'] * 1e-12 / u['cap'])};",
+                  "      timing () {", f"        related_pin : \"{rel}\";",
+                  f"        timing_sense : {tabs['sense']};", "        timing_type : combinational;"]
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                L += _table(kind, tdelay, i1, i2, tabs[kind], t_s, 8)
+            L += ["      }", "      internal_power () {", f"        related_pin : \"{rel}\";"]
+            for kind in ("rise_power", "fall_power"):
+                L += _table(kind, tpower, i1, i2, tabs[kind], e_s, 8)
+            L += ["      }", "    }"]
+        L.append("  }")
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", required=True, choices=sorted(spec.load()["corners"]))
+    ap.add_argument("--out", type=Path, help="default build/lib/<library>_<corner>_<v>V_<t>C.lib")
+    ap.add_argument("--gds", type=Path, default=paths.LIB_GDS, help="library GDS for the cell areas")
+    ap.add_argument("--json", type=Path, help="also dump the measured data here")
+    ap.add_argument("--source", choices=("pex", "cdl"), help="override char/netlist.py SOURCE (bring-up only)")
+    a = ap.parse_args(argv)
+    out = a.out or build_path(a.corner)
+    run = paths.run_dir("char", a.corner)
+    data = charz.characterise(a.corner, run, a.gds, a.source or "")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(data))
+    if a.json:
+        a.json.write_text(json.dumps(data, indent=1, default=str))
+    print(f"char: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

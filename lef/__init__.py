@@ -1,0 +1,1 @@
+"""LEF view of the library and gate 5 (lef-check)."""

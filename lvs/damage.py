@@ -1,0 +1,102 @@
+"""Damaged copies for the LVS gate's own tests, built with klayout.db from the real cell (or its CDL).
+
+Layout cases are flat copies of the library cell in a run folder (flat, so the damage is in one cell); the
+undamaged flat copy is checked too, so that a case fails for its damage and not for the flattening.
+"""
+import re
+
+import klayout.db as db
+
+from common import layers
+
+
+def flat_copy(src: db.Cell, name: str = None):
+    """A new layout holding `src` flattened into one cell (named like the source, so the CDL still applies)."""
+    ly = db.Layout()
+    ly.dbu = src.layout().dbu
+    c = ly.create_cell(name or src.name)
+    c.copy_tree(src)
+    c.flatten(True)
+    return ly, c
+
+
+def _li(ly, name):
+    return ly.layer(*layers.gds(name))
+
+
+def _region(ly, c, name):
+    return db.Region(c.begin_shapes_rec(_li(ly, name))).merged()
+
+
+def nfet_gate_poly(ly, c) -> db.Region:
+    """The GatPoly polygons that form an NFET (a gate over Activ outside NWell)."""
+    poly = _region(ly, c, "GatPoly")
+    channel = (poly & _region(ly, c, "Activ")) - _region(ly, c, "NWell")
+    return poly.interacting(channel)
+
+
+def remove_nfet_gate_contacts(ly, c) -> int:
+    """Removes every Cont on the NFET's gate poly: the only contact of MN1's gate. Returns how many."""
+    gate = nfet_gate_poly(ly, c)
+    li = _li(ly, "Cont")
+    doomed = [s for s in c.shapes(li).each() if gate.interacting(db.Region(s.polygon)).count()]
+    for s in doomed:
+        c.shapes(li).erase(s)
+    if not doomed:
+        raise ValueError(f"{c.name}: no Cont on the NFET gate poly")
+    return len(doomed)
+
+
+def _label_point(ly, c, net, text_layers):
+    for tl in text_layers:
+        for s in c.shapes(_li(ly, tl)).each():
+            if s.is_text() and s.text_string == net:
+                return s.text.trans.disp
+    return None
+
+
+def cut_wire(ly, c, net="Y", layer="Metal2", via="Via1", width=100) -> db.Box:
+    """Cuts the `net` wire on `layer` between its lowest and highest via (the two drains), away from its
+    label, with a band `width` dbu tall. Returns the band."""
+    at = _label_point(ly, c, net, [f"{layer}.text", f"{layer}.pin"])
+    if at is None:
+        raise ValueError(f"{c.name}: no {layer} label {net!r}")
+    metal = _region(ly, c, layer)
+    wire = metal.interacting(db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1)))
+    vias = sorted((v for v in _region(ly, c, via).interacting(wire).each()), key=lambda p: p.bbox().center().y)
+    if len(vias) < 2:
+        raise ValueError(f"{c.name}: the {net} wire on {layer} has {len(vias)} via(s); need the two drains")
+    lo, hi = vias[0].bbox().top, vias[-1].bbox().bottom
+    y = (lo + at.y) // 2 if lo + width < at.y - width else (at.y + hi) // 2
+    y -= y % 10  # keep the band on the 5 nm grid
+    band = db.Box(wire.bbox().left - 10, y - width // 2, wire.bbox().right + 10, y + width // 2)
+    rest = metal - db.Region(band)
+    li = _li(ly, layer)
+    c.shapes(li).clear()
+    c.shapes(li).insert(rest)
+    if (wire - db.Region(band)).count() != wire.count() + 1:
+        raise ValueError(f"{c.name}: the cut at y={y} did not split the {net} wire")
+    return band
+
+
+def remove_label(ly, c, net: str) -> int:
+    """Removes every text `net` on every layer (the pin then has no name for LVS)."""
+    n = 0
+    for li in ly.layer_indexes():
+        doomed = [s for s in c.shapes(li).each() if s.is_text() and s.text_string == net]
+        for s in doomed:
+            c.shapes(li).erase(s)
+        n += len(doomed)
+    if not n:
+        raise ValueError(f"{c.name}: no label {net!r}")
+    return n
+
+
+def with_w(cdl: str, device: str, delta_um: float) -> str:
+    """The CDL text with device `device`'s W changed by delta_um (e.g. one grid step)."""
+    pat = re.compile(rf"^({re.escape(device)}\s.*?\bW=)([0-9.]+)u", re.I | re.M)
+    m = pat.search(cdl)
+    if not m:
+        raise ValueError(f"no device {device} with W=...u in the CDL")
+    w = round(float(m.group(2)) + delta_um, 6)
+    return cdl[:m.start(2)] + f"{w:g}" + cdl[m.end(2):]

@@ -1,0 +1,108 @@
+"""The LVS gate's own checks: each damaged copy must be judged a mismatch; the undamaged copies a match.
+
+Layout damage on a flat copy of the real inverter (lvs/damage.py):
+  gate_cont   the only contact of MN1's gate removed (A no longer reaches the NFET)
+  y_cut       the output wire cut between the two drains
+  no_label_a  the A pin label removed (the case where the kit's cross-reference still says "Match")
+Schematic damage on a copy of the library CDL, against the real layout:
+  w_plus / w_minus   MN1's W one grid step (5 nm) wider / narrower (the exact W is the gate itself)
+Array damage on a copy of the library:
+  fill_short  the filler shorts VDD to VSS: the array's LVS and the lone-filler check must both see it
+"""
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as db
+import pytest
+
+from abut import array
+from common import paths
+from drc import rules
+from lvs import damage, devless, run
+
+pytestmark = [pytest.mark.kit, pytest.mark.damage, pytest.mark.slow]
+INV = "ng_hv_inv_1"
+FILL = "ng_hv_fill_1"
+
+
+def _flat(lib, rd, name, hurt=None):
+    ly, c = damage.flat_copy(lib.cell(INV))
+    if hurt:
+        hurt(ly, c)
+    gds = rd / f"{name}.gds"
+    ly.write(str(gds))
+    return gds
+
+
+def _short_fill(ly: db.Layout):
+    """A Metal1 bar from the VSS rail to the VDD rail inside the filler."""
+    from common import layers
+    c = ly.cell(FILL)
+    tpl = array.template()
+    x = tpl["site_w"] // 2
+    c.shapes(ly.layer(*layers.gds("Metal1"))).insert(db.Box(x - 100, 0, x + 100, tpl["height"]))
+
+
+@pytest.fixture(scope="module")
+def results(kit, built):
+    rd = paths.run_dir("lvs", "damage")
+    lib = db.Layout()
+    lib.read(str(paths.LIB_GDS))
+    cdl = paths.LIB_CDL.read_text()
+    step = rules.value("grid")
+    jobs = {
+        "flat_baseline": (_flat(lib, rd, "flat_baseline"), paths.LIB_CDL, INV, False),
+        "gate_cont": (_flat(lib, rd, "gate_cont", damage.remove_nfet_gate_contacts), paths.LIB_CDL, INV, False),
+        "y_cut": (_flat(lib, rd, "y_cut", damage.cut_wire), paths.LIB_CDL, INV, False),
+        "no_label_a": (_flat(lib, rd, "no_label_a", lambda ly, c: damage.remove_label(ly, c, "A")),
+                       paths.LIB_CDL, INV, False),
+    }
+    for name, d in (("w_plus", step), ("w_minus", -step)):
+        p = rd / f"{name}.cdl"
+        p.write_text(damage.with_w(cdl, "MN1", d))
+        jobs[name] = (paths.LIB_GDS, p, INV, False)
+    # the filler shorted, in a copy of the library, placed in the array
+    bad = db.Layout()
+    bad.read(str(paths.LIB_GDS))
+    _short_fill(bad)
+    bad_lib = rd / "lib_fill_short.gds"
+    bad.write(str(bad_lib))
+    array.build(lib_gds=bad_lib, out_gds=rd / "array_fill_short.gds", out_cdl=rd / "array_only.cdl")
+    (rd / "array_fill_short.cdl").write_text(cdl + (rd / "array_only.cdl").read_text())
+    jobs["fill_short"] = (rd / "array_fill_short.gds", rd / "array_fill_short.cdl", array.TOP, True)
+    with ThreadPoolExecutor(2) as ex:  # two kit runs at a time
+        futs = {k: ex.submit(run.run_lvs, g, n, t, rd / f"run_{k}", d) for k, (g, n, t, d) in jobs.items()}
+        out = {k: f.result() for k, f in futs.items()}
+    out["_bad_lib"] = bad
+    return out
+
+
+def test_undamaged_flat_copy_matches(results):
+    assert results["flat_baseline"].match, results["flat_baseline"].summary()
+
+
+@pytest.mark.parametrize("case", ["gate_cont", "y_cut", "no_label_a", "w_plus", "w_minus", "fill_short"])
+def test_damage_is_a_mismatch(results, case):
+    res = results[case]
+    print(res.summary())
+    assert not res.match, f"{case}: judged a match"
+
+
+def test_missing_pin_is_caught_beyond_the_cross_reference(results):
+    """With the A label gone the kit's cross-reference may still pair the circuit as Match: our port check
+    must be what names it."""
+    probs = "\n".join(results["no_label_a"].problems)
+    assert "top ports differ" in probs and "'A'" in probs
+
+
+def test_lone_filler_check_sees_the_short(results):
+    bad = results["_bad_lib"]
+    probs = devless.check(bad, bad.cell(FILL), ["VDD", "VSS"])
+    assert any("short" in p for p in probs), probs
+
+
+def test_lone_filler_check_sees_a_missing_label(kit, built):
+    ly = db.Layout()
+    ly.read(str(paths.LIB_GDS))
+    damage.remove_label(ly, ly.cell(FILL), "VDD")
+    probs = devless.check(ly, ly.cell(FILL), ["VDD", "VSS"])
+    assert any("port VDD has no labelled net" in p for p in probs), probs

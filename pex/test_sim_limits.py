@@ -1,0 +1,107 @@
+"""The sim gate's own limits: the 10 % swing (synthetic and real), a wrong Verilog model, the vector walk."""
+import pytest
+
+from common import paths, spec
+from pex import extract, sim
+
+VDD = 3.3
+
+
+@pytest.mark.parametrize("n", [0, 1, 2, 3])
+def test_vectors_cover_every_vector_and_every_single_bit_edge(n):
+    seq = sim.vectors(n)
+    assert set(seq) == set(range(1 << n))
+    edges = list(zip(seq, seq[1:]))
+    assert len(edges) == len(set(edges)) == n * (1 << n)
+    assert all(bin(a ^ b).count("1") == 1 for a, b in edges)
+
+
+# --- the swing limit on synthetic levels: 1 mV past each limit fails, 1 mV inside passes, on both rails
+@pytest.mark.damage
+@pytest.mark.parametrize("v,want,ok", [
+    (0.9 * VDD - 1e-3, "1", False), (0.9 * VDD + 1e-3, "1", True),
+    (0.1 * VDD + 1e-3, "0", False), (0.1 * VDD - 1e-3, "0", True),
+    (VDD, "1", True), (0.0, "0", True), (VDD, "0", False), (0.0, "1", False)])
+def test_swing_limit_synthetic(v, want, ok):
+    probs = sim.judge([{"Y": v}], [{"Y": want}], VDD)
+    assert (not probs) == ok, probs
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("want", ["x", "z"])
+def test_model_x_or_z_fails(want):
+    assert sim.judge([{"Y": VDD}], [{"Y": want}], VDD)
+
+
+def _pex(cell="ng_hv_inv_1"):
+    p = extract.out_path(cell)
+    if not p.exists():
+        pytest.fail(f"{p} is missing: run `make lib` (its pex step)", pytrace=False)
+    return p
+
+
+INV_MODEL = """`timescale 1ns/1ps
+module ng_hv_inv_1 (Y, A);
+  output Y;
+  input A;
+  {body}
+endmodule
+"""
+
+
+@pytest.mark.kit
+@pytest.mark.damage
+@pytest.mark.parametrize("case,body", [("buffer", "buf (Y, A);"), ("undriven", "")])
+def test_wrong_model_fails_the_gate(kit, built, case, body):
+    """A model of the wrong function (a buffer), or one that drives nothing (x), must fail against the real
+    extracted inverter."""
+    rd = paths.run_dir("sim", "wrong_model", case)
+    model = rd / "wrong.v"
+    model.write_text(INV_MODEL.format(body=body))
+    run = sim.check("ng_hv_inv_1", "typ", _pex(), model, rd)
+    assert run.problems, "a wrong model passed"
+
+
+def _leak_level(rd, src, to, ohms, corner="typ"):
+    """The inverter's output level with a leak resistor from Y to `to` (VSS pulls the high level down)."""
+    p = rd / f"leak_{to}_{ohms:.0f}.spice"
+    p.write_text(src.replace(".ends", f"Rleak Y {to} {ohms:.0f}\n.ends", 1))
+    return sim.check("ng_hv_inv_1", corner, p, rd / "model_ok.v", rd / f"r_{to}_{ohms:.0f}")
+
+
+@pytest.mark.kit
+@pytest.mark.damage
+@pytest.mark.parametrize("to,state", [("VSS", "1"), ("VDD", "0")])
+def test_swing_limit_real_leak(kit, built, to, state):
+    """A real weak leak on the extracted netlist: the leak is bisected until the output level sits within
+    0.5 % of VDD on either side of the 10 % limit; the side past the limit fails, the side inside passes."""
+    rd = paths.run_dir("sim", "leak", to)
+    (rd / "model_ok.v").write_text(INV_MODEL.format(body="not (Y, A);"))
+    src = _pex().read_text()
+    vdd = spec.corner("typ")["vdd"]
+    limit = (0.9 if state == "1" else 0.1) * vdd
+
+    def level(r):
+        run = _leak_level(rd, src, to, r)
+        vs = [v["Y"] for v, e in zip(run.volts, run.expected) if e["Y"] == state]
+        worst = min(vs) if state == "1" else max(vs)
+        return worst, run.problems
+
+    lo, hi = 1e3, 1e8  # a low resistance is past the limit, a high one inside
+    v_lo, p_lo = level(lo)
+    v_hi, p_hi = level(hi)
+    assert p_lo and not p_hi, "the bracket does not straddle the limit"
+    for _ in range(30):
+        if abs(v_lo - v_hi) < 0.005 * vdd:
+            break
+        mid = (lo * hi) ** 0.5
+        v, p = level(mid)
+        past = v < limit if state == "1" else v > limit
+        if past:
+            lo, v_lo, p_lo = mid, v, p
+        else:
+            hi, v_hi, p_hi = mid, v, p
+    print(f"leak to {to}: {lo:.0f} ohm -> {v_lo:.5f} V fails; {hi:.0f} ohm -> {v_hi:.5f} V passes (limit {limit:.5f} V)")
+    assert abs(v_lo - limit) < 0.005 * vdd and abs(v_hi - limit) < 0.005 * vdd
+    assert p_lo, f"{v_lo:.4f} V past the limit passed"
+    assert not p_hi, f"{v_hi:.4f} V inside the limit failed: {p_hi}"

@@ -1,0 +1,202 @@
+"""Declarations of guard loops (`.rings` files): read, check, and expand through a layout's hierarchy.
+
+Per cell, the sticks pipeline writes build/cells/<cell>/<cell>.rings (format in rings/README.md):
+    # ngrings declarations v1, units nm
+    cell ng_hv_inv_1
+    loop MN1.ring kind=ptap net=VSS width=360 encloses=1190,910
+
+For an array or a block, `expand` walks the GDS hierarchy of a top cell with klayout.db and, for every placed
+instance of a cell that has a .rings file, writes its loops transformed into the top's coordinates, named
+with the instance path (`ng_hv_inv_1@2880,13440:m0/MN1.ring`: cell@origin[:orientation]/loop). The walk does
+not descend below a cell that has declarations (its .rings already covers its contents).
+
+    python -m rings.declarations GDS TOP OUT [--rings-dir DIR ...]
+"""
+import re
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import klayout.db as kdb
+
+from common import paths
+
+HEADER = "# ngrings declarations v1, units nm"
+KEYS = ("kind", "net", "width", "encloses")
+_INT = re.compile(r"^[+-]?\d+$")
+_ROT = ["r0", "r90", "r180", "r270", "m0", "m45", "m90", "m135"]
+
+
+class DeclError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Loop:
+    name: str
+    kind: str
+    net: str
+    width: int
+    x: int
+    y: int
+
+    def line(self) -> str:
+        return f"loop {self.name} kind={self.kind} net={self.net} width={self.width} encloses={self.x},{self.y}"
+
+
+@dataclass
+class Declarations:
+    cell: str
+    loops: list
+
+    def text(self, comment: str = "") -> str:
+        lines = [HEADER] + ([f"# {comment}"] if comment else []) + [f"cell {self.cell}"]
+        return "\n".join(lines + [lp.line() for lp in self.loops]) + "\n"
+
+
+def parse(text: str, source: str) -> Declarations:
+    """The same format and checks as ngrings' reader; errors name source:line."""
+    cell, loops, names = None, [], set()
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# ngrings declarations v1"):
+        raise DeclError(f"{source}:1: expected the header {HEADER!r}")
+    for n, raw in enumerate(lines[1:], start=2):
+        w = raw.split()
+        at = f"{source}:{n}"
+        if not w or w[0].startswith("#"):
+            continue
+        if w[0] == "cell":
+            if len(w) != 2:
+                raise DeclError(f"{at}: 'cell' takes one name")
+            if cell is not None:
+                raise DeclError(f"{at}: a second 'cell' line (one cell per file)")
+            cell = w[1]
+        elif w[0] == "loop":
+            if cell is None:
+                raise DeclError(f"{at}: 'loop' before the 'cell' line")
+            if len(w) < 2 or "=" in w[1]:
+                raise DeclError(f"{at}: 'loop' needs a name first")
+            kv = {}
+            for item in w[2:]:
+                k, eq, v = item.partition("=")
+                if not eq or not k or not v:
+                    raise DeclError(f"{at}: {item!r} is not key=value")
+                if k not in KEYS:
+                    raise DeclError(f"{at}: unknown key {k!r} (kind, net, width, encloses)")
+                if k in kv:
+                    raise DeclError(f"{at}: key {k!r} given twice")
+                kv[k] = v
+            for k in KEYS:
+                if k not in kv:
+                    raise DeclError(f"{at}: loop {w[1]!r} has no {k}=")
+            if kv["kind"] not in ("ptap", "ntap"):
+                raise DeclError(f"{at}: kind {kv['kind']!r} is neither ptap nor ntap")
+            xy = kv["encloses"].split(",")
+            if not _INT.match(kv["width"]) or int(kv["width"]) <= 0:
+                raise DeclError(f"{at}: width {kv['width']!r} is not a positive integer (nm)")
+            if len(xy) != 2 or not all(_INT.match(c) for c in xy):
+                raise DeclError(f"{at}: encloses={kv['encloses']!r} is not x,y in integer nm")
+            if w[1] in names:
+                raise DeclError(f"{at}: loop {w[1]!r} declared twice")
+            names.add(w[1])
+            loops.append(Loop(w[1], kv["kind"], kv["net"], int(kv["width"]), int(xy[0]), int(xy[1])))
+        else:
+            raise DeclError(f"{at}: unknown record {w[0]!r} (cell, loop)")
+    if cell is None:
+        raise DeclError(f"{source}:{len(lines)}: no 'cell' line")
+    return Declarations(cell, loops)
+
+
+def read(path: Path) -> Declarations:
+    return parse(Path(path).read_text(), str(path))
+
+
+def find_rings(cell: str, dirs=()) -> Path:
+    """The .rings file of a cell: DIR/<cell>.rings or DIR/<cell>/<cell>.rings in each of dirs, then
+    build/cells/<cell>/<cell>.rings. None when there is none."""
+    for d in dirs:
+        for p in (Path(d) / f"{cell}.rings", Path(d) / cell / f"{cell}.rings"):
+            if p.exists():
+                return p
+    p = paths.cell_build(cell, "rings")
+    return p if p.exists() else None
+
+
+def _inst_name(cell: str, t: kdb.ICplxTrans) -> str:
+    s = t.s_trans()
+    rot = "" if s.rot == 0 else ":" + _ROT[s.rot]
+    return f"{cell}@{s.disp.x},{s.disp.y}{rot}"
+
+
+def expand(gds: Path, top: str, dirs=(), require=None) -> Declarations:
+    """Declarations of `top` in `gds`, gathered from the .rings of every cell placed under it.
+    require: cell names that must have a .rings file when they occur (default: the library's cells)."""
+    require = set(paths.CELLS if require is None else require)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(top):
+        raise DeclError(f"{gds}: no cell {top!r}")
+    cache = {}
+
+    def decl_of(cell):
+        if cell.name not in cache:
+            p = find_rings(cell.name, dirs)
+            if p is None and cell.name in require:
+                raise DeclError(f"{cell.name} occurs in {top} but has no .rings file "
+                                f"(looked in {', '.join(map(str, dirs)) or '-'} and build/cells/)")
+            d = read(p) if p else None
+            if d and d.cell != cell.name:
+                raise DeclError(f"{p}: declares cell {d.cell!r}, expected {cell.name!r}")
+            cache[cell.name] = d
+        return cache[cell.name]
+
+    out, names = [], set()
+
+    def walk(cell, t: kdb.ICplxTrans, prefix: str):
+        d = decl_of(cell)
+        if d is not None:
+            if t.is_mag() or not t.is_ortho():
+                raise DeclError(f"{prefix or cell.name}: placed with magnification or a non-90-degree rotation")
+            for lp in d.loops:
+                p = t * kdb.Point(lp.x, lp.y)
+                name = prefix + lp.name
+                if name in names:
+                    raise DeclError(f"two instances give the loop name {name!r} (same cell at the same place)")
+                names.add(name)
+                out.append(replace(lp, name=name, x=p.x, y=p.y))
+            return
+        for inst in cell.each_inst():
+            child = ly.cell(inst.cell_index)
+            for it in inst.cell_inst.each_cplx_trans():
+                walk(child, t * it, prefix + _inst_name(child.name, it) + "/")
+
+    walk(ly.cell(top), kdb.ICplxTrans(), "")
+    return Declarations(top, out)
+
+
+def write_expanded(gds: Path, top: str, out: Path, dirs=(), require=None) -> Path:
+    d = expand(gds, top, dirs, require)
+    Path(out).write_text(d.text(f"expanded from {Path(gds).name} top {top} by rings/declarations.py"))
+    return Path(out)
+
+
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    dirs = []
+    while "--rings-dir" in argv:
+        i = argv.index("--rings-dir")
+        dirs.append(argv[i + 1])
+        del argv[i:i + 2]
+    if len(argv) != 3:
+        print("usage: python -m rings.declarations GDS TOP OUT [--rings-dir DIR ...]", file=sys.stderr)
+        return 2
+    try:
+        write_expanded(Path(argv[0]), argv[1], Path(argv[2]), dirs)
+    except DeclError as e:
+        print(f"declarations: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

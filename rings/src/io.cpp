@@ -1,0 +1,273 @@
+// Readers for the layer export, the declarations and the kit's rule values. Every error names file:line.
+#include <boost/property_tree/json_parser.hpp>
+#include <boost/property_tree/ptree.hpp>
+
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "neguard/log.hpp"
+#include "neguard/rings.hpp"
+#include "region.hpp"
+
+namespace neguard::rings {
+
+namespace {
+
+constexpr const char* kLayersHeader = "# ngrings layers v1";
+constexpr const char* kDeclHeader = "# ngrings declarations v1";
+
+// Input error ids (thrown).
+enum : int {
+  kErrOpen = 1,
+  kErrHeader = 2,
+  kErrRecord = 3,
+  kErrNumber = 4,
+  kErrLayer = 5,
+  kErrShape = 6,
+  kErrEnd = 7,
+  kErrMissing = 8,
+  kErrDbu = 9,
+  kErrCell = 10,
+  kErrKey = 11,
+  kErrDuplicate = 12,
+  kErrRules = 13,
+};
+
+std::vector<std::string> split(const std::string& line) {
+  std::istringstream is(line);
+  std::vector<std::string> out;
+  std::string w;
+  while (is >> w) out.push_back(w);
+  return out;
+}
+
+// A signed integer in nm, nothing else (no '1.5', no '12nm'), within the range the checks accept.
+Coord to_int(const std::string& s, const std::string& at, const std::string& what) {
+  size_t i = (!s.empty() && (s[0] == '-' || s[0] == '+')) ? 1 : 0;
+  bool ok = s.size() > i && s.size() < 19;
+  for (size_t k = i; ok && k < s.size(); ++k) ok = std::isdigit(static_cast<unsigned char>(s[k]));
+  if (!ok) error(kTool, kErrNumber, cat(at, what, " '", s, "' is not an integer (nm)"));
+  Coord v = std::stoll(s);
+  if (v <= -kMaxCoord || v >= kMaxCoord)
+    error(kTool, kErrNumber, cat(at, what, " ", s, " is out of range (|x| < ", kMaxCoord, " nm)"));
+  return v;
+}
+
+bool parse_layer(const std::string& name, Layer& out) {
+  for (int i = 0; i < kLayers; ++i)
+    if (name == layer_name(static_cast<Layer>(i))) {
+      out = static_cast<Layer>(i);
+      return true;
+    }
+  return false;
+}
+
+}  // namespace
+
+const char* layer_name(Layer l) {
+  static const char* names[] = {"Activ", "pSD",  "NWell", "nBuLay", "GatPoly",
+                                "ThickGateOx", "Cont", "Metal1", "Via1", "Metal2"};
+  return names[static_cast<int>(l)];
+}
+
+const char* kind_name(TapKind k) { return k == TapKind::ptap ? "ptap" : "ntap"; }
+
+Layers read_layers(std::istream& in, const std::string& file) {
+  Layers out;
+  std::string line;
+  int n = 0;
+  bool have_dbu = false, ended = false;
+  long records = 0;
+  std::set<int> declared;
+  while (std::getline(in, line)) {
+    ++n;
+    std::string at = where(file, n);
+    if (n == 1) {
+      if (line != kLayersHeader)
+        error(kTool, kErrHeader, cat(at, "expected the header '", kLayersHeader, "', found '", line, "'"));
+      continue;
+    }
+    auto w = split(line);
+    if (w.empty() || w[0][0] == '#') continue;
+    if (ended) error(kTool, kErrEnd, cat(at, "text after 'end'"));
+    const std::string& r = w[0];
+    auto need = [&](size_t k) {
+      if (w.size() != k)
+        error(kTool, kErrRecord, cat(at, "'", r, "' takes ", k - 1, " fields, found ", w.size() - 1));
+    };
+    auto layer_of = [&](const std::string& name) {
+      Layer l;
+      if (!parse_layer(name, l)) error(kTool, kErrLayer, cat(at, "unknown layer '", name, "'"));
+      if (!declared.count(static_cast<int>(l)))
+        error(kTool, kErrLayer, cat(at, "layer '", name, "' is used before its 'layer' line"));
+      return l;
+    };
+    if (r == "top") {
+      need(2);
+      out.top = w[1];
+    } else if (r == "dbu") {
+      need(2);
+      if (w[1] != "0.001")
+        error(kTool, kErrDbu, cat(at, "dbu ", w[1], " is not supported: ngrings works in nm (dbu 0.001)"));
+      have_dbu = true;
+    } else if (r == "layer") {
+      need(3);
+      Layer l;
+      if (!parse_layer(w[1], l)) error(kTool, kErrLayer, cat(at, "unknown layer '", w[1], "'"));
+      if (!declared.insert(static_cast<int>(l)).second)
+        error(kTool, kErrDuplicate, cat(at, "layer '", w[1], "' declared twice"));
+    } else if (r == "box") {
+      need(6);
+      Layer l = layer_of(w[1]);
+      Coord c[4];
+      for (int i = 0; i < 4; ++i) c[i] = to_int(w[2 + i], at, "coordinate");
+      if (c[2] <= c[0] || c[3] <= c[1])
+        error(kTool, kErrShape, cat(at, "box ", w[1], " is empty or inverted (x0 < x1 and y0 < y1 needed)"));
+      out[l].push_back(Box(c[0], c[1], c[2], c[3]));
+      ++records;
+    } else if (r == "poly") {
+      if (w.size() < 3) need(3);
+      Layer l = layer_of(w[1]);
+      Coord np = to_int(w[2], at, "point count");
+      if (np < 4 || w.size() != static_cast<size_t>(3 + 2 * np))
+        error(kTool, kErrRecord, cat(at, "poly needs a count >= 4 and that many x y pairs"));
+      std::vector<Pt> pts;
+      for (Coord i = 0; i < np; ++i)
+        pts.emplace_back(to_int(w[3 + 2 * i], at, "x"), to_int(w[4 + 2 * i], at, "y"));
+      for (Coord i = 0; i < np; ++i) {
+        const Pt& a = pts[i];
+        const Pt& b = pts[(i + 1) % np];
+        if (a.x() != b.x() && a.y() != b.y())
+          error(kTool, kErrShape,
+                cat(at, "poly on ", w[1], " has a non-Manhattan edge (", a.x(), ",", a.y(), ")-(", b.x(), ",",
+                    b.y(), "): ngrings checks Manhattan geometry only"));
+      }
+      Poly90 p;
+      p.set(pts.begin(), pts.end());
+      Set90 s(gtl::HORIZONTAL);
+      s.insert(p);
+      for (const auto& b : Region(s).boxes()) out[l].push_back(b);
+      ++records;
+    } else if (r == "text") {
+      need(5);
+      Layer l = layer_of(w[1]);
+      if (l != Layer::Metal1 && l != Layer::Metal2)
+        error(kTool, kErrLayer, cat(at, "labels are read on Metal1 and Metal2 only, not on ", w[1]));
+      out.labels.push_back({l, w[2], to_int(w[3], at, "x"), to_int(w[4], at, "y")});
+      ++records;
+    } else if (r == "end") {
+      need(2);
+      Coord count = to_int(w[1], at, "record count");
+      if (count != records)
+        error(kTool, kErrEnd, cat(at, "'end' says ", count, " records, the file holds ", records));
+      ended = true;
+    } else {
+      error(kTool, kErrRecord, cat(at, "unknown record '", r, "'"));
+    }
+  }
+  if (n == 0) error(kTool, kErrHeader, cat(file, ": empty file (expected '", kLayersHeader, "')"));
+  std::string at = where(file, n);
+  if (!ended) error(kTool, kErrEnd, cat(at, "no 'end' line: the export is truncated"));
+  if (out.top.empty()) error(kTool, kErrMissing, cat(at, "no 'top' line"));
+  if (!have_dbu) error(kTool, kErrMissing, cat(at, "no 'dbu' line"));
+  for (int i = 0; i < kLayers; ++i)
+    if (!declared.count(i))
+      error(kTool, kErrMissing, cat(at, "layer ", layer_name(static_cast<Layer>(i)), " is missing from the export"));
+  return out;
+}
+
+Layers read_layers_file(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) error(kTool, kErrOpen, cat(path, ": cannot open the layer export"));
+  return read_layers(in, path);
+}
+
+Declarations read_declarations(std::istream& in, const std::string& file) {
+  Declarations out;
+  std::string line;
+  int n = 0;
+  std::set<std::string> names;
+  while (std::getline(in, line)) {
+    ++n;
+    std::string at = where(file, n);
+    if (n == 1) {
+      if (line.rfind(kDeclHeader, 0) != 0)
+        error(kTool, kErrHeader, cat(at, "expected the header '", kDeclHeader, ", units nm', found '", line, "'"));
+      continue;
+    }
+    auto w = split(line);
+    if (w.empty() || w[0][0] == '#') continue;
+    if (w[0] == "cell") {
+      if (w.size() != 2) error(kTool, kErrRecord, cat(at, "'cell' takes one name"));
+      if (!out.cell.empty()) error(kTool, kErrCell, cat(at, "a second 'cell' line (one cell per file)"));
+      out.cell = w[1];
+    } else if (w[0] == "loop") {
+      if (out.cell.empty()) error(kTool, kErrCell, cat(at, "'loop' before the 'cell' line"));
+      if (w.size() < 2 || w[1].find('=') != std::string::npos)
+        error(kTool, kErrRecord, cat(at, "'loop' needs a name first"));
+      Loop lp;
+      lp.name = w[1];
+      lp.where = at;
+      if (!names.insert(lp.name).second) error(kTool, kErrDuplicate, cat(at, "loop '", lp.name, "' declared twice"));
+      std::map<std::string, std::string> kv;
+      for (size_t i = 2; i < w.size(); ++i) {
+        auto eq = w[i].find('=');
+        if (eq == std::string::npos || eq == 0 || eq + 1 == w[i].size())
+          error(kTool, kErrKey, cat(at, "'", w[i], "' is not key=value"));
+        std::string k = w[i].substr(0, eq);
+        if (k != "kind" && k != "net" && k != "width" && k != "encloses")
+          error(kTool, kErrKey, cat(at, "unknown key '", k, "' (kind, net, width, encloses)"));
+        if (!kv.emplace(k, w[i].substr(eq + 1)).second) error(kTool, kErrKey, cat(at, "key '", k, "' given twice"));
+      }
+      for (const char* k : {"kind", "net", "width", "encloses"})
+        if (!kv.count(k)) error(kTool, kErrKey, cat(at, "loop '", lp.name, "' has no ", k, "="));
+      if (kv["kind"] == "ptap") lp.kind = TapKind::ptap;
+      else if (kv["kind"] == "ntap") lp.kind = TapKind::ntap;
+      else error(kTool, kErrKey, cat(at, "kind '", kv["kind"], "' is neither ptap nor ntap"));
+      lp.net = kv["net"];
+      lp.width = to_int(kv["width"], at, "width");
+      if (lp.width <= 0) error(kTool, kErrNumber, cat(at, "width ", lp.width, " must be positive"));
+      const std::string& e = kv["encloses"];
+      auto comma = e.find(',');
+      if (comma == std::string::npos || e.find(',', comma + 1) != std::string::npos)
+        error(kTool, kErrNumber, cat(at, "encloses='", e, "' is not x,y"));
+      lp.px = to_int(e.substr(0, comma), at, "encloses x");
+      lp.py = to_int(e.substr(comma + 1), at, "encloses y");
+      out.loops.push_back(lp);
+    } else {
+      error(kTool, kErrRecord, cat(at, "unknown record '", w[0], "' (cell, loop)"));
+    }
+  }
+  if (n == 0) error(kTool, kErrHeader, cat(file, ": empty file (expected '", kDeclHeader, ", units nm')"));
+  if (out.cell.empty()) error(kTool, kErrCell, cat(where(file, n), "no 'cell' line"));
+  return out;
+}
+
+Declarations read_declarations_file(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) error(kTool, kErrOpen, cat(path, ": cannot open the declarations"));
+  return read_declarations(in, path);
+}
+
+Coord read_nw_b1(const std::string& rules_json) {
+  namespace pt = boost::property_tree;
+  pt::ptree tree;
+  try {
+    pt::read_json(rules_json, tree);
+  } catch (const pt::json_parser_error& e) {
+    if (e.line() == 0) error(kTool, kErrRules, cat(rules_json, ": cannot read the kit's rule values (", e.message(), ")"));
+    error(kTool, kErrRules, cat(rules_json, ":", e.line(), ": ", e.message()));
+  }
+  auto v = tree.get_optional<double>("drc_rules.NW_b1");
+  if (!v) error(kTool, kErrRules, cat(rules_json, ": no number drc_rules.NW_b1"));
+  double nm = *v * kDbuPerUm;
+  Coord r = static_cast<Coord>(std::llround(nm));
+  if (r <= 0 || std::fabs(nm - static_cast<double>(r)) > 1e-6)
+    error(kTool, kErrRules, cat(rules_json, ": drc_rules.NW_b1 = ", *v, " um is not a positive whole number of nm"));
+  return r;
+}
+
+}  // namespace neguard::rings

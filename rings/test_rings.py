@@ -1,0 +1,192 @@
+"""Gate 3 (rings): the ring and well checks on the built library and on the abutment array, and the damaged
+copies each check must catch. The checks themselves are unit-tested on synthetic layouts in
+rings/test/test_rings.cpp (ctest)."""
+from dataclasses import replace
+
+import pytest
+
+from common import paths, spec
+
+from . import damage, declarations, run
+
+INV, FILL = "ng_hv_inv_1", "ng_hv_fill_1"
+ARRAY_GDS = paths.BUILD / "array" / "neguard_hv_array.gds"
+ARRAY_TOP = "ng_hv_array"
+pytestmark = pytest.mark.kit
+# Problem ids of ngrings (rings/include/neguard/rings.hpp).
+OPEN, NARROW, NO_CONT, UNGUARDED, UNTIED, WELL_SPACING = 101, 111, 121, 131, 141, 144
+
+
+@pytest.fixture(scope="module")
+def exe(kit, built):
+    try:
+        return run.ngrings()
+    except FileNotFoundError as e:
+        pytest.fail(str(e), pytrace=False)
+
+
+@pytest.fixture(scope="module")
+def sizes(kit):
+    """Sizes of the limit cases, all read: the track from the spec, grid and NW.b1 from the kit's rules."""
+    return {"track": run.nm(spec.load()["template"]["track_pitch"]), "grid": run.nm(run.rule_um("grid")),
+            "nw_b1": run.nm(run.rule_um("NW_b1"))}
+
+
+def inv_decl():
+    p = declarations.find_rings(INV)
+    if p is None:
+        pytest.fail(f"{paths.cell_build(INV, 'rings')} is missing: run `make lib`", pytrace=False)
+    return declarations.read(p)
+
+
+def assert_clean(r):
+    assert r.rc == 0 and not r.problems, r.output
+    assert r.loops >= 0 and r.wells >= 0, f"no ngrings summary line:\n{r.output}"
+
+
+# ---- the real cells and the array -----------------------------------------------------------------------
+
+def test_inv_clean(exe):
+    d = inv_decl()
+    kinds = {lp.kind for lp in d.loops}
+    assert kinds == {"ptap", "ntap"}, f"{INV} must declare a ptap and an ntap loop, declares {sorted(kinds)}"
+    r = run.check(paths.LIB_GDS, INV, paths.run_dir("rings", "inv"))
+    assert_clean(r)
+    assert r.loops == len(d.loops) and r.wells == 1, r.output
+
+
+def test_fill_clean(exe):
+    """No devices and no loops, but its well must still be tied to one net (a clean well check)."""
+    r = run.check(paths.LIB_GDS, FILL, paths.run_dir("rings", "fill"))
+    assert_clean(r)
+    assert r.wells == 1 and "domain VDD" in r.output, r.output
+
+
+def test_array_clean(exe):
+    if not ARRAY_GDS.exists():
+        pytest.fail(f"{ARRAY_GDS} is missing: run `make array`", pytrace=False)
+    r = run.check(ARRAY_GDS, ARRAY_TOP, paths.run_dir("rings", "array"))
+    assert_clean(r)
+    assert r.loops >= 2 * len(inv_decl().loops), f"expected the loops of several inverters:\n{r.output}"
+
+
+# ---- damaged copies of the inverter ---------------------------------------------------------------------
+
+def write(ly, rd, name="cell.gds"):
+    p = rd / name
+    ly.write(str(p))
+    return p
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_one_track_gap_fails(exe, sizes, kind):
+    lp = next(lp for lp in inv_decl().loops if lp.kind == kind)
+    rd = paths.run_dir("rings", f"gap-{kind}")
+    ly, c = damage.flat_copy(paths.LIB_GDS, INV)
+    box = damage.band_above(ly, c, lp, sizes["track"])
+    damage.cut(ly, c, "Activ", box)
+    r = run.check(write(ly, rd), INV, rd)
+    assert r.rc == 1 and OPEN in r.ids(), r.output
+    msg = r.messages(OPEN)[0]
+    b = box
+    where = f"gap at ({b.left / 1000:g}, {b.bottom / 1000:g})-({b.right / 1000:g}, {b.top / 1000:g})"
+    assert lp.name in msg and where in msg, f"expected the loop name and '{where}' in:\n{msg}"
+    assert set(r.ids()) <= {OPEN, UNGUARDED}, r.output
+
+
+@pytest.mark.damage
+def test_loop_one_grid_narrower_fails(exe, sizes):
+    """A notch one grid step deep along one track of the band: narrower than declared there."""
+    lp = next(lp for lp in inv_decl().loops if lp.kind == "ptap")
+    g = sizes["grid"]
+    rd = paths.run_dir("rings", "narrow")
+    ly, c = damage.flat_copy(paths.LIB_GDS, INV)
+    band = damage.band_above(ly, c, lp, sizes["track"])
+    assert band.height() == lp.width, f"the band above {lp.name} is {band.height()} nm, declared {lp.width}"
+    damage.cut(ly, c, "Activ", damage.kdb.Box(band.left, band.top - g, band.right, band.top))
+    r = run.check(write(ly, rd), INV, rd)
+    assert r.ids() == [NARROW], r.output
+    assert f"narrowest {(lp.width - g) / 1000:g} um" in r.messages(NARROW)[0], r.output
+    # The same notched loop declared exactly as wide as it now is passes.
+    d = declarations.read(declarations.find_rings(INV))
+    d.loops = [replace(x, width=lp.width - g) if x.name == lp.name else x for x in d.loops]
+    exact = rd / "exact"
+    exact.mkdir()
+    (exact / "exact.rings").write_text(d.text())
+    assert_clean(run.check(rd / "cell.gds", INV, exact, decl=exact / "exact.rings"))
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("extra", [0, 1])
+def test_declared_width_limit(exe, sizes, extra):
+    """The real cell: declared width passes, one grid step more fails."""
+    rd = paths.run_dir("rings", f"declared-{extra}")
+    d = inv_decl()
+    d.loops = [replace(x, width=x.width + extra * sizes["grid"]) for x in d.loops]
+    p = rd / "decl.rings"
+    p.write_text(d.text())
+    r = run.check(paths.LIB_GDS, INV, rd, decl=p)
+    if extra:
+        assert r.rc == 1 and r.ids() == [NARROW] * len(d.loops), r.output
+    else:
+        assert_clean(r)
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_loop_without_cont_fails(exe, kind):
+    lp = next(lp for lp in inv_decl().loops if lp.kind == kind)
+    rd = paths.run_dir("rings", f"nocont-{kind}")
+    ly, c = damage.flat_copy(paths.LIB_GDS, INV)
+    n = damage.remove_touching(ly, c, "Cont", damage.tie_region(ly, c, kind))
+    assert n > 0
+    r = run.check(write(ly, rd), INV, rd)
+    assert r.rc == 1 and NO_CONT in r.ids() and lp.name in r.messages(NO_CONT)[0], r.output
+    # Without its contacts the N+ loop no longer ties the well either.
+    assert set(r.ids()) == ({NO_CONT, UNTIED} if kind == "ntap" else {NO_CONT}), r.output
+
+
+def two_inverters(rd, spacing: int, net2: str):
+    """Two inverters side by side, their NWells `spacing` apart; the second's VDD labels renamed to net2 (a
+    cell of its own with its own .rings)."""
+    ly, a = damage.flat_copy(paths.LIB_GDS, INV)
+    other = f"{INV}_{net2.lower()}"
+    src_ly, b = damage.flat_copy(paths.LIB_GDS, INV, other)
+    renamed = sum(damage.relabel(src_ly, b, purpose, "VDD", net2) for purpose in ("Metal1.text", "Metal1.pin"))
+    assert renamed > 0, f"{INV} carries no VDD label on Metal1 to rename"
+    b_cell = ly.create_cell(other)
+    b_cell.copy_tree(b)
+    nw = damage.region(ly, a, "NWell").bbox()
+    top = ly.create_cell("two_wells")
+    top.insert(damage.kdb.CellInstArray(a.cell_index(), damage.kdb.Trans(0, 0)))
+    dx = nw.width() + spacing
+    top.insert(damage.kdb.CellInstArray(b_cell.cell_index(), damage.kdb.Trans(dx, 0)))
+    d = inv_decl()
+    d.cell = other
+    d.loops = [replace(x, net=net2) if x.net == "VDD" else x for x in d.loops]
+    (rd / f"{other}.rings").write_text(d.text())
+    return write(ly, rd, "two_wells.gds")
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("delta", [-1, 0])
+def test_wells_of_different_nets_at_nw_b1(exe, sizes, delta):
+    """NW.b1 (read from the kit) between a VDD well and a VDD2 well: one grid step closer fails, exact passes."""
+    rd = paths.run_dir("rings", f"wells{delta}")
+    spacing = sizes["nw_b1"] + delta * sizes["grid"]
+    r = run.check(two_inverters(rd, spacing, "VDD2"), "two_wells", rd, dirs=[rd])
+    assert r.wells == 2 and r.loops == 2 * len(inv_decl().loops), r.output
+    if delta:
+        assert r.rc == 1 and r.ids() == [WELL_SPACING], r.output
+        assert f"{spacing / 1000:.3f} um apart" in r.messages(WELL_SPACING)[0], r.output
+    else:
+        assert_clean(r)
+
+
+@pytest.mark.damage
+def test_wells_of_one_net_closer_than_nw_b1_pass(exe, sizes):
+    """Control: the same spacing between two wells of the same net is not an NW.b1 case."""
+    rd = paths.run_dir("rings", "wells-same")
+    r = run.check(two_inverters(rd, sizes["nw_b1"] - sizes["grid"], "VDD"), "two_wells", rd, dirs=[rd])
+    assert_clean(r)

@@ -1,0 +1,36 @@
+# lef/ — LEF view (build step `lef`) and gate 5 (`lef-check`)
+
+| file | what it does |
+|---|---|
+| `lefwrite.py` | writes `build/lib/neguard_hv.lef` from `build/lib/neguard_hv.gds`, `build/template/neguard_hv.json` and `build/lib/neguard_hv.cdl` |
+| `lefcheck.py` | reads a LEF on its own (no writer code) and checks every pin rectangle against the GDS |
+| `test_lef.py` | the gate, its limit cases and damaged copies |
+
+Where each LEF statement comes from:
+
+- `SITE neguard_hv_site` (CLASS CORE, SYMMETRY Y, SIZE): the template JSON.
+- `MACRO` SIZE: the cell's prBoundary (189/4), which must start at (0,0) and be whole sites; CLASS CORE, or
+  CORE SPACER when the cell's CDL has no device; SYMMETRY X Y; SITE.
+- `PIN` shapes: the x/2 pin shapes drawn in the cell itself (device PCells draw x/2 on their terminals; those
+  are not cell pins), named by the x/25 label lying on them. A pin shape without a label, a label off every pin
+  shape, or a CDL port missing from the GDS is an error naming the cell, layer and place.
+- `USE`: a rail net of the template is POWER when its rail lies in the NWell band, else GROUND (SHAPE ABUTMENT).
+  `DIRECTION`: from the hand CDL: on a drain/source OUTPUT, on gates only INPUT, both INOUT.
+  `ANTENNAGATEAREA`: sum of W·L·m of the gates on the pin (CDL).
+- `OBS`: the remaining drawn metal per layer (x/0 of the cell and its subcells, minus the pin shapes).
+
+Output is deterministic (sorted, 3 decimals, no date or path) so the gate can compare byte for byte.
+
+## Gate 5
+
+`make lef-check` (under a second): the LEF regenerated from `build/lib` equals `views/lef/neguard_hv.lef`, and
+in both files every PIN RECT lies on the GDS pin shape carrying that pin's label, on the same layer, and on
+drawn metal; every labelled GDS pin has a LEF PIN; SIZE equals the prBoundary; OBS lies on drawn metal.
+
+Limit and damage cases (copies of the committed LEF in `build/run/lef/`): each pin of both cells moved one
+manufacturing grid step (5 nm) in each direction fails; a pin narrowed and moved until one edge lies exactly on
+its shape's edge passes, one grid step further fails; a pin moved off its shape, put on another net's shape, or
+on the wrong layer fails; SIZE 5 nm off fails; a one-digit change of the committed copy is a difference.
+
+`make lef` regenerates into `build/lib/`; `make lef-promote` copies it to `views/lef/` when a change is meant
+(then commit it).

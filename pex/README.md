@@ -1,0 +1,34 @@
+# pex: RC extraction (Magic) and gate 4 (`sim`)
+
+## Extraction
+`make pex` (in `make lib`) writes `build/pex/<cell>/<cell>.pex.spice` with Magic 8.3.629 and the kit's magicrc:
+the HV PCells are flattened on read (`gds flatglob nmosHV*`/`pmosHV*`), `extract do resistance`, `extresist
+all`, `ext2spice extresist on`, `cthresh 0`. Devices come out as `X.. sg13_hv_nmos|pmos` calls, as the kit's
+ngspice library defines them. Magic writes the coupling capacitors in a different order from run to run; the
+netlist is put in a canonical order (`netlist.canonical`) so that two builds are identical. This Magic is older
+than 8.3.679, which klayout-pex says double-counts sidewall capacitance (its caps ran about 20 % above
+klayout-pex on the kit notes' inverter).
+
+`pex/netlist.py` is how users build instance lines: port order is Magic's, never assume it.
+
+    from pex import netlist
+    name, ports = netlist.subckt("build/pex/ng_hv_inv_1/ng_hv_inv_1.pex.spice")   # ('ng_hv_inv_1', ['VSS', 'VDD', 'A', 'Y'])
+    netlist.instance("X1", path, {"A": "in", "Y": "out", "VDD": "vdd", "VSS": "0"})
+    netlist.scale_parasitics(text, r, c)   # an RC corner's factors on every R and C line
+
+## Gate 4: `make sim`
+For every cell, at the spec's `typ` and `slow` corners (`common.spec.corner`: MOS corner, VDD, temperature, RC
+factors applied to the parasitics), `pex/sim.py`:
+1. walks every input vector and every single-input transition both ways (for the inverter A = 0, 1, 0);
+2. runs the Verilog model `views/verilog/neguard_hv.v` on that walk with iverilog (`-gspecify`);
+3. drives the extracted netlist with ngspice (one thread: the kit's `.spiceinit` beside the deck plus
+   `set num_threads=1`), 10 fF on each output, 0.1 ns edges, 5 ns per vector;
+4. at the end of each vector every output must be within 10 % of the rail the model names.
+
+| test | what |
+|---|---|
+| `test_sim.py` | the gate: every cell x {typ, slow}; every vector and transition driven |
+| `test_sim_limits.py` (damage) | swing on synthetic levels 1 mV past 10 % fails, 1 mV inside passes, on both rails; a real leak on the extracted inverter (to VSS and to VDD) bisected until the level sits within 0.5 % of VDD of the limit: past fails, inside passes; a buffer model and an undriven (x) model fail |
+| `test_pex_netlist.py` | header, instance lines, scaling, SPICE numbers; the built netlists have the CDL's ports, devices and parasitics; extraction is repeatable |
+
+`make sim` takes about 5 s.
