@@ -182,9 +182,7 @@ def test_kit_cell_in_the_structural_netlist_fails(block):
 
 def kit_rule(name: str) -> float:
     """A rule value from the kit's DRC deck defaults (never retyped)."""
-    import json
-    f = kitmod.kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-    return json.loads(f.read_text())["drc_rules"][name]
+    return kitmod.drc_rule(name)
 
 
 @pytest.mark.damage

@@ -5,6 +5,7 @@ pointing at a folder without ihp-sg13g2, it raises NoKit, whose message starts w
 into a failure, never a skip.
 """
 import os
+from functools import lru_cache
 from pathlib import Path
 
 
@@ -48,6 +49,27 @@ def run_drc_py() -> Path:
 
 def run_lvs_py() -> Path:
     return kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
+
+
+def drc_rules_json() -> Path:
+    """The kit's rule values as its DRC deck reads them (rule_decks/sg13g2_tech_default.json)."""
+    return kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
+
+def drc_rule(name: str) -> float:
+    """A value of the kit's drc_rules by the deck's key ('M1_b', 'NW_b1', 'grid' ...), in um; never retyped."""
+    rules = _drc_rules(str(drc_rules_json()))
+    try:
+        return float(rules[name])
+    except KeyError:
+        raise KeyError(f"rule {name!r} is not in {drc_rules_json()}") from None
+
+
+@lru_cache(maxsize=None)
+def _drc_rules(path: str) -> dict:
+    import json
+    with open(path) as f:
+        return json.load(f)["drc_rules"]
 
 
 def ngspice_models() -> Path:

@@ -1,27 +1,16 @@
 """The kit's DRC rule values (rule_decks/sg13g2_tech_default.json, the file the kit's deck reads), in um.
 
 Tests build their just-at-rule and just-past-rule cases from these numbers, never from retyped ones."""
-import json
-from functools import lru_cache
-
 from common import kit
 
 
 def tech_json():
-    return kit.kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-
-
-@lru_cache(maxsize=None)
-def _rules() -> dict:
-    return json.loads(tech_json().read_text())["drc_rules"]
+    return kit.drc_rules_json()
 
 
 def value(name: str) -> float:
     """A rule value in um, by the deck's key: 'M1_b', 'NW_f1', 'pSD_j1', 'grid' ..."""
-    try:
-        return float(_rules()[name])
-    except KeyError:
-        raise KeyError(f"rule {name!r} is not in {tech_json()}") from None
+    return kit.drc_rule(name)
 
 
 def dbu(name: str, dbu_um: float = 0.001) -> int:

@@ -3,7 +3,6 @@
 
     python -m rings.run GDS TOP [--decl FILE] [--rings-dir DIR ...]     (writes into build/run/rings/<top>/)
 """
-import json
 import re
 import subprocess
 import sys
@@ -28,12 +27,12 @@ def ngrings() -> Path:
 
 def rules_json() -> Path:
     """The kit's rule values (NW_b1, grid, ...), which ngrings reads NW.b1 from."""
-    return kit.kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    return kit.drc_rules_json()
 
 
 def rule_um(name: str) -> float:
     """A value of the kit's drc_rules, e.g. rule_um('NW_b1'), rule_um('grid')."""
-    return json.loads(rules_json().read_text())["drc_rules"][name]
+    return kit.drc_rule(name)
 
 
 def nm(um: float) -> int:

@@ -1,6 +1,4 @@
 // Readers for the layer export, the declarations and the kit's rule values. Every error names file:line.
-#include <boost/property_tree/json_parser.hpp>
-#include <boost/property_tree/ptree.hpp>
 
 #include <cmath>
 #include <fstream>
@@ -8,6 +6,7 @@
 #include <set>
 #include <sstream>
 
+#include "neguard/kit_rules.hpp"
 #include "neguard/log.hpp"
 #include "neguard/rings.hpp"
 #include "region.hpp"
@@ -253,21 +252,9 @@ Declarations read_declarations_file(const std::string& path) {
 }
 
 Coord read_nw_b1(const std::string& rules_json) {
-  namespace pt = boost::property_tree;
-  pt::ptree tree;
-  try {
-    pt::read_json(rules_json, tree);
-  } catch (const pt::json_parser_error& e) {
-    if (e.line() == 0) error(kTool, kErrRules, cat(rules_json, ": cannot read the kit's rule values (", e.message(), ")"));
-    error(kTool, kErrRules, cat(rules_json, ":", e.line(), ": ", e.message()));
-  }
-  auto v = tree.get_optional<double>("drc_rules.NW_b1");
-  if (!v) error(kTool, kErrRules, cat(rules_json, ": no number drc_rules.NW_b1"));
-  double nm = *v * kDbuPerUm;
-  Coord r = static_cast<Coord>(std::llround(nm));
-  if (r <= 0 || std::fabs(nm - static_cast<double>(r)) > 1e-6)
-    error(kTool, kErrRules, cat(rules_json, ": drc_rules.NW_b1 = ", *v, " um is not a positive whole number of nm"));
-  return r;
+  Coord v = KitRules::load(rules_json).um("NW_b1");  // the same reader as every other stage's
+  if (v <= 0) error(kTool, kErrRules, cat(rules_json, ": drc_rules.NW_b1 is not positive"));
+  return v;
 }
 
 }  // namespace neguard::rings

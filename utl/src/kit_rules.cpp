@@ -22,8 +22,9 @@ KitRules KitRules::load(const std::string& path) {
   boost::property_tree::ptree pt;
   try {
     boost::property_tree::read_json(path, pt);
-  } catch (const std::exception& e) {
-    error("RLZ", 3, path + ": cannot read the kit's rule values: " + e.what());
+  } catch (const boost::property_tree::json_parser_error& e) {
+    error("RLZ", 3, path + (e.line() ? ":" + std::to_string(e.line()) : std::string()) +
+                        ": cannot read the kit's rule values: " + e.message());
   }
   auto rules = pt.get_child_optional("drc_rules");
   if (!rules) error("RLZ", 4, path + ": no \"drc_rules\" object");
@@ -50,7 +51,11 @@ double KitRules::value(const std::string& name) const {
 }
 
 Coord KitRules::um(const std::string& name) const {
-  return static_cast<Coord>(std::llround(value(name) * kDbuPerUm));
+  double nm = value(name) * kDbuPerUm;
+  Coord r = static_cast<Coord>(std::llround(nm));
+  if (r < 0 || std::fabs(nm - static_cast<double>(r)) > 1e-6)
+    error("RLZ", 6, path_ + ": rule " + name + " = " + std::to_string(value(name)) + " um is not a whole number of nm");
+  return r;
 }
 
 }  // namespace neguard
