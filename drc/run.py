@@ -1,8 +1,8 @@
 """Wrapper around the kit's run_drc.py: one run, its .lyrdb read back, and the exit code cross-checked.
 
 Always: --no_density (density is a chip-level rule), --mp=1 (one klayout process: faster on small layouts),
---density_thr=1 (the thread count of every klayout run; it defaults to all cores), deep mode (each marker is
-reported in its own cell), extra rules ON (every thick-oxide rule lives in the extra deck: never pass
+--density_thr=1 (the thread count of every klayout run; it defaults to all cores), deep mode by default (each
+marker is reported in its own cell; the gate also runs flat, as KLayout's own DRC tests do), extra rules ON (every thick-oxide rule lives in the extra deck: never pass
 --disable_extra_rules).
 
 The result is trusted only when the exit code and the report agree: exit 0 with markers, or exit 1 without,
@@ -20,7 +20,8 @@ from pathlib import Path
 
 from common import kit, paths
 
-FIXED_ARGS = ["--no_density", "--mp=1", "--density_thr=1", "--run_mode=deep"]
+FIXED_ARGS = ["--no_density", "--mp=1", "--density_thr=1"]
+MODES = ("deep", "flat")
 
 
 class DrcInconsistent(RuntimeError):
@@ -119,12 +120,14 @@ def check_consistent(exit_code: int, report: Report, where: str = ""):
         raise DrcInconsistent(f"{where}: run_drc.py exited {exit_code}")
 
 
-def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
+def run_drc(gds: Path, top: str, run_dir: Path, mode: str = "deep") -> DrcResult:
+    if mode not in MODES:
+        raise ValueError(f"run mode {mode!r} is not one of {MODES}")
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.exists():
         raise FileNotFoundError(f"{gds}: no such GDS")
     cmd = [kit.kit_python(), str(kit.run_drc_py()), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", *FIXED_ARGS]
+           f"--run_dir={run_dir}", f"--run_mode={mode}", *FIXED_ARGS]
     log = run_dir / "run_drc.out"
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):

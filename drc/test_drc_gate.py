@@ -1,6 +1,7 @@
 """Gate 1: the kit's run_drc.py reports zero errors on every library cell alone and on the abutment array.
 
-One run on one GDS (drc/bench.py) holding all of them; the report names the cell of every marker."""
+One GDS (drc/bench.py) holding all of them, run in deep mode (the report names the cell of every marker) and
+flat, as KLayout runs its own DRC tests on golden layouts both ways."""
 import klayout.db as db
 import pytest
 
@@ -11,12 +12,12 @@ from drc import bench, run
 pytestmark = [pytest.mark.kit, pytest.mark.slow]
 
 
-@pytest.fixture(scope="module")
-def result(kit, built):
-    rd = paths.run_dir("drc", "gate")
+@pytest.fixture(scope="module", params=run.MODES)
+def result(kit, built, request):
+    rd = paths.run_dir("drc", "gate", request.param)
     gds = rd / "neguard_hv_drc.gds"
     what = bench.build(gds)
-    return what, gds, run.run_drc(gds, bench.TOP, rd / "run")
+    return what, gds, run.run_drc(gds, bench.TOP, rd / "run", mode=request.param)
 
 
 def test_bench_holds_every_cell_and_the_array(result):

@@ -1,14 +1,14 @@
 # drc: gate 1, the kit's run_drc.py
 
-`drc/run.py` runs `$PYTHON_EXE .../run_drc.py --no_density --mp=1 --density_thr=1 --run_mode=deep` (extra
+`drc/run.py` runs `$PYTHON_EXE .../run_drc.py --no_density --mp=1 --density_thr=1 --run_mode=deep|flat` (extra
 rules ON: every thick-oxide rule lives in the extra deck; `--disable_extra_rules` is never passed), reads the
 `.lyrdb` back (every `<item>` as rule and cell, cross-checked with klayout.rdb's leaf-category count) and raises
 `DrcInconsistent` when the exit code and the report disagree (exit 0 with markers, exit 1 with none, any
 other exit code). `python -m drc.run GDS TOP [RUN_DIR]` runs it by hand.
 
 `drc/bench.py` writes the one GDS the gate checks: every library cell alone (30 um apart, beyond the 20 um
-latch-up rules) and the abutment array, under `ng_drc_all`. One run (about 12-20 s) covers them all; deep mode
-reports each marker in its cell.
+latch-up rules) and the abutment array, under `ng_drc_all`. The gate runs it twice, deep (each marker reported
+in its cell) and flat, as KLayout runs its own DRC tests on golden layouts; each run takes about 12-20 s.
 
 | test | what | how long |
 |---|---|---|
