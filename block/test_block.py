@@ -48,6 +48,26 @@ def sta_with(s, corner, name, edit):
                     sdc_variant(s, name, edit), name)
 
 
+def pin_max_cap(s, corner, cell="ng_hv_inv_1", pin="Y") -> float:
+    """The output pin's max_capacitance (pF) in the corner's Liberty the block was timed with."""
+    from char import liberty
+    lib = liberty.parse(s["files"][f"lib_{corner}"])
+    v = lib.cell(cell).group("pin", pin).attr("max_capacitance") or lib.attr("default_max_capacitance")
+    return float(v)
+
+
+def lib_with_pin_max_cap(s, corner, name, value, cell="ng_hv_inv_1") -> Path:
+    """A copy of the corner's Liberty with `cell`'s output pin max_capacitance set to value (pF)."""
+    src = Path(s["files"][f"lib_{corner}"])
+    text = src.read_text()
+    at = text.index(f"cell ({cell})")
+    new, n = re.subn(r"(\n\s*max_capacitance : )[^;]*;", rf"\g<1>{value:.6f};", text[at:], count=1)
+    assert n == 1, f"no max_capacitance in {cell}"
+    p = s["run_path"] / f"{name}_{src.name}"
+    p.write_text(text[:at] + new)
+    return p
+
+
 def set_value(cmd, value):
     """Edit the value of one SDC command (`create_clock ... -period`, `set_max_transition` ...)."""
     def edit(text):
@@ -93,7 +113,11 @@ def test_timing_and_limits_met(block, corner):
     assert t["setup_ws"] >= 0 and t["hold_ws"] >= 0
     lim = spec.load()["blocks"]["limits"]
     assert t["max_slew_limit"] == pytest.approx(lim["max_transition"], rel=1e-6)
-    assert t["max_capacitance_limit"] == pytest.approx(lim["max_capacitance"], rel=1e-6)
+    # every driver but the input port is an ng_hv_inv_1 Y: STA takes the tighter of the SDC's design limit and
+    # the pin's own max_capacitance (the load it drives within default_max_transition), and the worst-slack pin
+    # is one of those
+    assert t["max_capacitance_limit"] == pytest.approx(min(lim["max_capacitance"], pin_max_cap(block, corner)),
+                                                       rel=1e-6)
     assert t["max_fanout_limit"] == pytest.approx(lim["max_fanout"], rel=1e-6)
 
 
@@ -149,6 +173,22 @@ def test_limit_just_below_the_worst_value_fails_and_at_or_above_passes(block, ch
     ok = sta_with(block, "slow", f"sta_{check}_inside", set_value(cmd, inside))
     assert any(f"max {check} violations" in p for p in past["problems"]), past["problems"]
     assert ok["problems"] == [], ok["problems"]
+
+
+@pytest.mark.damage
+def test_pin_max_capacitance_just_below_the_worst_load_fails_and_above_passes(block):
+    """STA reads the cell pin's own limit, not only the SDC's: a Liberty copy whose ng_hv_inv_1.Y
+    max_capacitance is 0.1 fF below the worst driven load fails, 0.1 fF above passes (SDC unchanged)."""
+    worst = block["sta_slow"]["worst_capacitance"]
+    sdc = block["run_path"] / f"{flow.DESIGN}.sdc"          # the spec's SDC, its design limit unchanged
+    runs, written = {}, {}
+    for name, value in (("past", worst - 0.0001), ("inside", worst + 0.0001)):
+        lib = lib_with_pin_max_cap(block, "slow", f"pin_maxcap_{name}", value)
+        written[name] = pin_max_cap({"files": {"lib_slow": lib}}, "slow")
+        runs[name] = flow.sta(block["run_path"], "slow", odb(block), lib, sdc, f"sta_pin_maxcap_{name}")
+    assert any("max capacitance violations" in p for p in runs["past"]["problems"]), runs["past"]["problems"]
+    assert runs["past"]["max_capacitance_limit"] == pytest.approx(written["past"], rel=1e-6)
+    assert runs["inside"]["problems"] == [], runs["inside"]["problems"]
 
 
 # ------------------------------------------------------------------------------------------------ damage

@@ -17,6 +17,9 @@ point come out of one transient. The input is a linear ramp whose 20-80 % time i
   leakage_power       static power at DC for each input state, from the supply and the input (gate leakage)
                       (pW); cell_leakage_power is the MAX over states
   function, timing_sense  read from the DC levels and from the direction the output moves
+  max_capacitance     per output pin: the largest load at which the worse of rise/fall_transition stays within
+                      the spec's default_max_transition at every input transition of the index, read from the
+                      transition tables (max_output_load says how); never above default_max_capacitance
 """
 import math
 from pathlib import Path
@@ -48,6 +51,36 @@ def index_transition():
 
 def index_load():
     return _LOAD + [float(spec.load()["liberty"]["default_max_capacitance"])]
+
+
+def max_output_load(tables, limit_ns: float, cap_max_pF: float) -> float:
+    """The largest output load (pF) an output pin may claim: the transition tables of its arcs, each row (one
+    input transition of the index) read as a function of load, linearly interpolated between load points as STA
+    interpolates them, must all stay <= limit_ns (the spec's default_max_transition) up to that load.
+
+    `tables` is a list of transition tables, each (index_1, index_2, values) in ns / pF / ns: rise_transition
+    and fall_transition of every arc into the pin, so "the worse of rise and fall" is the smaller of their loads.
+    Every row is checked, not only the largest input transition (which is the worst on a cell whose transition
+    grows with the input's): STA interpolates between two rows, and a convex mix of two rows each within the
+    limit is within it, so the rows bound every input transition up to the index's last one (which the input
+    pins' max_transition allows). The answer is the first crossing of the limit from the small-load side; a row
+    that never crosses it within the index allows the whole index, and the result never exceeds cap_max_pF (the
+    spec's default_max_capacitance, the last load of the index: no table value beyond it to read)."""
+    best = float(cap_max_pF)
+    for idx1, idx2, vals in tables:
+        for i, row in enumerate(vals):
+            if row[0] > limit_ns:
+                raise ValueError(f"char: output transition {row[0]:.4g} ns at input {idx1[i]:g} ns and the smallest "
+                                 f"load {idx2[0]:g} pF is already above the {limit_ns:g} ns limit")
+            for j in range(len(idx2) - 1):
+                if idx2[j] >= best:
+                    break
+                if row[j + 1] > limit_ns:
+                    # between load j and j+1 the table is linear in load: solve it for the limit
+                    c = idx2[j] + (limit_ns - row[j]) * (idx2[j + 1] - idx2[j]) / (row[j + 1] - row[j])
+                    best = min(best, c)
+                    break
+    return best
 
 
 def thresholds():
@@ -192,6 +225,10 @@ class Corner:
                                 ("fall_transition", fall_edge, "transition"),
                                 ("rise_power", rise_edge, "energy_pJ"), ("fall_power", fall_edge, "energy_pJ")):
             out[name] = [[grid[i][j][edge][key] for j in range(len(loads))] for i in range(len(slews))]
+        lim = spec.load()["liberty"]
+        out["max_capacitance"] = max_output_load(
+            [(slews, loads, out[k]) for k in ("rise_transition", "fall_transition")],
+            float(lim["default_max_transition"]), float(lim["default_max_capacitance"]))
         i, j = REF_POINT
         out["rise_capacitance"] = grid[i][j]["in_rise"]["cin_pF"]
         out["fall_capacitance"] = grid[i][j]["in_fall"]["cin_pF"]

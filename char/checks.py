@@ -204,6 +204,75 @@ def measure(corner: str, cell: str = "ng_hv_inv_1", lib_path: str = "") -> dict:
     return {"dc": d, "points": decks, "index_1": t0.index_1, "index_2": t0.index_2, "run": str(run)}
 
 
+# An output pin's max_capacitance (gate 7): the independent bench at the stated load and the largest input
+# transition of the table index must give a worse (larger) output transition within TOL7["transition"] of the
+# spec's default_max_transition and not above it; at MAXCAP_OVER x the stated load it must be above it (so the
+# pin claims neither more nor much less than it can drive). A pin at the library default (not limited by its
+# transition) has no upper side to test: there only "not above" applies.
+MAXCAP_OVER = 1.1
+
+
+@lru_cache(maxsize=None)
+def max_cap_transition(corner: str, cell: str, slew: float, load: float, sense: str) -> dict:
+    """The independent bench (indep.arc) at one (input transition ns, load pF) point: rise/fall_transition and
+    the worse of the two. Cached: damaged copies stating the same load reuse the run."""
+    t = indep.ours(cell, corner)
+    run = paths.run_dir("indep", "maxcap", corner, cell, f"{slew:g}ns_{load:.6g}pF")
+    r = indep.arc(t, slew, load, run, sense)
+    return {"rise_transition": r["rise_transition"], "fall_transition": r["fall_transition"],
+            "worse": max(r["rise_transition"], r["fall_transition"]), "sense": r["sense"]}
+
+
+def max_capacitance_problems(where: str, stated: float, default_cap: float, limit: float, slew: float,
+                             at_stated: float, at_over: float = None) -> list:
+    """Judge one output pin's max_capacitance (pF) from the worse output transition (ns) the independent bench
+    measured at the stated load (at_stated) and at MAXCAP_OVER x it (at_over; None when the stated load is the
+    library default). limit is default_max_transition (ns), slew the input transition simulated."""
+    rel, ab = TOL7["transition"]
+    probs = []
+    if stated > default_cap * (1 + 1e-9):
+        probs.append(f"{where}: max_capacitance {stated:g} pF is above the library's default_max_capacitance "
+                     f"{default_cap:g} pF")
+    if at_stated > limit:
+        probs.append(f"{where}: max_capacitance {stated:g} pF: independent output transition {at_stated:.5g} ns at "
+                     f"{slew:g} ns input is above default_max_transition {limit:g} ns")
+    elif stated < default_cap * (1 - 1e-9) and not within(limit, at_stated, rel, ab):
+        probs.append(f"{where}: max_capacitance {stated:g} pF: independent output transition {at_stated:.5g} ns at "
+                     f"{slew:g} ns input is more than {100 * rel:g} % below default_max_transition {limit:g} ns "
+                     f"(the pin claims less than it drives)")
+    if stated < default_cap * (1 - 1e-9):
+        if at_over is None:
+            probs.append(f"{where}: max_capacitance {stated:g} pF: no measurement at {MAXCAP_OVER:g} x the load")
+        elif at_over <= limit:
+            probs.append(f"{where}: max_capacitance {stated:g} pF: at {MAXCAP_OVER:g} x that load the independent "
+                         f"output transition {at_over:.5g} ns is still within {limit:g} ns")
+    return probs
+
+
+def check_max_capacitance(lib: L.Group, lib_path, corner: str, cell: str, sense: str) -> list:
+    """Gate 7 on every output pin's max_capacitance (the pin's own, or the library default it inherits)."""
+    lim = spec.load()["liberty"]
+    limit, default_cap = float(lim["default_max_transition"]), float(lim["default_max_capacitance"])
+    probs = []
+    for out in cellinfo.CELLS[cell]["outputs"]:
+        pin = lib.cell(cell).group("pin", out)
+        v = pin.attr("max_capacitance", lib.attr("default_max_capacitance"))
+        if v is None:
+            probs.append(f"{lib_path}: {cell}.{out}: no max_capacitance and no default_max_capacitance")
+            continue
+        stated = float(v)
+        # the largest input transition of the pin's arcs' transition tables (the worst for this cell)
+        slew = max(L.table(t.group(k), lib).index_1[-1] for t in pin.groups("timing")
+                   for k in ("rise_transition", "fall_transition"))
+        loads = [stated] + ([stated * MAXCAP_OVER] if stated < default_cap * (1 - 1e-9) else [])
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(max_workers=ngspice.jobs()) as pool:
+            got = list(pool.map(lambda c: max_cap_transition(corner, cell, slew, c, sense), loads))
+        probs += max_capacitance_problems(f"{lib_path}: {cell}.{out}", stated, default_cap, limit, slew,
+                                          got[0]["worse"], got[1]["worse"] if len(got) > 1 else None)
+    return probs
+
+
 def filler_devices(cell: str) -> int:
     """Device lines in the filler's netlist, counted here (not by the characteriser)."""
     lines, _ = indep._subckt_text(netlist_mod.source_path(cell), cell)
@@ -231,6 +300,8 @@ def compare_indep(lib_path: Path, corner: str, meas: dict, cell: str = "ng_hv_in
     if sense != d["sense"] or seen != {d["sense"]}:
         probs.append(f"{lib_path}: {cell} {inp}->{out} timing_sense {sense}, measured {d['sense']} (DC) and "
                      f"{sorted(seen)} (transient)")
+    # the output pin's max_capacitance: the load it drives within default_max_transition
+    probs += check_max_capacitance(lib, lib_path, corner, cell, d["sense"])
     p = L.internal_power(lib, cell, out, inp)
     tabs = {k: L.table(a.group(k), lib) for k in TIME_TABLES}
     tabs.update({k: L.table(p.group(k), lib) for k in ("rise_power", "fall_power")})

@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from char import checks, damage, liberty as L, netlist, write_verilog
+from char import characterise as charz, checks, damage, liberty as L, netlist, write_verilog
 from common import paths, spec
 
 INV = "ng_hv_inv_1"
@@ -90,14 +90,17 @@ def test_regen_compare_absolute_limit(committed_typ, rundir, delta_ps, ok):
 
 
 @pytest.mark.damage
-@pytest.mark.parametrize("factor,ok", [(1.011, False), (1.009, True)])
+@pytest.mark.parametrize("factor,ok", [(1.011, False), (1.009, True), (0.989, False), (0.991, True)])
 def test_regen_compare_non_time_figure(committed_typ, rundir, factor, ok):
-    """Capacitance and leakage have no absolute allowance: 1.1 % fails, 0.9 % passes."""
-    for name in ("rise_capacitance", "cell_leakage_power"):
+    """Capacitance, leakage and the output pin's max_capacitance have no absolute allowance: 1.1 % fails,
+    0.9 % passes (either sign)."""
+    for name in ("rise_capacitance", "cell_leakage_power", "max_capacitance"):
         copy = _damaged_copy(committed_typ, rundir, f"{name}.lib",
                              lambda s: damage.scale_attr(s, name, factor, after=f"cell ({INV})"))
         probs = checks.compare(copy, committed_typ)
         assert (probs == []) == ok, (name, probs)
+        if not ok:
+            assert len(probs) == 1 and f"/{name} " in probs[0], (name, probs)
 
 
 def test_regen_compare_catches_text_and_structure(committed_typ, rundir):
@@ -119,6 +122,36 @@ def test_opensta_judge_sees_a_warning(committed_typ):
     probs = checks.sta_problems(bad, run)
     assert probs and "timing_sense" in probs[0], probs
     assert not checks.sta_problems(committed_typ, paths.run_dir("lib-check", "sta-clean"))
+
+
+# ---- the output pin's max_capacitance (characterise.max_output_load, write_liberty.fmt_floor) ------------------
+def test_max_output_load_interpolates_the_first_crossing():
+    i1, i2 = [0.1, 3.0], [0.0, 0.1, 0.2, 0.3]
+    rise = [[0.1, 1.0, 2.0, 3.5], [0.5, 1.5, 2.5, 4.0]]      # row 3.0 ns crosses 3.0 at 0.2 + 0.5/1.5 * 0.1
+    fall = [[0.1, 0.8, 1.6, 2.4], [0.4, 1.0, 1.8, 2.6]]      # never crosses: the rise table decides
+    got = charz.max_output_load([(i1, i2, rise), (i1, i2, fall)], 3.0, 0.3)
+    assert got == pytest.approx(0.2 + 0.1 / 3)
+    # the worse table decides whichever it is, and every row counts (here the FIRST row is the worst)
+    fall2 = [[0.5, 2.0, 4.0, 5.0], [0.5, 1.0, 2.0, 2.5]]
+    assert charz.max_output_load([(i1, i2, rise), (i1, i2, fall2)], 3.0, 0.3) == pytest.approx(0.15)
+    # a limit reached exactly at a table point is that point; a row that never crosses allows the cap
+    assert charz.max_output_load([(i1, i2, [[0.1, 1.0, 3.0, 3.5], [0.1, 1.0, 2.0, 2.5]])], 3.0, 0.3) == \
+        pytest.approx(0.2)
+    assert charz.max_output_load([(i1, i2, fall)], 3.0, 0.3) == 0.3
+    assert charz.max_output_load([(i1, i2, fall)], 3.0, 0.25) == 0.25
+    with pytest.raises(ValueError, match="smallest load"):
+        charz.max_output_load([(i1, i2, [[3.1, 4, 5, 6], [3.2, 4, 5, 6]])], 3.0, 0.3)
+
+
+def test_limits_are_rounded_down_to_the_printed_precision():
+    from char.write_liberty import fmt_floor
+    assert fmt_floor(0.26981299) == "0.269812"
+    assert fmt_floor(0.269812) == "0.269812"
+    assert fmt_floor(0.3) == "0.3"
+    assert fmt_floor(1234567.9) == "1.23456e+06"
+    assert float(fmt_floor(0.16869499999)) <= 0.16869499999
+    with pytest.raises(ValueError):
+        fmt_floor(0.0)
 
 
 # ---- gate 6: the arc re-simulation judge at its limit ----------------------------------------------------------

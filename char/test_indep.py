@@ -1,11 +1,14 @@
 """Gate 7 (indep): every Liberty entry type of ng_hv_inv_1 at both corners against the independent bench
 (char/indep.py) at every grid point of the tables: cell_rise, cell_fall, rise/fall_transition, timing_sense,
-function, input capacitance (rise, fall, pin = the larger), internal power, per-state and cell leakage.
+function, input capacitance (rise, fall, pin = the larger), internal power, per-state and cell leakage, and the
+output pin's max_capacitance (the bench at the stated load and the largest input transition: the worse output
+transition within 3 % of default_max_transition and not above it; above it at 1.1 x the load).
 
 Damage (each on a copy in a run folder, judged against the same measurements): a factor of 2 in every entry
 type, each rise/fall pair swapped, the timing_sense swapped, and min for max (slow-corner tables taken from the
 typ corner, leakage min over states reported as the cell's, the smaller capacitance as the pin's), and the
-Liberty delay halved that gate 6 also catches.
+Liberty delay halved that gate 6 also catches; max_capacitance doubled, set to the library default, halved
+(and its judge just inside / just past each of its limits).
 """
 import pytest
 
@@ -159,3 +162,61 @@ def test_wrong_function_and_filler_leakage(meas):
     probs = judged(meas, "typ", "filler", lambda s: damage.set_attr(s, "cell_leakage_power", "1",
                                                                     "cell (ng_hv_fill_1)"))
     assert any("ng_hv_fill_1" in p for p in probs), probs
+
+
+# ---- the output pin's max_capacitance ----------------------------------------------------------------------
+# Judged in compare_indep (test_liberty_agrees_with_independent_bench): the bench at the stated load and the
+# largest input transition gives a worse output transition within 3 % of default_max_transition and not above
+# it, and above it at 1.1 x the load. Damage: the limit doubled, set to the library default (the fault this
+# entry fixed), halved; each must be caught by that check alone.
+def _max_cap(s):
+    return float(damage.get_attr(s, "max_capacitance", f"cell ({INV})"))
+
+
+MAXCAP_DAMAGE = {
+    "doubled": (lambda s: damage.set_attr(s, "max_capacitance", f"{2 * _max_cap(s):.6g}", f"cell ({INV})"),
+                "above default_max_transition"),
+    "default": (lambda s: damage.set_attr(s, "max_capacitance",
+                                          damage.get_attr(s, "default_max_capacitance"), f"cell ({INV})"),
+                "above default_max_transition"),
+    "halved": (lambda s: damage.set_attr(s, "max_capacitance", f"{0.5 * _max_cap(s):.6g}", f"cell ({INV})"),
+               "below default_max_transition"),
+}
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", sorted(MAXCAP_DAMAGE))
+def test_max_capacitance_damage(meas, corner, name):
+    edit, says = MAXCAP_DAMAGE[name]
+    probs = judged(meas, corner, f"maxcap-{name}-{corner}", edit)
+    assert probs and all(f"{INV}.Y: max_capacitance" in p for p in probs), probs
+    assert any(says in p for p in probs), probs
+
+
+LIM, CAP, SLEW = 3.0, 0.3, 3.0
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("at_stated,at_over,ok", [
+    (LIM, LIM + 1e-4, True),                    # exactly at the limit, just above it at 1.1 x: passes
+    (LIM + 1e-4, LIM + 0.2, False),             # just above the limit at the stated load
+    (LIM * (1 - 0.029), LIM + 0.2, True),       # 2.9 % below: inside the 3 % tolerance
+    (LIM * (1 - 0.031), LIM + 0.2, False),      # 3.1 % below: the pin claims less than it drives
+    (LIM * 0.995, LIM, False),                  # at 1.1 x the load still within the limit (not above it)
+    (LIM * 0.995, None, False),                 # no measurement at 1.1 x
+])
+def test_max_capacitance_judge_limits(at_stated, at_over, ok):
+    probs = checks.max_capacitance_problems("pin", 0.27, CAP, LIM, SLEW, at_stated, at_over)
+    assert (probs == []) == ok, probs
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("stated,at_stated,ok", [
+    (CAP, 2.0, True),                  # a strong pin at the library default: no lower side, no 1.1 x point
+    (CAP, LIM + 1e-4, False),          # at the default but over the transition limit there
+    (CAP * 1.001, 2.0, False),         # above the library default
+])
+def test_max_capacitance_judge_at_the_default(stated, at_stated, ok):
+    probs = checks.max_capacitance_problems("pin", stated, CAP, LIM, SLEW, at_stated, None)
+    assert (probs == []) == ok, probs

@@ -51,6 +51,20 @@ def fmt(x: float) -> str:
     return "0" if s in ("-0", "0") else s
 
 
+def fmt_floor(x: float) -> str:
+    """x rounded DOWN to the precision fmt() writes (6 significant digits), for limits: a limit printed by
+    rounding to nearest could land above the value it was derived from."""
+    from decimal import ROUND_FLOOR, Decimal
+    d = Decimal(repr(float(x)))
+    if d <= 0:
+        raise ValueError(f"char: a limit must be positive, got {x!r}")
+    q = Decimal(1).scaleb(d.adjusted() - 5)          # the unit of the 6th significant digit
+    out = fmt(float(d.quantize(q, rounding=ROUND_FLOOR)))
+    if float(out) > float(x):
+        raise ValueError(f"char: {x!r} rounded down printed as {out}, above it")
+    return out
+
+
 def _list(xs):
     return '"' + ", ".join(fmt(x) for x in xs) + '"'
 
@@ -93,7 +107,8 @@ def render(data: dict) -> str:
          f"   Characterised with ngspice from the {data['source']} netlists by char/write_liberty.py; never edit by hand:",
          "   `make liberty` regenerates build/lib/, `make liberty-promote` copies it to views/lib/.",
          "   cell_leakage_power is the maximum over the input states; internal power excludes the",
-         "   0.5 C V^2 load switching energy per transition; pin capacitance is the larger of rise/fall. */",
+         "   0.5 C V^2 load switching energy per transition; pin capacitance is the larger of rise/fall;",
+         "   an output's max_capacitance is the load it drives within default_max_transition. */",
          f"library ({name}) {{",
          "  delay_model : table_lookup;",
          f"  time_unit : \"{u['raw']['time']}\";",
@@ -160,7 +175,9 @@ def render(data: dict) -> str:
             rel = info["inputs"][0]
             L += [f"    pin ({pin}) {{", "      direction : output;", f"      function : \"{dc['function']}\";",
                   f"      related_power_pin : {cellinfo.POWER};", f"      related_ground_pin : {cellinfo.GROUND};",
-                  f"      max_capacitance : {fmt(lib['default_max_capacitance'] * 1e-12 / u['cap'])};",
+                  # the load the pin can drive within default_max_transition (characterise.max_output_load),
+                  # not the library default it would otherwise inherit
+                  f"      max_capacitance : {fmt_floor(tabs['max_capacitance'] * c_s)};",
                   "      timing () {", f"        related_pin : \"{rel}\";",
                   f"        timing_sense : {tabs['sense']};", "        timing_type : combinational;"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):

@@ -3,7 +3,8 @@
    Characterised with ngspice from the pex netlists by char/write_liberty.py; never edit by hand:
    `make liberty` regenerates build/lib/, `make liberty-promote` copies it to views/lib/.
    cell_leakage_power is the maximum over the input states; internal power excludes the
-   0.5 C V^2 load switching energy per transition; pin capacitance is the larger of rise/fall. */
+   0.5 C V^2 load switching energy per transition; pin capacitance is the larger of rise/fall;
+   an output's max_capacitance is the load it drives within default_max_transition. */
 library (neguard_hv_slow_3p00V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -99,7 +100,7 @@ library (neguard_hv_slow_3p00V_125C) {
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      max_capacitance : 0.168692;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

@@ -38,11 +38,16 @@ exactly the chain's instances and connections plus fill.
      routes; on this block's short nets this estimate is 2-10x above the extraction, so it is the pessimistic one;
   2. OpenRCX's extraction of the detailed routes (the platform's rcx_patterns.rules), R and C times the same pair.
   The wire capacitance of every net at slow must be c_slow/c_typ times typ (both models), and each driver's
-  fanout must count as 1 (a Liberty without fanout_load would blind the fanout check).
+  fanout must count as 1 (a Liberty without fanout_load would blind the fanout check). The max capacitance
+  limit STA reports is the tighter of the SDC's design limit and the cell pin's own Liberty `max_capacitance`
+  (for `ng_hv_inv_1` Y, the load it drives within `default_max_transition`, below the design limit): the test
+  expects exactly that.
 
 Limit cases (marked `damage`; STA re-runs on the routed block): the clock period set 1 ps below the shortest
 period the measured slow slack allows fails, 1 ps above passes; max transition 1 ps and max capacitance 0.1 fF
-below the measured worst value fail, above pass; max fanout one below the measured fanout fails, equal passes.
+below the measured worst value fail, above pass; max fanout one below the measured fanout fails, equal passes;
+a Liberty copy with the inverter's Y `max_capacitance` 0.1 fF below the worst driven load fails, 0.1 fF above
+passes (SDC unchanged: STA reads the pin's limit).
 The derates are shown to act: without them the slow slack grows by (late-1) x the data path delay.
 Damage: a kit cell (`sg13g2_inv_1`) added to a copy of the routed .odb, or instantiated in the structural
 netlist, fails; in a copy of the merged GDS, two Metal2 pairs in the empty die margin, one spaced exactly at the kit's Mn_b

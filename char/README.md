@@ -48,6 +48,12 @@ otherwise), `PDK=ihp-sg13g2`, at most two processes at once (`ngspice.py`), its 
   input's charge on the PMOS gate returns through VDD; the two edges sum to the true energy per cycle.
 - `rise_capacitance` / `fall_capacitance`: charge into A during the input ramp / VDD, at `REF_POINT`
   (0.15 ns, 15 fF); `capacitance` is the larger of the two.
+- Output pin `max_capacitance` (`characterise.max_output_load`): the largest load at which the worse of
+  `rise_transition`/`fall_transition` stays within the spec's `default_max_transition` at every input transition
+  of the index (the largest one is the worst here), read from the tables with linear interpolation in the load
+  axis as STA reads them (first crossing from the small-load side), rounded DOWN to the 6 significant digits the
+  writer prints, never above `default_max_capacitance` (which stays the library default). Committed:
+  `ng_hv_inv_1` Y 0.269806 pF (typ), 0.168692 pF (slow), both set by the 3 ns input and the rising output.
 - `leakage_power` per input state: static power from the supply and the input (gate leakage);
   `cell_leakage_power` is the maximum over the states. The filler has no devices: 0.
 
@@ -58,8 +64,8 @@ otherwise), `PDK=ihp-sg13g2`, at most two processes at once (`ngspice.py`), its 
 - OpenSTA (`sta`) reads each corner file, committed and regenerated, without a warning or error.
 - Off-grid re-simulation: the A→Y arc at the midpoint of `index_1[3..4]` and `index_2[3..4]` by `indep.py`,
   all four timing tables within 5 % or 2 ps (the larger; spec `tolerances.arc_resim`) of the bilinear value.
-- Limit cases: one figure 1.1 % off fails / 0.9 % passes (both signs; a delay figure, and capacitance and
-  leakage, which have no absolute allowance); 0.6 ps off a 20 ps figure fails / 0.4 ps passes; re-sim judge at
+- Limit cases: one figure 1.1 % off fails / 0.9 % passes (both signs; a delay figure, and capacitance,
+  leakage and the output pin's `max_capacitance`, which have no absolute allowance); 0.6 ps off a 20 ps figure fails / 0.4 ps passes; re-sim judge at
   5.1 % fails / 4.9 % passes and 2.1 ps / 1.9 ps on a 20 ps figure; the whole gate on a damaged copy in a run
   folder (1.1 % fails, 0.9 % passes); a delay halved is caught by the comparison and by the re-simulation (and by
   gate 7 in `test_indep.py`). The Verilog model: the committed file is the generator's output on the committed
@@ -70,11 +76,17 @@ otherwise), `PDK=ihp-sg13g2`, at most two processes at once (`ngspice.py`), its 
 At **every** grid point (49 per corner, both corners) the independent bench is compared with the committed
 Liberty: delays and transitions 3 % or 1 ps, internal energy 5 % or 1 fJ, capacitances 2 %, leakage 5 %
 (`checks.TOL7`; the two benches agree within ~0.5 %). Rise/fall order is asserted wherever the bench tells the
-two apart by more than twice the tolerance (≥ 10 points per pair, checked). Also: function and timing_sense
+two apart by more than twice the tolerance (≥ 10 points per pair, checked). The output pin's `max_capacitance`:
+the bench (`indep.arc`) at the stated load and the largest input transition of the index gives a worse output
+transition within 3 % (`TOL7` transition) of `default_max_transition` and not above it, and above it at 1.1× the
+stated load (`checks.check_max_capacitance`; a pin at the library default only has to be not above it; above the
+default fails). Also: function and timing_sense
 (DC and transient), `nom_voltage`/`nom_temperature` equal the spec corner, the filler has no devices and no
 leakage. Damage, each on a copy: ×2 and ×0.5 of every table and of each capacitance/leakage figure, each
 rise/fall pair swapped, timing_sense swapped, the slow file with typ tables or header, leakage min-for-max,
-capacitance min-for-max, a wrong function.
+capacitance min-for-max, a wrong function, `max_capacitance` doubled / set to the default 0.3 pF / halved (each
+caught by that check alone), and its judge just inside and just past each limit (3.0 ns +0.1 ps fails; 2.9 %
+below passes, 3.1 % fails; at 1.1× equal to the limit fails, 0.1 ps above passes; above the default fails).
 
 The report (`test_report.py`): the committed file equals a regeneration (1 %), and each figure agrees with an
 independent source: our figures with `indep.py` on our netlist (5 % where the report interpolates our tables at
