@@ -30,7 +30,7 @@ from common import kit, paths, spec
 
 from . import cells as cellinfo
 from . import netlist as netlist_mod
-from . import ngspice
+from common import ngspice
 
 # Table indices (ns, pF). Input transitions up to the spec's default_max_transition (3.0 ns) and loads up to its
 # default_max_capacitance (0.3 pF): a 3.3 V thick-oxide x1 inverter drives 5-50 fF in normal use, so the load

@@ -15,7 +15,7 @@ from . import characterise as charz
 from . import indep
 from . import liberty as L
 from . import netlist as netlist_mod
-from . import ngspice
+from common import ngspice
 
 # Gate 7 tolerances (relative, absolute in the Liberty's units: ns, pJ, pF, pW). Both benches agree within
 # ~0.5 % on this cell; these are 6x that and far inside a factor of 2 or a swapped edge (rise and fall differ
@@ -120,8 +120,7 @@ def sta_problems(lib_path: Path, run: Path) -> list:
     run.mkdir(parents=True, exist_ok=True)
     tcl = run / "read.tcl"
     tcl.write_text(f"read_liberty {{{Path(lib_path).resolve()}}}\nputs \"neguard-sta-read-ok\"\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     (run / "sta.out").write_text(out)
     bad = [ln for ln in out.splitlines() if re.search(r"\b(warning|error)\b", ln, flags=re.I)]

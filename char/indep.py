@@ -19,7 +19,7 @@ from pathlib import Path
 from common import kit, spec
 
 from . import netlist as netlist_mod
-from . import ngspice
+from common import ngspice
 
 # 20-80 % of a linear ramp is 60 % of its 0-100 % time.
 FULL_OVER_2080 = 1 / 0.6

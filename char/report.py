@@ -16,7 +16,7 @@ from common import kit, paths, spec
 from . import characterise as charz
 from . import liberty as L
 from . import netlist as netlist_mod
-from . import ngspice
+from common import ngspice
 
 OURS, KITS = "ng_hv_inv_1", "sg13g2_inv_1"
 KIT_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"

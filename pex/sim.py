@@ -10,12 +10,11 @@ For one cell and one corner:
      (>= 0.9 VDD for 1, <= 0.1 VDD for 0); an output in between, or a model output of x/z, fails.
 """
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from common import kit, spec
+from common import kit, ngspice, spec
 from pex import netlist
 
 SWING = 0.10         # an output level must be within this fraction of VDD from its rail
@@ -129,7 +128,7 @@ def _pwl(bits: list, vdd: float) -> str:
     return " ".join(f"{t:g}n {b * vdd:g}" for t, b in pts)
 
 
-def deck(cell: str, pex: Path, corner: str, inputs: list, outputs: list, seq: list, rd: Path) -> Path:
+def deck(cell: str, pex: Path, corner: str, inputs: list, outputs: list, seq: list, rd: Path) -> str:
     c = spec.corner(corner)
     models = kit.ngspice_models()
     scaled = rd / f"{cell}.{corner}.spice"
@@ -155,29 +154,19 @@ def deck(cell: str, pex: Path, corner: str, inputs: list, outputs: list, seq: li
     lines += [f".tran 5p {tstop:g}n",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {rd / 'tran.txt'} {vecs}",
               "quit", ".endc", ".end", ""]
-    p = rd / f"tb_{corner}.spice"
-    p.write_text("\n".join(lines))
-    return p
+    return "\n".join(lines)
 
 
-def spiceinit(rd: Path):
-    """The kit's .spiceinit beside the deck (it loads the PSP OSDI models), held to one thread."""
-    shutil.copy(kit.spiceinit(), rd / ".spiceinit")
-    with open(rd / ".spiceinit", "a") as f:
-        f.write("\n* neguard: one thread per ngspice run\nset num_threads=1\n")
-
-
-def run_spice(deck_path: Path) -> dict:
-    rd = deck_path.parent
-    spiceinit(rd)
-    log = rd / (deck_path.stem + ".log")
+def run_spice(deck_text: str, rd: Path) -> dict:
+    """One ngspice run (common/ngspice.py: one thread, the kit's .spiceinit) and its wrdata columns."""
     data = rd / "tran.txt"
     data.unlink(missing_ok=True)  # never read the waveform of an earlier run
-    p = subprocess.run(["ngspice", "-b", deck_path.name], cwd=rd, capture_output=True, text=True,
-                       env=kit.kit_env(OMP_NUM_THREADS=1))
-    log.write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or not data.exists():
-        raise SimError(f"ngspice failed (exit {p.returncode}); see {log}")
+    try:
+        ngspice.run(deck_text, rd)
+    except ngspice.SpiceError as e:
+        raise SimError(str(e)) from None
+    if not data.exists():
+        raise SimError(f"ngspice wrote no {data}; see {rd / 'ngspice.out'}")
     rows = data.read_text().split("\n")
     head = rows[0].split()
     cols = {h: [] for h in head}
@@ -264,7 +253,7 @@ def check(cell: str, corner: str, pex: Path, verilog: Path, rd: Path) -> CellRun
     c = spec.corner(corner)
     if not outputs:
         return CellRun(cell, corner, inputs, outputs, seq, expected, [], c["vdd"])
-    cols = run_spice(deck(cell, pex, corner, inputs, outputs, seq, rd))
+    cols = run_spice(deck(cell, pex, corner, inputs, outputs, seq, rd), rd)
     volts = settled(cols, outputs, len(seq))
     run = CellRun(cell, corner, inputs, outputs, seq, expected, volts, c["vdd"])
     run.problems = judge(volts, expected, c["vdd"])

@@ -33,7 +33,7 @@ def jobs() -> int:
         return MAX_PARALLEL
 
 
-def run(deck: str, folder: Path, timeout: int = 600) -> str:
+def run(deck: str, folder: Path) -> str:
     """Run one deck in batch mode; returns the log text. Raises SpiceError on a failed run, naming the
     folder and the log's last lines."""
     folder = Path(folder)
@@ -42,8 +42,8 @@ def run(deck: str, folder: Path, timeout: int = 600) -> str:
     (folder / "deck.sp").write_text(deck)
     env = kit.kit_env()
     env["PDK_ROOT"] = str(kit.kit_root().parent)
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                          timeout=timeout)
+    # No time limit: limits are by count, never by seconds (a deck's length is fixed by its .tran).
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "ngspice.out").write_text(log)
     bad = [ln for ln in log.splitlines()
@@ -55,10 +55,10 @@ def run(deck: str, folder: Path, timeout: int = 600) -> str:
     return log
 
 
-def run_many(decks, timeout: int = 600):
+def run_many(decks):
     """Run [(deck, folder), ...] with at most `jobs()` processes at once; logs in the same order."""
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
-        futs = [pool.submit(run, d, f, timeout) for d, f in decks]
+        futs = [pool.submit(run, d, f) for d, f in decks]
         return [f.result() for f in futs]
 
 

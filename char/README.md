@@ -10,7 +10,7 @@
 | `make reports` | regenerates `reports/ng_hv_inv_1_vs_sg13g2_inv_1.md` | ~10 s |
 
 Every ngspice run: one thread (`set num_threads=1` in a `.spiceinit` beside the deck, the kit's own file
-otherwise), `PDK=ihp-sg13g2`, at most two processes at once (`ngspice.py`), its own folder under
+otherwise), `PDK=ihp-sg13g2`, at most two processes at once (`common/ngspice.py`), its own folder under
 `build/run/`. No seeds are involved (no Monte Carlo); limits are counts, never seconds.
 
 ## Files

@@ -1,0 +1,11 @@
+# common: what every Python stage shares
+
+- `kit.py`: where the kit is; `kit_root()` raises `NoKit` ("nokit: ...") without one; the kit's files (lyp,
+  run_drc.py, run_lvs.py, ngspice models, .spiceinit, sg13g2_stdcell) and its rule values (`drc_rule('NW_b1')`,
+  read from the DRC deck's JSON, never retyped).
+- `spec.py`: the sign-off spec (../shared/spec/neguard.yaml, or the committed fixture on a clean clone);
+  `corner('slow')` gives the mos/res corner, vdd, temp and the paired RC factors.
+- `layers.py`: the kit's layer names ('Activ.drawing', 'Metal1.pin', ...) to GDS numbers, from its sg13g2.lyp.
+- `paths.py`: build/ and views/ locations, the cell list in build order, `run_dir()` (one fresh folder per worker).
+- `ngspice.py`: every ngspice run: one thread (`set num_threads=1` in the kit's .spiceinit beside the deck), at
+  most two at once, a folder of its own, errors that name the folder; raw-file and `.meas` readers.
