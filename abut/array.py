@@ -19,6 +19,7 @@ from pathlib import Path
 import klayout.db as db
 
 from common import layers, paths
+from pex import netlist
 
 TOP = "ng_hv_array"
 ROWS = Path(__file__).resolve().parent / "neguard_hv_array.rows"
@@ -152,7 +153,13 @@ def build(rows_path: Path = ROWS, lib_gds: Path = paths.LIB_GDS, out_gds: Path =
 
 def schematic(places, top=TOP) -> str:
     """The array's netlist: one instance per placement. Port order of each cell is read from the library CDL."""
-    ports = cdl_ports(paths.LIB_CDL)
+    ports = {}
+    for p in places:
+        if p.cell not in ports:
+            try:
+                ports[p.cell] = netlist.subckt(paths.LIB_CDL, p.cell)[1]
+            except netlist.NetlistError as e:
+                raise ArrayError(str(e)) from None
     # The cells' own subcircuits are not repeated here: LVS reads this file after the library CDL.
     lines = [f"* {top}: abutment array written by abut/array.py from {ROWS.name}", f".SUBCKT {top} VDD VSS"]
     for i, p in enumerate(places):
@@ -162,15 +169,6 @@ def schematic(places, top=TOP) -> str:
         lines.append(f"X{i} {' '.join(nets)} {p.cell}")
     lines.append(f".ENDS {top}")
     return "\n".join(lines) + "\n"
-
-
-def cdl_ports(path: Path) -> dict:
-    out = {}
-    for line in Path(path).read_text().splitlines():
-        w = line.split()
-        if len(w) >= 2 and w[0].upper() == ".SUBCKT":
-            out[w[1]] = w[2:]
-    return out
 
 
 def main(argv=None):
