@@ -214,3 +214,32 @@ def test_verilog_expressions():
     assert write_verilog.verilog_expr("A+B") == "A | B"
     with pytest.raises(ValueError):
         write_verilog.verilog_expr("A ? B")
+
+
+# The max_capacitance judge of gate 7 on its limits (kit-free: the judge alone).
+LIM, CAP, SLEW = 3.0, 0.3, 3.0
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("at_stated,at_over,ok", [
+    (LIM, LIM + 1e-4, True),                    # exactly at the limit, just above it at 1.1 x: passes
+    (LIM + 1e-4, LIM + 0.2, False),             # just above the limit at the stated load
+    (LIM * (1 - 0.029), LIM + 0.2, True),       # 2.9 % below: inside the 3 % tolerance
+    (LIM * (1 - 0.031), LIM + 0.2, False),      # 3.1 % below: the pin claims less than it drives
+    (LIM * 0.995, LIM, False),                  # at 1.1 x the load still within the limit (not above it)
+    (LIM * 0.995, None, False),                 # no measurement at 1.1 x
+])
+def test_max_capacitance_judge_limits(at_stated, at_over, ok):
+    probs = checks.max_capacitance_problems("pin", 0.27, CAP, LIM, SLEW, at_stated, at_over)
+    assert (probs == []) == ok, probs
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("stated,at_stated,ok", [
+    (CAP, 2.0, True),                  # a strong pin at the library default: no lower side, no 1.1 x point
+    (CAP, LIM + 1e-4, False),          # at the default but over the transition limit there
+    (CAP * 1.001, 2.0, False),         # above the library default
+])
+def test_max_capacitance_judge_at_the_default(stated, at_stated, ok):
+    probs = checks.max_capacitance_problems("pin", stated, CAP, LIM, SLEW, at_stated, None)
+    assert (probs == []) == ok, probs
