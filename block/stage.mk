@@ -13,10 +13,10 @@ block-sdc: venv
 block-rc: venv
 	$(PY) block/rc.py --outdir $(BLOCK_OUT)
 
-block-flow: venv
+block-flow: venv cells template
 	$(NEED_KIT)
 	$(PY) block/flow.py
 
-block: venv
+block: venv cells template
 	$(NEED_KIT)
 	$(PYTEST) block

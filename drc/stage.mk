@@ -3,6 +3,6 @@
 # Also runs abut/'s tests (the array the gate checks) and the gate's own damage and limit cases.
 .PHONY: drc
 GATES += drc
-drc: venv
+drc: venv cells
 	$(NEED_KIT)
 	$(PYTEST) abut drc

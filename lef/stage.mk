@@ -13,7 +13,7 @@ $(LEF_BUILD): $(LEF_FROM) $(REPO)/lef/lefwrite.py | venv
 	$(PY) lef/lefwrite.py --gds $(word 1,$(LEF_FROM)) --template $(word 2,$(LEF_FROM)) --cdl $(word 3,$(LEF_FROM)) \
 	  --out $@
 
-lef-check: venv
+lef-check: venv lef
 	$(NEED_KIT)
 	$(PYTEST) lef
 

@@ -2,6 +2,6 @@
 # .lvsdb and the deck's log, never from its exit code (it exits 0 on a mismatch). Cells alone, and the array.
 .PHONY: lvs
 GATES += lvs
-lvs: venv
+lvs: venv cells
 	$(NEED_KIT)
 	$(PYTEST) lvs

@@ -5,10 +5,10 @@
 .PHONY: pex sim
 LIB_TARGETS += pex
 GATES += sim
-pex: venv
+pex: venv cells
 	$(NEED_KIT)
 	$(PY) -m pex.extract $(CELLS)
 
-sim: venv
+sim: venv pex
 	$(NEED_KIT)
 	$(PYTEST) pex

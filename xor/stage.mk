@@ -2,6 +2,6 @@
 # Metal1, each cell normalised on its prBoundary).
 .PHONY: xor
 GATES += xor
-xor: venv
+xor: venv cells
 	$(NEED_KIT)
 	$(PYTEST) xor
