@@ -30,6 +30,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from common import kit, paths, spec
+from lef.lefcheck import parse_lef
 
 HERE = Path(__file__).resolve().parent
 ORFS = HERE / "orfs"
@@ -66,7 +67,6 @@ def inputs(lib_dir: Path = None) -> dict:
 def floorplan(stages: int, lef: Path, template: Path) -> dict:
     """Die, core (um) and Metal4 strap pitch/offset for the chain: ROWS rows of whole sites, filled to about
     UTILISATION. ORFS snaps the core's lower edge to a whole row height, so the bottom margin is one row."""
-    from lef.lefcheck import parse_lef
     tpl = json.loads(Path(template).read_text())
     sw, sh = tpl["site"]["width"], tpl["site"]["height"]
     rails = {r["net"]: r for r in tpl["rails"]}
@@ -347,15 +347,10 @@ def sta(run: Path, corner: str, odb: Path, lib: Path, sdc: Path, name: str = Non
 
 
 # ------------------------------------------------------------------------------------------------ all
-def parse_lef_macros(lef: Path) -> dict:
-    from lef.lefcheck import parse_lef
-    return parse_lef(lef)["macros"]
-
-
 def run_all(run: Path, stages: int = 8, lib_dir: Path = None) -> dict:
     kit.kit_root()
     files = inputs(lib_dir)
-    ours = set(parse_lef_macros(files["lef"]))
+    ours = set(parse_lef(files["lef"])["macros"])
     ng_env = prepare(run, stages, files)
     bad = check_structural_netlist(run / f"{DESIGN}.v", ours)
     if bad:

@@ -12,6 +12,7 @@ import pytest
 
 from block import chain, flow
 from common import kit as kitmod, layers, paths, spec
+from lef.lefcheck import parse_lef
 
 pytestmark = [pytest.mark.kit, pytest.mark.slow]
 STAGES = 8
@@ -204,7 +205,7 @@ def test_kit_cell_in_the_routed_block_fails(block, kit):
                    "odb::dbInst_create [ord::get_db_block] $m kit_u0\n"
                    f"write_db {{{bad}}}\n")
     flow.openroad(tcl, run / "add_kit_cell.log", run)
-    ours = set(flow.parse_lef_macros(Path(block["files"]["lef"])))
+    ours = set(parse_lef(Path(block["files"]["lef"]))["macros"])
     probs = flow.netlist_problems(flow.dump_block(bad, run, "dump_kit"), STAGES, ours)
     assert any("kit_u0 is a sg13g2_inv_1" in p for p in probs), probs
 
@@ -214,7 +215,7 @@ def test_kit_cell_in_the_structural_netlist_fails(block):
     run = block["run_path"]
     bad = run / "ng_chain_kit.v"
     bad.write_text(chain.netlist(STAGES).replace("ng_hv_inv_1 u4 ", "sg13g2_inv_1 u4 "))
-    ours = set(flow.parse_lef_macros(Path(block["files"]["lef"])))
+    ours = set(parse_lef(Path(block["files"]["lef"]))["macros"])
     probs = flow.check_structural_netlist(bad, ours)
     assert len(probs) == 1 and "sg13g2_inv_1" in probs[0]
     assert flow.check_structural_netlist(run / f"{flow.DESIGN}.v", ours) == []

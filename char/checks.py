@@ -384,15 +384,6 @@ def _lef_size(text: str, kind: str, name: str):
     return float(m.group(1)), float(m.group(2))
 
 
-def _kit_gds_height(cell: str) -> float:
-    import klayout.db as db
-    from common import layers
-    ly = db.Layout()
-    ly.read(str(kit.stdcell("gds", "sg13g2_stdcell.gds")))
-    li = ly.find_layer(*layers.gds("prBoundary.boundary"))
-    return ly.cell(cell).dbbox_per_layer(li).height()
-
-
 @lru_cache(maxsize=None)
 def measure_report() -> dict:
     """Independent figures for every row of the report (build/run/indep/report/)."""
@@ -428,7 +419,7 @@ def measure_report() -> dict:
     out["ours"]["tracks"] = _lef_size(ours_lef, "SITE", "neguard_hv_site")[1] / pitch
     w, h = _lef_size(kit_lef, "MACRO", R.KITS)
     out["kit"]["area"] = w * h
-    out["kit"]["tracks"] = _kit_gds_height(R.KITS) / kit_pitch
+    out["kit"]["tracks"] = R.gds_height_um(R.KITS, kit.stdcell("gds", "sg13g2_stdcell.gds")) / kit_pitch
     return out
 
 
