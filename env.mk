@@ -15,7 +15,8 @@ PY          := $(VENV)/bin/python
 PYTEST      := $(PY) -m pytest
 export PYTHONPATH := $(REPO)$(if $(PYTHONPATH),:$(PYTHONPATH))
 BIN         := $(BUILD)/bin
-CELLS       := ng_hv_inv_1 ng_hv_fill_1
+# The library: every folder under cells/ with a sticks file (common/paths.py reads the same list).
+CELLS       := $(sort $(patsubst $(REPO)/cells/%/,%,$(dir $(wildcard $(REPO)/cells/*/*.sticks))))
 # CI plans for two cores; set JOBS=N to use more.
 JOBS        ?= 2
 comma := ,

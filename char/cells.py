@@ -1,15 +1,11 @@
-"""What the characteriser must know about each cell that its netlist does not say: pin directions.
-Function, timing sense, capacitances, tables and leakage are all measured, never written here."""
-from common import paths
+"""What the characteriser must know about each cell that its netlist does not say: pin directions, read from
+each cell's hand-written CDL (`*.PININFO`, common/pininfo.py). Function, timing sense, capacitances, tables and
+leakage are all measured, never written here. The cells are the folders under cells/ (common/paths.CELLS)."""
+from common import paths, pininfo
 
-POWER, GROUND = "VDD", "VSS"
+POWER, GROUND = pininfo.POWER, pininfo.GROUND
 
-CELLS = {
-    "ng_hv_inv_1": {"inputs": ["A"], "outputs": ["Y"]},
-    "ng_hv_fill_1": {"inputs": [], "outputs": []},
-}
-
-assert set(CELLS) == set(paths.CELLS), "char/cells.py must describe exactly the cells of common/paths.py"
+CELLS = {c: {k: v for k, v in pininfo.read(c).items() if k in ("inputs", "outputs")} for c in paths.CELLS}
 
 
 def is_filler(cell: str) -> bool:

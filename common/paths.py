@@ -9,8 +9,21 @@ LIBRARY = "neguard_hv"
 CELLS_DIR = REPO / "cells"
 VIEWS = REPO / "views"
 
-# The library's cells in build order: central cells first.
-CELLS = ["ng_hv_inv_1", "ng_hv_fill_1"]
+
+
+def _cells() -> list:
+    """The library is the folders under cells/ that hold <cell>.sticks and <cell>.cdl (sorted by name). Nothing
+    else lists the cells: every gate parametrises over this list."""
+    out = []
+    for d in sorted(CELLS_DIR.iterdir()):
+        if d.is_dir() and (d / f"{d.name}.sticks").exists():
+            if not (d / f"{d.name}.cdl").exists():
+                raise FileNotFoundError(f"{d}: {d.name}.sticks without its hand-written {d.name}.cdl")
+            out.append(d.name)
+    return out
+
+
+CELLS = _cells()
 
 LIB_GDS = BUILD / "lib" / f"{LIBRARY}.gds"
 LIB_CDL = BUILD / "lib" / f"{LIBRARY}.cdl"

@@ -10,7 +10,7 @@
 #include "connect.hpp"
 #include "neguard/log.hpp"
 #include "neguard/rings.hpp"
-#include "region.hpp"
+#include "neguard/region.hpp"
 
 namespace neguard::rings {
 

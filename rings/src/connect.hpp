@@ -7,7 +7,7 @@
 #include <vector>
 
 #include "neguard/rings.hpp"
-#include "region.hpp"
+#include "neguard/region.hpp"
 
 namespace neguard::rings {
 

@@ -9,7 +9,7 @@
 #include "neguard/kit_rules.hpp"
 #include "neguard/log.hpp"
 #include "neguard/rings.hpp"
-#include "region.hpp"
+#include "neguard/region.hpp"
 
 namespace neguard::rings {
 

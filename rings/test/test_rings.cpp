@@ -7,7 +7,7 @@
 #include "neguard/check.hpp"
 #include "neguard/log.hpp"
 #include "neguard/rings.hpp"
-#include "region.hpp"
+#include "neguard/region.hpp"
 
 namespace neguard {
 // For CHECK_EQ messages on boxes.

@@ -58,7 +58,7 @@ Cell read_cell(const std::string& path) {
       if (c.pin(p.net)) error("STK", 43, st.src.at() + "pin " + p.net + " declared twice");
       c.pins.push_back(p);
     } else if (st.keyword == "device") {
-      Fields f(st, {"w", "l", "ng", "d", "g", "s", "col", "align", "gate_col"});
+      Fields f(st, {"w", "l", "ng", "d", "g", "s", "col", "align", "share", "gate_col"});
       Device d;
       d.name = f.arg(0, "device name");
       d.pcell = f.arg(1, "PCell name (nmosHV|pmosHV)");
@@ -66,16 +66,32 @@ Cell read_cell(const std::string& path) {
       d.w = f.length("w");
       d.l = f.length("l");
       d.ng = f.integer("ng", 1);
+      if (d.ng < 1) error("STK", 45, st.src.at() + "device " + d.name + ": ng must be at least 1");
       for (const char* t : {"d", "g", "s"}) d.nets[t] = f.str(t);
-      d.col = f.integer("col");
-      d.align = f.one_of("align", {"d", "s"});
+      if (f.has("share")) {
+        // Placed by its neighbour: its leftmost source/drain column overlays the named device's rightmost one.
+        if (f.has("col") || f.has("align"))
+          error("STK", 57, st.src.at() + "device " + d.name + ": share= places the device; col= and align= are for "
+                               "a device placed on its own");
+        d.share = f.str("share");
+        const Device* o = c.device(d.share);
+        if (!o) error("STK", 58, st.src.at() + "device " + d.name + ": share=" + d.share + " names no device declared above");
+        if (o->pcell != d.pcell)
+          error("STK", 59, st.src.at() + "device " + d.name + ": a " + d.pcell + " cannot share diffusion with the " +
+                               o->pcell + " " + o->name);
+        if (o->w * d.ng != d.w * o->ng)
+          error("STK", 61, st.src.at() + "device " + d.name + ": finger width " + um(d.w / d.ng) + " um differs from " +
+                               o->name + "'s " + um(o->w / o->ng) + " um; shared diffusion needs one Activ height");
+      } else if (f.has("col") || f.has("align")) {
+        d.col = f.integer("col");
+        d.align = f.one_of("align", {"d", "s"});
+      }  // neither: its Activ starts at the left tap side's clearance
       d.gate_col = f.integer("gate_col");
       d.src = st.src;
       const PcellLimits* lim = nullptr;
       for (const auto& p : kPcells)
         if (d.pcell == p.name) lim = &p;
       if (!lim) error("STK", 44, st.src.at() + "device " + d.name + ": PCell '" + d.pcell + "' is not nmosHV or pmosHV");
-      if (d.ng < 1) error("STK", 45, st.src.at() + "device " + d.name + ": ng must be at least 1");
       if (d.w / d.ng < lim->wmin)
         error("STK", 46, st.src.at() + "device " + d.name + ": finger width " + um(d.w / d.ng) + " um is below the " +
                              d.pcell + " minimum " + um(lim->wmin) + " um");
@@ -96,6 +112,10 @@ Cell read_cell(const std::string& path) {
         if (!c.device(n)) error("STK", 51, st.src.at() + "loop: no device '" + n + "' declared above");
       c.loops.push_back(l);
     } else if (st.keyword == "route") {
+      if (!c.route_src.file.empty())
+        error("STK", 60, st.src.at() + "a second 'route' statement (the first is on line " +
+                             std::to_string(c.route_src.line) + "); one route order per cell");
+      c.route_src = st.src;
       Fields f(st, {"order", "top"});
       f.max_args(0);
       c.route_order = split_list(f.str("order"));
@@ -106,6 +126,7 @@ Cell read_cell(const std::string& path) {
     }
   }
   if (!have_cell) error("STK", 53, path + ": no 'cell' statement");
+  if (c.route_src.file.empty()) c.route_src = c.src;
   // Every device terminal net that is not a pin must still be named consistently; every pin must be used
   // by a device or be a rail.
   for (const auto& p : c.pins) {

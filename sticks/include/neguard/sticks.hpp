@@ -53,8 +53,11 @@ struct Device {
   Coord w = 0, l = 0;       // total W (all fingers) and L
   int ng = 1;
   std::map<std::string, std::string> nets;  // d, g, s -> net
-  int col = 0;              // grid column of the aligned terminal
+  int col = -1;             // grid column (site pitch, 0.48 um) of the aligned terminal; -1: Activ at the
+                            // left tap side's clearance
   std::string align = "d";  // which terminal sits on `col`: d | s
+  std::string share;        // else: the device (declared above) whose rightmost source/drain column this
+                            // device's leftmost one overlays (shared diffusion, e.g. a series stack)
   int gate_col = 0;         // grid column of the gate contact
   Source src;
 };
@@ -80,7 +83,7 @@ struct Cell {
   std::vector<Loop> loops;
   std::vector<std::string> route_order;  // nets in the order the router takes them
   int route_top = 1;                     // highest metal the cell's own routing may use (0 = Metal1)
-  Source src;
+  Source src, route_src;                 // the cell statement; the route statement (cell's if none)
   const Device* device(const std::string& name) const;
   const Pin* pin(const std::string& net) const;
 };

@@ -1,4 +1,4 @@
-// Manhattan regions on Boost.Polygon (polygon_90_set_data<long long>), with the few operations the checks need:
+// Manhattan regions on Boost.Polygon (shared by the router, the planner and the ring checks) (polygon_90_set_data<long long>), with the few operations the checks need:
 // booleans, connected components with their holes, and square-element morphology (erode/dilate/open/close).
 #pragma once
 #include <boost/polygon/polygon.hpp>
@@ -7,7 +7,7 @@
 
 #include "neguard/geom.hpp"
 
-namespace neguard::rings {
+namespace neguard {
 
 namespace gtl = boost::polygon;
 using Unit = long long;  // nm; doubled coordinates must fit too
@@ -65,4 +65,4 @@ bool inside(const Region& r, const Poly90& h);
 // stay well inside 64 bits.
 constexpr Coord kMaxCoord = Coord(1) << 31;
 
-}  // namespace neguard::rings
+}  // namespace neguard

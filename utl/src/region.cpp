@@ -1,8 +1,8 @@
-#include "region.hpp"
+#include "neguard/region.hpp"
 
 #include <algorithm>
 
-namespace neguard::rings {
+namespace neguard {
 
 using namespace boost::polygon::operators;
 
@@ -117,4 +117,4 @@ bool inside(const Region& r, const Poly90& h) {
   return rest.empty();
 }
 
-}  // namespace neguard::rings
+}  // namespace neguard
