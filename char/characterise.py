@@ -1,25 +1,37 @@
 """NLDM characterisation of the library's cells with ngspice at one spec corner.
 
-Deck structure (one deck per input transition; gate 7's independent bench is built differently on purpose):
-each deck holds one copy of the cell per output load (7 copies), every copy with its own input source and its
-own VDD source, so that delay, output transition, supply energy and input charge of every (transition, load)
-point come out of one transient. The input is a linear ramp whose 20-80 % time is the table's input transition
-(full swing in transition / 0.6). Waveforms are read from the raw file and measured here in Python:
+DC first: one .op with one copy of the cell per input state (all 2^n) gives the truth table of every output,
+the per-state leakage and, through char/logic.py, the Liberty function and `when` strings. An ARC is one input
+to one output; the cell's other inputs (its side inputs) are held at the arc's chosen sensitising state: the
+first side-input state, in binary order, for which the arc's input toggles the output (char/logic.py; nand2
+A->Y: B = 1; nor2 A->Y: B = 0). The timing sense is read from the truth table and re-checked on every
+transient.
+
+Deck structure (one deck per arc and input transition; gate 7's independent bench is built differently on
+purpose): each deck holds one copy of the cell per output load (7 copies), every copy with its own input,
+side-input and VDD sources, so that delay, output transition, supply energy and input charge of every
+(transition, load) point come out of one transient. The input is a linear ramp whose 20-80 % time is the
+table's input transition (full swing in transition / 0.6). Waveforms are read from the raw file and measured
+here in Python:
 
   cell_rise/fall      50 % of the input to 50 % of the output (delay_threshold_pct)
   rise/fall_transition 20-80 % (slew_threshold_pct) of the output
   rise/fall_power     energy from VDD over the edge (edge start until the next edge), minus C_load * VDD^2 on
                       a rising output (that part is the load's switching energy, which STA adds itself as
                       0.5 C V^2 per transition), minus the leakage energy over the window. Units pJ (pF * V^2).
+                      The side inputs' sources are not counted (they hold a rail; their charge is the gate
+                      coupling, part of the driving cells' load)
   rise/fall_capacitance charge into the input during the input ramp / VDD, at REF_POINT of the tables (over
                       the whole edge the charge is a state function and rise equals fall; during the ramp
-                      the Miller charge makes them differ, as a driver sees it); capacitance = the larger
-  leakage_power       static power at DC for each input state, from the supply and the input (gate leakage)
-                      (pW); cell_leakage_power is the MAX over states
-  function, timing_sense  read from the DC levels and from the direction the output moves
-  max_capacitance     per output pin: the largest load at which the worse of rise/fall_transition stays within
-                      the spec's default_max_transition at every input transition of the index, read from the
-                      transition tables (max_output_load says how); never above default_max_capacitance
+                      the Miller charge makes them differ, as a driver sees it); capacitance = the larger.
+                      Per input pin, on its arc to the cell's first output, side inputs at that arc's state
+  leakage_power       static power at DC for each input state (all 2^n), from the supply and the inputs (gate
+                      leakage) (pW); cell_leakage_power is the MAX over states
+  function, timing_sense  read from the DC levels; the sense re-checked on the direction the output moves
+  max_capacitance     per output pin: the largest load at which the worse of rise/fall_transition of EVERY
+                      arc into the pin stays within the spec's default_max_transition at every input
+                      transition of the index, read from the transition tables (max_output_load says how);
+                      never above default_max_capacitance
 """
 import math
 from pathlib import Path
@@ -29,6 +41,7 @@ import numpy as np
 from common import kit, paths, spec
 
 from . import cells as cellinfo
+from . import logic
 from . import netlist as netlist_mod
 from common import ngspice
 
@@ -139,20 +152,28 @@ class Corner:
         tend = t2 + ramp + settle
         return ramp, t1, t2, tend
 
-    def _table_deck(self, cell, slew, loads):
+    def _table_deck(self, cell, slew, loads, inp, out, side):
+        """One deck of an arc inp -> out: the arc input ramps up then down, every side input is held at its
+        level of the chosen sensitising state (`side`, {pin: 0/1}) by a DC source of its own per copy."""
         net = self.nets[cell]
         ramp, t1, t2, tend = self._edge_times(slew)
-        inp, out = cellinfo.CELLS[cell]["inputs"][0], cellinfo.CELLS[cell]["outputs"][0]
+        outs = cellinfo.CELLS[cell]["outputs"]
         v = self.vdd
-        lines = [f"* {cell} {self.name}: input transition {slew} ns, one copy per load", preamble(self.c),
-                 net.text]
+        lines = [f"* {cell} {self.name}: arc {inp} -> {out}, side inputs "
+                 f"{' '.join(f'{p}={b}' for p, b in side.items()) or 'none'}; input transition {slew} ns, "
+                 f"one copy per load", preamble(self.c), net.text]
         save = []
         for k, cl in enumerate(loads):
+            nodes = {inp: f"in{k}", cellinfo.POWER: f"vdd{k}", cellinfo.GROUND: "0"}
+            nodes.update({o: f"out{k}" if o == out else f"out{k}_{o}" for o in outs})
             lines += [f"Vdd{k} vdd{k} 0 {v}",
-                      f"Vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp}n {v} {t2}n {v} {t2 + ramp}n 0)",
-                      net.instance(f"dut{k}", {inp: f"in{k}", out: f"out{k}", cellinfo.POWER: f"vdd{k}",
-                                               cellinfo.GROUND: "0"}),
-                      f"Cload{k} out{k} 0 {cl}p"]
+                      f"Vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp}n {v} {t2}n {v} {t2 + ramp}n 0)"]
+            for p, b in side.items():
+                nodes[p] = f"side{k}_{p}"
+                lines.append(f"Vside{k}_{p} side{k}_{p} 0 {v * b}")
+            lines += [net.instance(f"dut{k}", nodes), f"Cload{k} out{k} 0 {cl}p"]
+            # the cell's other outputs (none on a single-output cell) carry the same load
+            lines += [f"Cload{k}_{o} out{k}_{o} 0 {cl}p" for o in outs if o != out]
             save += [f"v(out{k})", f"i(vdd{k})", f"i(vin{k})"]
         # gear, not trap: trap rings in the supply currents and the energies then drift by tens of %;
         # a 10 ps step cap keeps 20-80 % times of the fastest outputs (~20 ps) within 0.3 % of a 0.5 ps run
@@ -160,7 +181,7 @@ class Corner:
                   f"tran 1p {tend}n 0 {TMAX_NS}n", "write tran.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def _measure_table(self, cell, slew, loads, raw):
+    def _measure_table(self, cell, slew, loads, raw, where):
         ramp, t1, t2, tend = self._edge_times(slew)
         d, lo, hi = thresholds()
         v = self.vdd
@@ -173,10 +194,10 @@ class Corner:
             idd = -raw[f"i(vdd{k})"]                          # current delivered by the supply (A)
             iin = -raw[f"i(vin{k})"]                          # current into the cell's input (A)
             # the output must have settled before each next edge, else the window was too short
-            for te, want in ((t2, None), (tend, None)):
+            for te in (t2, tend):
                 vy = float(np.interp(te, t, y))
                 if min(abs(vy), abs(vy - v)) > 0.005 * v:
-                    raise ngspice.SpiceError(f"{self.run}: {cell} load {cl} pF slew {slew} ns: output at "
+                    raise ngspice.SpiceError(f"{self.run}: {where} load {cl} pF slew {slew} ns: output at "
                                              f"{vy:.3f} V at {te:.1f} ns, not settled")
             y_after_rise = float(np.interp(t2, t, y))
             out_falls_on_rise = y_after_rise < v / 2
@@ -188,7 +209,7 @@ class Corner:
                 tlo = crossing(t, y, lo * v if out_rising else hi * v, out_rising, ts)
                 thi = crossing(t, y, hi * v if out_rising else lo * v, out_rising, ts)
                 if any(math.isnan(x) for x in (t50, tlo, thi)):
-                    raise ngspice.SpiceError(f"{self.run}: {cell} slew {slew} load {cl}: output did not cross "
+                    raise ngspice.SpiceError(f"{self.run}: {where} slew {slew} load {cl}: output did not cross "
                                              f"its thresholds on {edge}")
                 e_supply = v * integral(t, idd, ts, te) * 1e-9   # J
                 leak = v * float(np.interp(ts - 0.01, t, idd))     # W, static just before the edge
@@ -201,78 +222,118 @@ class Corner:
             rows.append(res)
         return rows
 
-    def tables(self, cell):
-        """All 7x7 tables of a one-input cell: {'cell_rise': [[...]], ..., 'rise_cap', 'fall_cap', 'sense'}."""
-        ins = cellinfo.CELLS[cell]["inputs"]
-        if len(ins) != 1 or len(cellinfo.CELLS[cell]["outputs"]) != 1:
-            raise NotImplementedError(f"char: {cell}: only one-input, one-output cells are characterised so far "
-                                      f"(side-input states are not written yet)")
-        slews, loads = index_transition(), index_load()
-        decks = [(self._table_deck(cell, s, loads), self.run / f"{cell}_tab{i}") for i, s in enumerate(slews)]
-        ngspice.run_many(decks)
-        grid = [self._measure_table(cell, s, loads, ngspice.read_raw(self.run / f"{cell}_tab{i}" / "tran.raw"))
-                for i, s in enumerate(slews)]
-        senses = {r["out_falls_on_input_rise"] for row in grid for r in row}
-        if len(senses) != 1:
-            raise ngspice.SpiceError(f"{self.run}: {cell}: output direction differs between table points")
-        negative = senses.pop()
-        out = {"sense": "negative_unate" if negative else "positive_unate", "index_1": slews, "index_2": loads}
-        # output rises on the input edge that is the opposite of the output for a negative-unate arc
-        rise_edge = "in_fall" if negative else "in_rise"
-        fall_edge = "in_rise" if negative else "in_fall"
-        for name, edge, key in (("cell_rise", rise_edge, "delay"), ("cell_fall", fall_edge, "delay"),
-                                ("rise_transition", rise_edge, "transition"),
-                                ("fall_transition", fall_edge, "transition"),
-                                ("rise_power", rise_edge, "energy_pJ"), ("fall_power", fall_edge, "energy_pJ")):
-            out[name] = [[grid[i][j][edge][key] for j in range(len(loads))] for i in range(len(slews))]
-        lim = spec.load()["liberty"]
-        out["max_capacitance"] = max_output_load(
-            [(slews, loads, out[k]) for k in ("rise_transition", "fall_transition")],
-            float(lim["default_max_transition"]), float(lim["default_max_capacitance"]))
-        i, j = REF_POINT
-        out["rise_capacitance"] = grid[i][j]["in_rise"]["cin_pF"]
-        out["fall_capacitance"] = grid[i][j]["in_fall"]["cin_pF"]
-        out["cin_table"] = {e: [[grid[a][b][e]["cin_pF"] for b in range(len(loads))] for a in range(len(slews))]
-                            for e in ("in_rise", "in_fall")}
+    def arcs(self, cell, dc):
+        """[(input, output, chosen side state {pin: 0/1}, sense)] of every arc, from the measured truth table
+        (char/logic.py: the first sensitising side-input state in binary order). Inputs in pin order, outputs
+        in pin order."""
+        ins, outs = cellinfo.CELLS[cell]["inputs"], cellinfo.CELLS[cell]["outputs"]
+        out = []
+        for o in outs:
+            for i in ins:
+                side, sense = logic.arc_state(ins, dc["truth"][o], i, f"{self.run}: {cell} {i}->{o}")
+                out.append((i, o, side, sense))
         return out
+
+    def tables(self, cell, dc):
+        """Every arc's 7x7 tables, each input pin's capacitance and each output pin's max_capacitance:
+        {'index_1', 'index_2', 'arcs': [{'input', 'output', 'side', 'sense', 'cell_rise', ...}],
+         'pins': {input: {'rise_capacitance', 'fall_capacitance', 'arc'}}, 'max_capacitance': {output: pF}}."""
+        slews, loads = index_transition(), index_load()
+        arcs = self.arcs(cell, dc)
+        decks, keys = [], []
+        for n, (inp, out, side, _) in enumerate(arcs):
+            for i, s in enumerate(slews):
+                folder = self.run / f"{cell}_{inp}_{out}_tab{i}"
+                decks.append((self._table_deck(cell, s, loads, inp, out, side), folder))
+                keys.append((n, i, folder))
+        ngspice.run_many(decks)
+        grids = {}
+        for n, i, folder in keys:
+            inp, out = arcs[n][0], arcs[n][1]
+            grids.setdefault(n, {})[i] = self._measure_table(cell, slews[i], loads, ngspice.read_raw(folder / "tran.raw"),
+                                                             f"{cell} {inp}->{out}")
+        res = {"index_1": slews, "index_2": loads, "arcs": [], "pins": {}, "max_capacitance": {}}
+        lim = spec.load()["liberty"]
+        for n, (inp, out, side, sense) in enumerate(arcs):
+            grid = [grids[n][i] for i in range(len(slews))]
+            senses = {r["out_falls_on_input_rise"] for row in grid for r in row}
+            if len(senses) != 1:
+                raise ngspice.SpiceError(f"{self.run}: {cell} {inp}->{out}: output direction differs between "
+                                         f"table points")
+            negative = senses.pop()
+            seen = "negative_unate" if negative else "positive_unate"
+            if seen != sense:
+                raise ngspice.SpiceError(f"{self.run}: {cell} {inp}->{out}: the transient says {seen}, the DC truth "
+                                         f"table {sense}")
+            a = {"input": inp, "output": out, "side": side, "sense": sense}
+            # output rises on the input edge that is the opposite of the output for a negative-unate arc
+            rise_edge = "in_fall" if negative else "in_rise"
+            fall_edge = "in_rise" if negative else "in_fall"
+            for name, edge, key in (("cell_rise", rise_edge, "delay"), ("cell_fall", fall_edge, "delay"),
+                                    ("rise_transition", rise_edge, "transition"),
+                                    ("fall_transition", fall_edge, "transition"),
+                                    ("rise_power", rise_edge, "energy_pJ"), ("fall_power", fall_edge, "energy_pJ")):
+                a[name] = [[grid[i][j][edge][key] for j in range(len(loads))] for i in range(len(slews))]
+            i, j = REF_POINT
+            a["rise_capacitance"] = grid[i][j]["in_rise"]["cin_pF"]
+            a["fall_capacitance"] = grid[i][j]["in_fall"]["cin_pF"]
+            a["cin_table"] = {e: [[grid[x][y][e]["cin_pF"] for y in range(len(loads))] for x in range(len(slews))]
+                              for e in ("in_rise", "in_fall")}
+            res["arcs"].append(a)
+            # an input pin's capacitance is measured on its arc to the cell's first output (pin order), with the
+            # side inputs at that arc's chosen sensitising state
+            if inp not in res["pins"]:
+                res["pins"][inp] = {"rise_capacitance": a["rise_capacitance"],
+                                    "fall_capacitance": a["fall_capacitance"], "arc": (inp, out)}
+        for out in cellinfo.CELLS[cell]["outputs"]:
+            res["max_capacitance"][out] = max_output_load(
+                [(slews, loads, a[k]) for a in res["arcs"] if a["output"] == out
+                 for k in ("rise_transition", "fall_transition")],
+                float(lim["default_max_transition"]), float(lim["default_max_capacitance"]))
+        return res
 
     # ---- DC: function and leakage -------------------------------------------------------------------------
     def dc(self, cell):
-        """{'function': '!A', 'leakage': {'!A': pW, 'A': pW}} from one .op per input state."""
+        """Truth table, function and leakage of every input state, from one .op with one copy per state:
+        {'truth': {output: {state: 0/1}}, 'function': {output: str}, 'leakage': {when: pW}, 'states': {when: state}}."""
         net = netlist_mod.dc_view(self.nets[cell])
         ins, outs = cellinfo.CELLS[cell]["inputs"], cellinfo.CELLS[cell]["outputs"]
         if net.devices == 0:
-            return {"function": None, "leakage": {}, "no_devices": True}
-        if len(ins) != 1:
-            raise NotImplementedError(f"char: {cell}: DC states of multi-input cells are not written yet")
+            return {"function": {}, "truth": {}, "leakage": {}, "states": {}, "no_devices": True}
+        if not ins or not outs:
+            raise ngspice.SpiceError(f"{cell}: {net.devices} devices but no input or no output pin")
         v = self.vdd
+        sts = logic.states(len(ins))
         lines = [f"* {cell} {self.name}: DC state per copy", preamble(self.c), net.text]
-        states = [("!" + ins[0], 0.0), (ins[0], v)]
-        for k, (_, vin) in enumerate(states):
-            nodes = {ins[0]: f"in{k}", cellinfo.POWER: f"vdd{k}", cellinfo.GROUND: "0"}
+        for k, st in enumerate(sts):
+            nodes = {cellinfo.POWER: f"vdd{k}", cellinfo.GROUND: "0"}
             nodes.update({o: f"out{k}_{o}" for o in outs})
-            lines += [f"Vdd{k} vdd{k} 0 {v}", f"Vin{k} in{k} 0 {vin}", net.instance(f"dut{k}", nodes)]
+            lines.append(f"Vdd{k} vdd{k} 0 {v}")
+            for p, b in zip(ins, st):
+                nodes[p] = f"in{k}_{p}"
+                lines.append(f"Vin{k}_{p} in{k}_{p} 0 {v * b}")
+            lines.append(net.instance(f"dut{k}", nodes))
         lines += [".control", "op"]
-        for k in range(len(states)):
-            lines += [f"print i(vdd{k})", f"print i(vin{k})"] + [f"print v(out{k}_{o})" for o in outs]
+        for k in range(len(sts)):
+            lines += [f"print i(vdd{k})"] + [f"print i(vin{k}_{p})" for p in ins] + \
+                     [f"print v(out{k}_{o})" for o in outs]
         lines += [".endc", ".end"]
         log = ngspice.run("\n".join(lines) + "\n", self.run / f"{cell}_dc")
         vals = ngspice.measures(log)
-        leak, truth = {}, []
-        for k, (when, vin) in enumerate(states):
-            # static power from every source: the supply and the input (gate leakage), pW
-            leak[when] = -(vals[f"i(vdd{k})"] * v + vals[f"i(vin{k})"] * vin) * 1e12
-            y = vals[f"v(out{k}_{outs[0].lower()})"]
-            if min(y, v - y) > 0.1 * v:
-                raise ngspice.SpiceError(f"{self.run}: {cell}: output {y:.3f} V in state {when} is not a logic level")
-            truth.append(y > v / 2)
-        if truth == [True, False]:
-            func = f"!{ins[0]}"
-        elif truth == [False, True]:
-            func = ins[0]
-        else:
-            raise ngspice.SpiceError(f"{self.run}: {cell}: output does not depend on {ins[0]} (truth {truth})")
-        return {"function": func, "leakage": leak, "no_devices": False}
+        leak, whens, truth = {}, {}, {o: {} for o in outs}
+        for k, st in enumerate(sts):
+            when = logic.when_string(ins, st)
+            # static power from every source: the supply and the inputs (gate leakage), pW
+            p = -vals[f"i(vdd{k})"] * v - sum(vals[f"i(vin{k}_{q.lower()})"] * v * b for q, b in zip(ins, st))
+            leak[when], whens[when] = p * 1e12, st
+            for o in outs:
+                y = vals[f"v(out{k}_{o.lower()})"]
+                if min(y, v - y) > 0.1 * v:
+                    raise ngspice.SpiceError(f"{self.run}: {cell}: output {o} {y:.3f} V in state {when} is not a "
+                                             f"logic level")
+                truth[o][st] = int(y > v / 2)
+        func = {o: logic.function_string(ins, truth[o], f"{self.run}: {cell}.{o}") for o in outs}
+        return {"function": func, "truth": truth, "leakage": leak, "states": whens, "no_devices": False}
 
 
 def area_um2(cell: str, gds: Path) -> float:
@@ -302,8 +363,16 @@ def characterise(corner: str, run: Path, gds: Path = None, source: str = "") -> 
     out = {"corner": corner, "spec": cor.c, "source": cor.source,
            "netlists": {c: str(n.path) for c, n in cor.nets.items()}, "cells": {}}
     for cell in cellinfo.CELLS:
-        d = {"area": area_um2(cell, gds), "dc": cor.dc(cell)}
+        try:
+            area = area_um2(cell, gds)
+        except (FileNotFoundError, KeyError):
+            # bring-up from the hand CDL may run before the cell has a layout: the writer then marks the area
+            # as missing (a Liberty written from the extracted netlists always has every cell's layout)
+            if cor.source != "cdl":
+                raise
+            area = None
+        d = {"area": area, "dc": cor.dc(cell)}
         if not cellinfo.is_filler(cell):
-            d["tables"] = cor.tables(cell)
+            d["tables"] = cor.tables(cell, d["dc"])
         out["cells"][cell] = d
     return out

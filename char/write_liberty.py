@@ -108,7 +108,8 @@ def render(data: dict) -> str:
          "   `make liberty` regenerates build/lib/, `make liberty-promote` copies it to views/lib/.",
          "   cell_leakage_power is the maximum over the input states; internal power excludes the",
          "   0.5 C V^2 load switching energy per transition; pin capacitance is the larger of rise/fall;",
-         "   an output's max_capacitance is the load it drives within default_max_transition. */",
+         "   an output's max_capacitance is the load it drives within default_max_transition. Each arc is",
+         "   characterised with the other inputs at its first sensitising state (char/logic.py). */",
          f"library ({name}) {{",
          "  delay_model : table_lookup;",
          f"  time_unit : \"{u['raw']['time']}\";",
@@ -147,14 +148,19 @@ def render(data: dict) -> str:
     for cell in sorted(data["cells"]):
         cd = data["cells"][cell]
         info = cellinfo.CELLS[cell]
-        L += [f"  cell ({cell}) {{", f"    area : {fmt(cd['area'])};"]
+        if cd["area"] is None:
+            L += [f"  cell ({cell}) {{", "    /* bring-up from the hand CDL: no layout yet, no area */",
+                  "    area : 0;"]
+        else:
+            L += [f"  cell ({cell}) {{", f"    area : {fmt(cd['area'])};"]
         dc = cd["dc"]
         if dc.get("no_devices"):
             L += ["    /* no devices in its netlist: no leakage */", "    cell_leakage_power : 0;"]
         else:
             leak = dc["leakage"]
             L.append(f"    cell_leakage_power : {fmt(max(leak.values()) * p_s)};")
-            for when in sorted(leak):
+            # every input state, in binary order of the inputs (pin order): the kit's order
+            for when in sorted(leak, key=lambda w: dc["states"][w]):
                 L += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {fmt(leak[when] * p_s)};",
                       "    }"]
         if cellinfo.is_filler(cell):
@@ -165,30 +171,45 @@ def render(data: dict) -> str:
               "      pg_type : primary_ground;", "    }"]
         tabs = cd.get("tables")
         for pin in info["inputs"]:
-            rc, fc = tabs["rise_capacitance"] * c_s, tabs["fall_capacitance"] * c_s
+            pc = tabs["pins"][pin]
+            rc, fc = pc["rise_capacitance"] * c_s, pc["fall_capacitance"] * c_s
             L += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      related_power_pin : {cellinfo.POWER};", f"      related_ground_pin : {cellinfo.GROUND};",
                   f"      capacitance : {fmt(max(rc, fc))};", f"      rise_capacitance : {fmt(rc)};",
                   f"      fall_capacitance : {fmt(fc)};",
                   f"      max_transition : {fmt(lib['default_max_transition'] * 1e-9 / u['time'])};", "    }"]
         for pin in info["outputs"]:
-            rel = info["inputs"][0]
-            L += [f"    pin ({pin}) {{", "      direction : output;", f"      function : \"{dc['function']}\";",
+            arcs = [a for a in tabs["arcs"] if a["output"] == pin]
+            L += [f"    pin ({pin}) {{", "      direction : output;", f"      function : \"{dc['function'][pin]}\";",
                   f"      related_power_pin : {cellinfo.POWER};", f"      related_ground_pin : {cellinfo.GROUND};",
                   # the load the pin can drive within default_max_transition (characterise.max_output_load),
                   # not the library default it would otherwise inherit
-                  f"      max_capacitance : {fmt_floor(tabs['max_capacitance'] * c_s)};",
-                  "      timing () {", f"        related_pin : \"{rel}\";",
-                  f"        timing_sense : {tabs['sense']};", "        timing_type : combinational;"]
-            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                L += _table(kind, tdelay, i1, i2, tabs[kind], t_s, 8)
-            L += ["      }", "      internal_power () {", f"        related_pin : \"{rel}\";"]
-            for kind in ("rise_power", "fall_power"):
-                L += _table(kind, tpower, i1, i2, tabs[kind], e_s, 8)
-            L += ["      }", "    }"]
+                  f"      max_capacitance : {fmt_floor(tabs['max_capacitance'][pin] * c_s)};"]
+            for a in arcs:
+                L += ["      timing () {", f"        related_pin : \"{a['input']}\";",
+                      f"        timing_sense : {a['sense']};", "        timing_type : combinational;"]
+                for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    L += _table(kind, tdelay, i1, i2, a[kind], t_s, 8)
+                L.append("      }")
+            for a in arcs:
+                L += ["      internal_power () {", f"        related_pin : \"{a['input']}\";"]
+                for kind in ("rise_power", "fall_power"):
+                    L += _table(kind, tpower, i1, i2, a[kind], e_s, 8)
+                L.append("      }")
+            L.append("    }")
         L.append("  }")
     L.append("}")
     return "\n".join(L) + "\n"
+
+
+def _jsonable(x):
+    """The measured data with tuple keys (input states) written as strings, for --json."""
+    if isinstance(x, dict):
+        return {(k if isinstance(k, str) else "".join(map(str, k)) if isinstance(k, tuple) else str(k)):
+                _jsonable(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_jsonable(v) for v in x]
+    return x
 
 
 def main(argv=None) -> int:
@@ -205,7 +226,7 @@ def main(argv=None) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(render(data))
     if a.json:
-        a.json.write_text(json.dumps(data, indent=1, default=str))
+        a.json.write_text(json.dumps(_jsonable(data), indent=1, default=str))
     print(f"char: wrote {out}")
     return 0
 
