@@ -76,8 +76,9 @@ def compare(committed: Path, regenerated: Path, rel: float = None, abs_ns: float
                     probs.append(f"{regenerated}:{getattr(r_it, 'line', r_it[-1] if isinstance(r_it, tuple) else '?')}:"
                                  f" {where}: group differs from the committed one")
                     continue
-                walk(c_it, r_it, f"{where}/{c_it.kind}({','.join(c_it.args)})",
-                     timed or c_it.kind in TIME_TABLES)
+                label = ",".join(c_it.args) or (f"related_pin {c_it.attr('related_pin')}"
+                                                  if c_it.attr("related_pin") else "")
+                walk(c_it, r_it, f"{where}/{c_it.kind}({label})", timed or c_it.kind in TIME_TABLES)
                 continue
             kind_c, name_c, val_c, _ = c_it
             kind_r, name_r, val_r, line_r = r_it
@@ -150,74 +151,102 @@ def offgrid_point(t: L.Table):
     return 0.5 * (t.index_1[3] + t.index_1[4]), 0.5 * (t.index_2[3] + t.index_2[4])
 
 
-def resim(lib_path: Path, corner: str, run: Path, cell: str = "ng_hv_inv_1") -> list:
-    """Gate 6's arc re-simulation: the A->Y arc of `cell` at an off-grid point, by the independent bench."""
+def resim(lib_path: Path, corner: str, run: Path, cells=None) -> list:
+    """Gate 6's arc re-simulation: EVERY arc of every cell (or of `cells`) at an off-grid point, by the
+    independent bench (its own DC sweep finds each arc's side-input state and sense)."""
     lib = L.parse(lib_path)
-    out = cellinfo.CELLS[cell]["outputs"][0]
-    inp = cellinfo.CELLS[cell]["inputs"][0]
-    a = L.arc(lib, cell, out, inp)
-    tabs = {k: L.table(a.group(k), lib) for k in TIME_TABLES}
-    x, y = offgrid_point(tabs["cell_rise"])
-    t = indep.ours(cell, corner)
-    sense = indep.dc(t, run / "dc")["sense"]
-    sim = indep.arc(t, x, y, run / "arc", sense)
     probs = []
-    for k in TIME_TABLES:
-        p = resim_problem(f"{lib_path}: {cell} {k} at {x:g} ns, {y:g} pF", tabs[k].at(x, y), sim[k])
-        if p:
-            probs.append(p)
+    for cell in (cells or [c for c in cellinfo.CELLS if not cellinfo.is_filler(c)]):
+        t = indep.ours(cell, corner)
+        states = indep.arc_states(t, indep.dc(t, run / cell / "dc")["truth"])
+        for (inp, out), (side, sense) in sorted(states.items()):
+            try:
+                a = L.arc(lib, cell, out, inp)
+            except L.LibertyError as e:
+                probs.append(f"{lib_path}: {e}")
+                continue
+            tabs = {k: L.table(a.group(k), lib) for k in TIME_TABLES}
+            x, y = offgrid_point(tabs["cell_rise"])
+            sim = indep.arc(t, x, y, run / cell / f"{inp}_{out}", sense, inp, out, side)
+            for k in TIME_TABLES:
+                p = resim_problem(f"{lib_path}: {cell} {inp}->{out} {k} at {x:g} ns, {y:g} pF", tabs[k].at(x, y),
+                                  sim[k])
+                if p:
+                    probs.append(p)
     return probs
 
 
-def gate6(committed: Path, regenerated: Path, corner: str, run: Path) -> list:
-    """The whole of gate 6 for one corner."""
+def gate6(committed: Path, regenerated: Path, corner: str, run: Path, cells=None) -> list:
+    """The whole of gate 6 for one corner (the re-simulation on every arc of `cells`, default all)."""
     probs = compare(committed, regenerated)
     probs += sta_problems(committed, run / "sta_committed")
     probs += sta_problems(regenerated, run / "sta_regenerated")
-    probs += resim(committed, corner, run / "resim")
+    probs += resim(committed, corner, run / "resim", cells)
     return probs
 
 
 # ------------------------------------------------------------------------------------------------- gate 7
+def first_table(lib: L.Group, cell: str) -> L.Table:
+    """cell_rise of the cell's first timing arc: the grid every arc is measured on (compare_indep checks that
+    every table of every arc has these indices)."""
+    for pin in lib.cell(cell).groups("pin"):
+        for t in pin.groups("timing"):
+            return L.table(t.group("cell_rise"), lib)
+    raise L.LibertyError(f"cell {cell}: no timing arc")
+
+
 @lru_cache(maxsize=None)
-def measure(corner: str, cell: str = "ng_hv_inv_1", lib_path: str = "") -> dict:
-    """Independent measurements of `cell` at `corner` at every grid point of the committed Liberty's tables
-    (build/run/indep/<corner>/). Cached for the session: damage tests re-judge copies against the same data."""
-    lib = L.parse(lib_path or paths.liberty(corner))
-    inp, out = cellinfo.CELLS[cell]["inputs"][0], cellinfo.CELLS[cell]["outputs"][0]
-    t0 = L.table(L.arc(lib, cell, out, inp).group("cell_rise"), lib)
+def measure(corner: str, cell: str, lib_path: str = "") -> dict:
+    """Independent measurements of `cell` at `corner`: its truth table and per-state leakage, and EVERY arc
+    (side inputs at the state indep.arc_states finds) at every grid point of the committed Liberty's tables
+    (build/run/indep/<corner>/<cell>/). Cached for the session: damage tests re-judge copies against the same
+    data. {'dc', 'arcs': {(input, output): {'side', 'sense', 'points': {(i, j): {...}}}}, 'index_1', 'index_2'}."""
     run = paths.run_dir("indep", corner, cell)
     tgt = indep.ours(cell, corner)
     d = indep.dc(tgt, run / "dc")
-    pts = [(i, j) for i in range(len(t0.index_1)) for j in range(len(t0.index_2))]
-    decks = {}
+    out = {"dc": d, "arcs": {}, "index_1": [], "index_2": [], "run": str(run), "inputs": tgt.inputs,
+           "outputs": tgt.outputs}
+    if not tgt.inputs:
+        return out
+    lib = L.parse(lib_path or paths.liberty(corner))
+    t0 = first_table(lib, cell)
+    out["index_1"], out["index_2"] = t0.index_1, t0.index_2
+    jobs = []
+    for (inp, o), (side, sense) in sorted(indep.arc_states(tgt, d["truth"]).items()):
+        out["arcs"][(inp, o)] = {"side": side, "sense": sense, "points": {}}
+        if sense is None:
+            continue                      # non-unate: compare_indep reports it; nothing to measure against
+        jobs += [(inp, o, side, sense, i, j) for i in range(len(t0.index_1)) for j in range(len(t0.index_2))]
 
-    def one(ij):
-        i, j = ij
-        return ij, indep.arc(tgt, t0.index_1[i], t0.index_2[j], run / f"p{i}_{j}", d["sense"])
+    def one(job):
+        inp, o, side, sense, i, j = job
+        return job, indep.arc(tgt, t0.index_1[i], t0.index_2[j], run / f"{inp}_{o}" / f"p{i}_{j}", sense, inp, o,
+                              side)
 
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=ngspice.jobs()) as pool:
-        for ij, r in pool.map(one, pts):
-            decks[ij] = r
-    return {"dc": d, "points": decks, "index_1": t0.index_1, "index_2": t0.index_2, "run": str(run)}
+        for (inp, o, _, _, i, j), r in pool.map(one, jobs):
+            out["arcs"][(inp, o)]["points"][(i, j)] = r
+    return out
 
 
 # An output pin's max_capacitance (gate 7): the independent bench at the stated load and the largest input
-# transition of the table index must give a worse (larger) output transition within TOL7["transition"] of the
-# spec's default_max_transition and not above it; at MAXCAP_OVER x the stated load it must be above it (so the
-# pin claims neither more nor much less than it can drive). A pin at the library default (not limited by its
-# transition) has no upper side to test: there only "not above" applies.
+# transition of the table index must give a worse (larger) output transition, over every arc into the pin,
+# within TOL7["transition"] of the spec's default_max_transition and not above it; at MAXCAP_OVER x the stated
+# load it must be above it (so the pin claims neither more nor much less than it can drive). A pin at the
+# library default (not limited by its transition) has no upper side to test: there only "not above" applies.
 MAXCAP_OVER = 1.1
 
 
 @lru_cache(maxsize=None)
-def max_cap_transition(corner: str, cell: str, slew: float, load: float, sense: str) -> dict:
-    """The independent bench (indep.arc) at one (input transition ns, load pF) point: rise/fall_transition and
-    the worse of the two. Cached: damaged copies stating the same load reuse the run."""
+def max_cap_transition(corner: str, cell: str, slew: float, load: float, inp: str, out: str, side: tuple,
+                       sense: str) -> dict:
+    """The independent bench (indep.arc) of one arc at one (input transition ns, load pF) point: rise/fall
+    transition and the worse of the two. `side` is a sorted tuple of (pin, level). Cached: damaged copies
+    stating the same load reuse the run."""
     t = indep.ours(cell, corner)
-    run = paths.run_dir("indep", "maxcap", corner, cell, f"{slew:g}ns_{load:.6g}pF")
-    r = indep.arc(t, slew, load, run, sense)
+    run = paths.run_dir("indep", "maxcap", corner, cell, f"{inp}_{out}_{slew:g}ns_{load:.6g}pF")
+    r = indep.arc(t, slew, load, run, sense, inp, out, dict(side))
     return {"rise_transition": r["rise_transition"], "fall_transition": r["fall_transition"],
             "worse": max(r["rise_transition"], r["fall_transition"]), "sense": r["sense"]}
 
@@ -248,27 +277,35 @@ def max_capacitance_problems(where: str, stated: float, default_cap: float, limi
     return probs
 
 
-def check_max_capacitance(lib: L.Group, lib_path, corner: str, cell: str, sense: str) -> list:
-    """Gate 7 on every output pin's max_capacitance (the pin's own, or the library default it inherits)."""
+def check_max_capacitance(lib: L.Group, lib_path, corner: str, cell: str, meas: dict) -> list:
+    """Gate 7 on every output pin's max_capacitance (the pin's own, or the library default it inherits): the
+    worse output transition over EVERY arc into the pin (each with its side inputs, from `meas`)."""
     lim = spec.load()["liberty"]
     limit, default_cap = float(lim["default_max_transition"]), float(lim["default_max_capacitance"])
     probs = []
-    for out in cellinfo.CELLS[cell]["outputs"]:
+    for out in meas["outputs"]:
         pin = lib.cell(cell).group("pin", out)
         v = pin.attr("max_capacitance", lib.attr("default_max_capacitance"))
         if v is None:
             probs.append(f"{lib_path}: {cell}.{out}: no max_capacitance and no default_max_capacitance")
             continue
         stated = float(v)
-        # the largest input transition of the pin's arcs' transition tables (the worst for this cell)
+        arcs = [(i, o, a) for (i, o), a in sorted(meas["arcs"].items()) if o == out and a["sense"]]
+        if not arcs:
+            probs.append(f"{lib_path}: {cell}.{out}: no arc to judge its max_capacitance on")
+            continue
+        # the largest input transition of the pin's arcs' transition tables (the worst for these cells)
         slew = max(L.table(t.group(k), lib).index_1[-1] for t in pin.groups("timing")
                    for k in ("rise_transition", "fall_transition"))
         loads = [stated] + ([stated * MAXCAP_OVER] if stated < default_cap * (1 - 1e-9) else [])
+        runs = [(i, o, tuple(sorted(a["side"].items())), a["sense"], c) for i, o, a in arcs for c in loads]
         from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(max_workers=ngspice.jobs()) as pool:
-            got = list(pool.map(lambda c: max_cap_transition(corner, cell, slew, c, sense), loads))
+            got = list(pool.map(lambda r: max_cap_transition(corner, cell, slew, r[4], r[0], r[1], r[2], r[3]),
+                                runs))
+        worse = [max(g["worse"] for r, g in zip(runs, got) if r[4] == c) for c in loads]
         probs += max_capacitance_problems(f"{lib_path}: {cell}.{out}", stated, default_cap, limit, slew,
-                                          got[0]["worse"], got[1]["worse"] if len(got) > 1 else None)
+                                          worse[0], worse[1] if len(worse) > 1 else None)
     return probs
 
 
@@ -278,8 +315,23 @@ def filler_devices(cell: str) -> int:
     return sum(1 for s in lines if s[:1].upper() in "MXQDJ" and not s.lower().startswith(".subckt"))
 
 
-def compare_indep(lib_path: Path, corner: str, meas: dict, cell: str = "ng_hv_inv_1") -> list:
-    """Gate 7 for one corner: every Liberty entry type of `cell` against the independent measurements."""
+def _groups_by_related(pin: L.Group, kind: str, where: str, probs: list) -> dict:
+    """{related_pin: group} of the timing or internal_power groups of an output pin; a related pin named twice
+    is a problem (the arc it hides is then missing or mislabelled)."""
+    out = {}
+    for g in pin.groups(kind):
+        r = g.attr("related_pin")
+        if r in out:
+            probs.append(f"{where}: two {kind} groups with related_pin {r}")
+        out[r] = g
+    return out
+
+
+def compare_indep(lib_path: Path, corner: str, meas: dict, cell: str) -> list:
+    """Gate 7 for one cell at one corner: every Liberty entry type of `cell` against the independent
+    measurements `meas` (measure()): the arc set, function, timing_sense, all four timing and both power tables
+    of EVERY arc at every grid point, rise/fall order, pin capacitances of every input, leakage of every input
+    state and the cell's maximum, max_capacitance of every output."""
     probs = []
     lib = L.parse(lib_path)
     c = spec.corner(corner)
@@ -287,81 +339,150 @@ def compare_indep(lib_path: Path, corner: str, meas: dict, cell: str = "ng_hv_in
     for attr, want in (("nom_voltage", c["vdd"]), ("nom_temperature", c["temp"])):
         if not within(float(want), lib.num(attr), 1e-6, 1e-9):
             probs.append(f"{lib_path}: {attr} {lib.num(attr)} but the spec's {corner} corner is {want}")
-    cg = lib.cell(cell)
-    inp, out = cellinfo.CELLS[cell]["inputs"][0], cellinfo.CELLS[cell]["outputs"][0]
-    d = meas["dc"]
-    pin = cg.group("pin", out)
-    if pin.attr("function", "").replace(" ", "") not in (d["function"], f"({d['function']})"):
-        probs.append(f"{lib_path}: {cell}.{out} function {pin.attr('function')!r}, measured {d['function']!r}")
-    a = L.arc(lib, cell, out, inp)
-    sense = a.attr("timing_sense")
-    seen = {r["sense"] for r in meas["points"].values()}
-    if sense != d["sense"] or seen != {d["sense"]}:
-        probs.append(f"{lib_path}: {cell} {inp}->{out} timing_sense {sense}, measured {d['sense']} (DC) and "
-                     f"{sorted(seen)} (transient)")
-    # the output pin's max_capacitance: the load it drives within default_max_transition
-    probs += check_max_capacitance(lib, lib_path, corner, cell, d["sense"])
-    p = L.internal_power(lib, cell, out, inp)
-    tabs = {k: L.table(a.group(k), lib) for k in TIME_TABLES}
-    tabs.update({k: L.table(p.group(k), lib) for k in ("rise_power", "fall_power")})
-    for k, t in tabs.items():
-        if t.index_1 != meas["index_1"] or t.index_2 != meas["index_2"]:
-            probs.append(f"{lib_path}: {cell} {k}: indices differ from the measured grid")
+    try:
+        cg = lib.cell(cell)
+    except L.LibertyError as e:
+        return probs + [f"{lib_path}: {e}"]
+    ins, outs, d = meas["inputs"], meas["outputs"], meas["dc"]
+    pins = {g.args[0]: g for g in cg.groups("pin")}
+    logic_pins = {p: g.attr("direction") for p, g in pins.items()}
+    want_pins = {**{p: "input" for p in ins}, **{p: "output" for p in outs}}
+    if logic_pins != want_pins:
+        probs.append(f"{lib_path}: {cell} pins {logic_pins}, the netlist's *.PININFO says {want_pins}")
+    if not ins:
+        # the filler: no devices in its netlist, so no leakage
+        n = filler_devices(cell)
+        lk = cg.num("cell_leakage_power")
+        if n or lk != 0:
+            probs.append(f"{lib_path}: {cell}: {n} devices in its netlist, cell_leakage_power {lk}")
+        return probs
+    where = f"{lib_path}: {cell}"
+    # function: the Liberty expression evaluated in every input state against the measured truth table
+    for o in outs:
+        pin = pins.get(o)
+        if pin is None:
             continue
-        rel, ab = TOL7[KIND[k]]
-        for (i, j), r in sorted(meas["points"].items()):
-            if not within(r[k], t.values[i][j], rel, ab):
-                probs.append(f"{lib_path}: {cell} {k}[{i}][{j}] ({t.index_1[i]:g} ns, {t.index_2[j]:g} pF): "
-                             f"{t.values[i][j]:.5g}, independent {r[k]:.5g}")
-    # order of each rise/fall pair wherever the independent bench tells them apart by more than the tolerance
-    for kr, kf in PAIRS:
-        rel, ab = TOL7[KIND[kr]]
-        for (i, j), r in sorted(meas["points"].items()):
-            gap = r[kr] - r[kf]
-            if abs(gap) > 2 * max(rel * max(abs(r[kr]), abs(r[kf])), ab):
-                lib_gap = tabs[kr].values[i][j] - tabs[kf].values[i][j]
-                if lib_gap * gap <= 0:
-                    probs.append(f"{lib_path}: {cell} {kr} vs {kf} at [{i}][{j}]: Liberty order "
-                                 f"{'>' if lib_gap > 0 else '<='}, independent {'>' if gap > 0 else '<'}")
-    # input capacitance at the characteriser's quoted point, pin capacitance = the larger of the two
-    ap = cg.group("pin", inp)
+        f = pin.attr("function", "")
+        try:
+            got = {s: L.eval_bool(f, dict(zip(ins, s))) for s in d["truth"][o]}
+        except L.LibertyError as e:
+            probs.append(f"{where}.{o}: {e}")
+            continue
+        bad = [s for s in sorted(got) if got[s] != d["truth"][o][s]]
+        if bad:
+            probs.append(f"{where}.{o} function {f!r} differs from the measured truth table in states "
+                         + ", ".join(L_when(ins, s) for s in bad))
+    # the arcs: exactly the input/output pairs the measured truth table sensitises, each once
+    for o in outs:
+        pin = pins.get(o)
+        if pin is None:
+            continue
+        want = sorted(i for (i, oo) in meas["arcs"] if oo == o)
+        for kind in ("timing", "internal_power"):
+            got = _groups_by_related(pin, kind, f"{where}.{o}", probs)
+            if sorted(got) != want:
+                probs.append(f"{where}.{o}: {kind} groups related to {sorted(got)}, the measured arcs are from "
+                             f"{want}")
+    rel_t = {}
+    for (inp, o), m in sorted(meas["arcs"].items()):
+        aw = f"{where} {inp}->{o}"
+        if m["sense"] is None:
+            probs.append(f"{aw}: non-unate (measured); not characterised by this library")
+            continue
+        try:
+            a = L.arc(lib, cell, o, inp)
+            pw = L.internal_power(lib, cell, o, inp)
+        except L.LibertyError as e:
+            probs.append(f"{lib_path}: {e}")
+            continue
+        sense = a.attr("timing_sense")
+        seen = {r["sense"] for r in m["points"].values()}
+        if sense != m["sense"] or seen != {m["sense"]}:
+            probs.append(f"{aw} timing_sense {sense}, measured {m['sense']} (DC, side inputs {m['side']}) and "
+                         f"{sorted(seen)} (transient)")
+        tabs = {k: L.table(a.group(k), lib) for k in TIME_TABLES}
+        tabs.update({k: L.table(pw.group(k), lib) for k in ("rise_power", "fall_power")})
+        rel_t[(inp, o)] = tabs
+        for k, t in tabs.items():
+            if t.index_1 != meas["index_1"] or t.index_2 != meas["index_2"]:
+                probs.append(f"{aw} {k}: indices differ from the measured grid")
+                continue
+            rel, ab = TOL7[KIND[k]]
+            for (i, j), r in sorted(m["points"].items()):
+                if not within(r[k], t.values[i][j], rel, ab):
+                    probs.append(f"{aw} {k}[{i}][{j}] ({t.index_1[i]:g} ns, {t.index_2[j]:g} pF): "
+                                 f"{t.values[i][j]:.5g}, independent {r[k]:.5g}")
+        # order of each rise/fall pair wherever the independent bench tells them apart by more than the tolerance
+        for kr, kf in PAIRS:
+            rel, ab = TOL7[KIND[kr]]
+            for (i, j), r in sorted(m["points"].items()):
+                gap = r[kr] - r[kf]
+                if abs(gap) > 2 * max(rel * max(abs(r[kr]), abs(r[kf])), ab):
+                    lib_gap = tabs[kr].values[i][j] - tabs[kf].values[i][j]
+                    if lib_gap * gap <= 0:
+                        probs.append(f"{aw} {kr} vs {kf} at [{i}][{j}]: Liberty order "
+                                     f"{'>' if lib_gap > 0 else '<='}, independent {'>' if gap > 0 else '<'}")
+    # the output pin's max_capacitance: the load it drives within default_max_transition
+    probs += check_max_capacitance(lib, lib_path, corner, cell, meas)
+    # input capacitance of every input pin at the characteriser's quoted point, on its arc to the first output
+    # with that arc's side inputs; pin capacitance = the larger of the two
     ri, rj = charz.REF_POINT
-    ref = meas["points"][(ri, rj)]
-    rel, ab = TOL7["capacitance"]
-    cap = {k: float(ap.attr(k)) for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
-    for k in ("rise_capacitance", "fall_capacitance"):
-        if not within(ref[k], cap[k], rel, ab):
-            probs.append(f"{lib_path}: {cell}.{inp} {k} {cap[k]:.5g}, independent {ref[k]:.5g}")
-    big = max(ref["rise_capacitance"], ref["fall_capacitance"])
-    if not within(big, cap["capacitance"], rel, ab):
-        probs.append(f"{lib_path}: {cell}.{inp} capacitance {cap['capacitance']:.5g}, independent larger of "
-                     f"rise/fall {big:.5g}")
-    if cap["capacitance"] < max(cap["rise_capacitance"], cap["fall_capacitance"]):
-        probs.append(f"{lib_path}: {cell}.{inp} capacitance {cap['capacitance']:.5g} is below the larger of its "
-                     f"rise/fall capacitance")
-    gap = ref["rise_capacitance"] - ref["fall_capacitance"]
-    if abs(gap) > 2 * rel * big and (cap["rise_capacitance"] - cap["fall_capacitance"]) * gap <= 0:
-        probs.append(f"{lib_path}: {cell}.{inp} rise/fall capacitance order differs from the independent one")
-    # leakage per state and the cell's worst state
+    for inp in ins:
+        ap = pins.get(inp)
+        arc_m = meas["arcs"].get((inp, outs[0]))
+        if ap is None or not arc_m or (ri, rj) not in arc_m["points"]:
+            probs.append(f"{where}.{inp}: no pin group or no measured arc to {outs[0]} for its capacitance")
+            continue
+        ref = arc_m["points"][(ri, rj)]
+        rel, ab = TOL7["capacitance"]
+        try:
+            cap = {k: float(ap.attr(k)) for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
+        except (TypeError, ValueError):
+            probs.append(f"{where}.{inp}: capacitance, rise_capacitance or fall_capacitance missing")
+            continue
+        for k in ("rise_capacitance", "fall_capacitance"):
+            if not within(ref[k], cap[k], rel, ab):
+                probs.append(f"{where}.{inp} {k} {cap[k]:.5g}, independent {ref[k]:.5g}")
+        big = max(ref["rise_capacitance"], ref["fall_capacitance"])
+        if not within(big, cap["capacitance"], rel, ab):
+            probs.append(f"{where}.{inp} capacitance {cap['capacitance']:.5g}, independent larger of "
+                         f"rise/fall {big:.5g}")
+        if cap["capacitance"] < max(cap["rise_capacitance"], cap["fall_capacitance"]):
+            probs.append(f"{where}.{inp} capacitance {cap['capacitance']:.5g} is below the larger of its "
+                         f"rise/fall capacitance")
+        gap = ref["rise_capacitance"] - ref["fall_capacitance"]
+        if abs(gap) > 2 * rel * big and (cap["rise_capacitance"] - cap["fall_capacitance"]) * gap <= 0:
+            probs.append(f"{where}.{inp} rise/fall capacitance order differs from the independent one")
+    # leakage of every input state (the `when` string read as the state it selects) and the cell's worst state
     rel, ab = TOL7["leakage"]
-    states = {g.attr("when"): float(g.attr("value")) for g in cg.groups("leakage_power")}
+    states = {}
+    for g in cg.groups("leakage_power"):
+        w = g.attr("when")
+        try:
+            st = L.when_state(w or "", ins)
+        except L.LibertyError as e:
+            probs.append(f"{where} leakage_power: {e}")
+            continue
+        if st in states:
+            probs.append(f"{where} leakage_power: state {L_when(ins, st)} given twice")
+        states[st] = float(g.attr("value"))
     if set(states) != set(d["leakage"]):
-        probs.append(f"{lib_path}: {cell} leakage states {sorted(states)}, measured {sorted(d['leakage'])}")
-    for w, v in states.items():
-        if w in d["leakage"] and not within(d["leakage"][w], v, rel, ab):
-            probs.append(f"{lib_path}: {cell} leakage_power when {w}: {v:.5g} pW, independent "
-                         f"{d['leakage'][w]:.5g}")
+        probs.append(f"{where} leakage states {sorted(L_when(ins, s) for s in states)}, measured "
+                     f"{sorted(L_when(ins, s) for s in d['leakage'])}")
+    for st, v in sorted(states.items()):
+        if st in d["leakage"] and not within(d["leakage"][st], v, rel, ab):
+            probs.append(f"{where} leakage_power when {L_when(ins, st)}: {v:.5g} pW, independent "
+                         f"{d['leakage'][st]:.5g}")
     worst = max(d["leakage"].values())
     if not within(worst, cg.num("cell_leakage_power"), rel, ab):
-        probs.append(f"{lib_path}: {cell} cell_leakage_power {cg.num('cell_leakage_power'):.5g} pW, independent "
-                     f"worst state {worst:.5g}")
-    # the filler: no devices in its netlist, so no leakage
-    for f in (x for x in cellinfo.CELLS if cellinfo.is_filler(x)):
-        n = filler_devices(f)
-        lk = lib.cell(f).num("cell_leakage_power")
-        if n or lk != 0:
-            probs.append(f"{lib_path}: {f}: {n} devices in its netlist, cell_leakage_power {lk}")
+        probs.append(f"{where} cell_leakage_power {cg.num('cell_leakage_power'):.5g} pW, independent worst state "
+                     f"{worst:.5g}")
     return probs
+
+
+def L_when(pins, state) -> str:
+    """A state written for messages (pin=level), deliberately not in the Liberty's when syntax."""
+    return " ".join(f"{p}={b}" for p, b in zip(pins, state))
 
 
 # ------------------------------------------------------------------------------------- gate 7: the report

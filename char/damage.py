@@ -10,20 +10,45 @@ class NotFound(ValueError):
     pass
 
 
-def _block(lines, cell, kind, start=0):
-    """(first, last) line numbers of the group `kind (...) {` inside `cell (<cell>) {`."""
+def _cell_span(lines, cell):
     c0 = next((k for k, ln in enumerate(lines) if re.match(rf"\s*cell \({re.escape(cell)}\) \{{", ln)), None)
     if c0 is None:
         raise NotFound(f"cell {cell}")
-    for k in range(max(c0, start), len(lines)):
+    c1 = next((k for k in range(c0 + 1, len(lines)) if re.match(r"  cell \(", lines[k])), len(lines))
+    return c0, c1
+
+
+def _group_end(lines, k):
+    ind = len(lines[k]) - len(lines[k].lstrip())
+    for e in range(k + 1, len(lines)):
+        if lines[e].strip() == "}" and len(lines[e]) - len(lines[e].lstrip()) == ind:
+            return e
+    raise NotFound(f"end of the group at line {k + 1}")
+
+
+def arc_group(lines, cell, related, kind="timing"):
+    """(first, last) line numbers of the `timing` (or `internal_power`) group of `cell` whose related_pin is
+    `related`."""
+    c0, c1 = _cell_span(lines, cell)
+    for k in range(c0, c1):
+        if re.match(rf"\s*{kind} \(\) \{{", lines[k]):
+            e = _group_end(lines, k)
+            if any(re.match(rf'\s*related_pin : "{re.escape(related)}";', lines[x]) for x in range(k, e)):
+                return k, e
+    raise NotFound(f"{kind} group related to {related} in cell {cell}")
+
+
+def _block(lines, cell, kind, start=0, related=None):
+    """(first, last) line numbers of the group `kind (...) {` inside `cell (<cell>) {` (inside the arc related to
+    `related` when given; else the cell's first)."""
+    c0, c1 = _cell_span(lines, cell)
+    if related is not None:
+        grp = "internal_power" if kind in ("rise_power", "fall_power") else "timing"
+        c0, c1 = arc_group(lines, cell, related, grp)
+    for k in range(max(c0, start), c1):
         if re.match(rf"\s*{re.escape(kind)} \(", lines[k]) and lines[k].rstrip().endswith("{"):
-            ind = len(lines[k]) - len(lines[k].lstrip())
-            for e in range(k + 1, len(lines)):
-                if lines[e].strip() == "}" and len(lines[e]) - len(lines[e].lstrip()) == ind:
-                    return k, e
-        if k > c0 and re.match(r"  cell \(", lines[k]):
-            break
-    raise NotFound(f"{kind} in cell {cell}")
+            return k, _group_end(lines, k)
+    raise NotFound(f"{kind} in cell {cell}" + (f" arc from {related}" if related else ""))
 
 
 def _value_rows(lines, a, b):
@@ -35,10 +60,11 @@ def _fmt(x):
     return f"{x:.6g}"
 
 
-def scale_value(text, cell, kind, i, j, factor):
-    """Multiply one table figure [i][j] of `kind` (cell_rise, rise_power, ...) by factor."""
+def scale_value(text, cell, kind, i, j, factor, related=None):
+    """Multiply one table figure [i][j] of `kind` (cell_rise, rise_power, ...) by factor (of the arc from
+    `related`, else the cell's first)."""
     lines = text.splitlines()
-    a, b = _block(lines, cell, kind)
+    a, b = _block(lines, cell, kind, related=related)
     rows = _value_rows(lines, a, b)
     ln = lines[rows[i]]
     m = re.match(r'(\s*)"([^"]*)"(.*)$', ln)
@@ -48,9 +74,9 @@ def scale_value(text, cell, kind, i, j, factor):
     return "\n".join(lines) + "\n"
 
 
-def scale_table(text, cell, kind, factor):
+def scale_table(text, cell, kind, factor, related=None):
     lines = text.splitlines()
-    a, b = _block(lines, cell, kind)
+    a, b = _block(lines, cell, kind, related=related)
     for r in _value_rows(lines, a, b):
         m = re.match(r'(\s*)"([^"]*)"(.*)$', lines[r])
         vals = [float(x) * factor for x in m.group(2).split(",")]
@@ -58,15 +84,15 @@ def scale_table(text, cell, kind, factor):
     return "\n".join(lines) + "\n"
 
 
-def table_values(text, cell, kind):
+def table_values(text, cell, kind, related=None):
     lines = text.splitlines()
-    a, b = _block(lines, cell, kind)
+    a, b = _block(lines, cell, kind, related=related)
     return [lines[r] for r in _value_rows(lines, a, b)]
 
 
-def set_table_values(text, cell, kind, rows):
+def set_table_values(text, cell, kind, rows, related=None):
     lines = text.splitlines()
-    a, b = _block(lines, cell, kind)
+    a, b = _block(lines, cell, kind, related=related)
     idx = _value_rows(lines, a, b)
     if len(idx) != len(rows):
         raise NotFound(f"{kind}: {len(idx)} rows, {len(rows)} given")
@@ -75,9 +101,59 @@ def set_table_values(text, cell, kind, rows):
     return "\n".join(lines) + "\n"
 
 
-def swap_tables(text, cell, kind_a, kind_b):
-    ra, rb = table_values(text, cell, kind_a), table_values(text, cell, kind_b)
-    return set_table_values(set_table_values(text, cell, kind_a, rb), cell, kind_b, ra)
+def swap_tables(text, cell, kind_a, kind_b, related=None):
+    ra, rb = table_values(text, cell, kind_a, related), table_values(text, cell, kind_b, related)
+    return set_table_values(set_table_values(text, cell, kind_a, rb, related), cell, kind_b, ra, related)
+
+
+def swap_arc_tables(text, cell, kind, rel_a, rel_b):
+    """The table `kind` of the arc from rel_a and of the arc from rel_b exchanged (labels stay)."""
+    ra, rb = table_values(text, cell, kind, rel_a), table_values(text, cell, kind, rel_b)
+    return set_table_values(set_table_values(text, cell, kind, rb, rel_a), cell, kind, ra, rel_b)
+
+
+def relabel_arc(text, cell, old, new, kind="timing"):
+    """The related_pin of the `kind` group related to `old` set to `new` (one group; the other labels stay)."""
+    lines = text.splitlines()
+    a, b = arc_group(lines, cell, old, kind)
+    k = next(x for x in range(a, b) if re.match(r'\s*related_pin : "', lines[x]))
+    lines[k] = re.sub(r'related_pin : "[^"]*"', f'related_pin : "{new}"', lines[k])
+    return "\n".join(lines) + "\n"
+
+
+def swap_arc_labels(text, cell, rel_a, rel_b, kind="timing"):
+    """The related_pin labels of the arcs from rel_a and rel_b exchanged (each table now claims the other
+    input)."""
+    lines = text.splitlines()
+    ka = next(x for x in range(*arc_group(lines, cell, rel_a, kind)) if "related_pin :" in lines[x])
+    kb = next(x for x in range(*arc_group(lines, cell, rel_b, kind)) if "related_pin :" in lines[x])
+    lines[ka], lines[kb] = lines[ka].replace(f'"{rel_a}"', f'"{rel_b}"'), lines[kb].replace(f'"{rel_b}"', f'"{rel_a}"')
+    return "\n".join(lines) + "\n"
+
+
+def _pin_span(text, cell, pin):
+    """(start, end) character offsets of pin `pin`'s group inside `cell`."""
+    lines = text.splitlines(keepends=True)
+    c0, c1 = _cell_span([ln.rstrip("\n") for ln in lines], cell)
+    k = next((x for x in range(c0, c1) if re.match(rf"\s*pin \({re.escape(pin)}\) \{{", lines[x])), None)
+    if k is None:
+        raise NotFound(f"pin {pin} in cell {cell}")
+    e = _group_end([ln.rstrip("\n") for ln in lines], k)
+    return sum(len(x) for x in lines[:k]), sum(len(x) for x in lines[:e + 1])
+
+
+def get_pin_attr(text, cell, pin, name):
+    a, b = _pin_span(text, cell, pin)
+    return get_attr(text[a:b], name)
+
+
+def set_pin_attr(text, cell, pin, name, value):
+    a, b = _pin_span(text, cell, pin)
+    return text[:a] + set_attr(text[a:b], name, value) + text[b:]
+
+
+def scale_pin_attr(text, cell, pin, name, factor):
+    return set_pin_attr(text, cell, pin, name, _fmt(float(get_pin_attr(text, cell, pin, name)) * factor))
 
 
 def get_attr(text, name, after=None):

@@ -7,7 +7,9 @@ Written apart from char/characterise.py on purpose, so that a bug there is not r
   * one cell per deck driven by a PULSE train (measurements on the SECOND period), every figure taken by
     `.meas` statements inside the deck (TRIG/TARG, INTEG, FIND ... AT), not from waveforms in Python;
   * input capacitance by integrating the input source's current over the input edge;
-  * leakage from a two-point `.dc` sweep of the input, not from `.op`;
+  * truth table and leakage from two-point `.dc` sweeps of the first input, one deck per level combination of
+    the other inputs, not from `.op` copies; the side-input state of each arc found from that table by its own
+    code (arc_states) following the rule char/README.md states;
   * FO4 from a ring oscillator (period / (2 x stages)), where the report uses a driven chain.
 The only things shared with the characteriser are the netlist file choice (char/netlist.py SOURCE, the thing
 being characterised) and the ngspice runner.
@@ -16,7 +18,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from common import kit, spec
+from itertools import product
+
+from common import kit, pininfo, spec
 
 from . import netlist as netlist_mod
 from common import ngspice
@@ -33,8 +37,8 @@ class Target:
     ports: list          # .subckt port order
     models: str          # .lib / .temp / .param lines
     vdd: float
-    inp: str = "A"
-    out: str = "Y"
+    inputs: list         # logic input pins, in .subckt order (from the CDL's *.PININFO)
+    outputs: list        # logic output pins
     power: str = "VDD"
     ground: str = "VSS"
 
@@ -101,25 +105,42 @@ def ours(cell: str, corner: str, source: str = "") -> Target:
         out.append(s)
     models = (f".lib cornerMOShv.lib {c['mos']}\n.lib cornerRES.lib {c['res']}\n.temp {c['temp']}\n"
               f".param rc_r={rc['r']} rc_c={rc['c']}\n")
-    return Target(cell, "\n".join(out) + "\n", ports, models, float(c["vdd"]))
+    pins = pininfo.read(cell)
+    return Target(cell, "\n".join(out) + "\n", ports, models, float(c["vdd"]), pins["inputs"], pins["outputs"])
+
+
+def kit_cell(cell: str, kit_lib_header: dict) -> Target:
+    """A kit cell, e.g. sg13g2_inv_1 (schematic netlist from libs.ref/sg13g2_stdcell/spice; pin directions from
+    the *.PININFO of the kit's CDL) at the kit Liberty's nominal voltage and temperature, with the typical LV MOS
+    corner."""
+    path = kit.stdcell("spice", "sg13g2_stdcell.spice")
+    lines, ports = _subckt_text(path, cell)
+    pins = pininfo.read(cell, kit.stdcell("cdl", "sg13g2_stdcell.cdl"))
+    models = f".lib cornerMOSlv.lib mos_tt\n.temp {kit_lib_header['temp']}\n"
+    return Target(cell, "\n".join(lines) + "\n", ports, models, float(kit_lib_header["vdd"]), pins["inputs"],
+                  pins["outputs"])
 
 
 def kit_inv(kit_lib_header: dict) -> Target:
-    """The kit's sg13g2_inv_1 (schematic netlist from libs.ref/sg13g2_stdcell/spice) at the kit Liberty's
-    nominal voltage and temperature, with the typical LV MOS corner."""
-    path = kit.stdcell("spice", "sg13g2_stdcell.spice")
-    lines, ports = _subckt_text(path, "sg13g2_inv_1")
-    models = f".lib cornerMOSlv.lib mos_tt\n.temp {kit_lib_header['temp']}\n"
-    return Target("sg13g2_inv_1", "\n".join(lines) + "\n", ports, models, float(kit_lib_header["vdd"]))
+    return kit_cell("sg13g2_inv_1", kit_lib_header)
 
 
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17\n"
 
 
-def arc(t: Target, slew: float, load: float, folder: Path, sense: str) -> dict:
-    """Delays, output transitions, internal energies and input capacitances at one (transition ns, load pF)
-    point, measured on the second period of a pulse train. `sense` ('negative_unate' or 'positive_unate',
-    from dc()) says which output edge follows which input edge; the transient re-checks it."""
+def arc(t: Target, slew: float, load: float, folder: Path, sense: str, inp: str = None, out: str = None,
+        side: dict = None) -> dict:
+    """Delays, output transitions, internal energies and input capacitances of the arc inp -> out at one
+    (transition ns, load pF) point, measured on the second period of a pulse train. `sense` ('negative_unate' or
+    'positive_unate', from dc()/arc_states()) says which output edge follows which input edge; the transient
+    re-checks it. `side` holds every other input at a level ({pin: 0/1}, from arc_states()); other outputs
+    carry the same load. A one-input, one-output cell needs no inp/out/side."""
+    inp = inp or _only(t.inputs, "input")
+    out = out or _only(t.outputs, "output")
+    side = dict(side or {})
+    if set(side) != set(t.inputs) - {inp}:
+        raise ValueError(f"{t.cell}: arc {inp}->{out}: side inputs {sorted(side)}, the cell's others are "
+                         f"{sorted(set(t.inputs) - {inp})}")
     lib = spec.load()["liberty"]
     d = lib["delay_threshold_pct"] / 100
     lo, hi = (x / 100 for x in lib["slew_threshold_pct"])
@@ -134,11 +155,20 @@ def arc(t: Target, slew: float, load: float, folder: Path, sense: str) -> dict:
     r3 = r2 + per
     neg = sense == "negative_unate"
     y_on_in_rise, y_on_in_fall = ("FALL", "RISE") if neg else ("RISE", "FALL")
-    deck = [f"* independent bench: {t.cell}, {slew} ns, {load} pF, pulse train", t.models, OPTIONS, t.text,
+    nodes = {inp: "a", out: "y", t.power: "vdd", t.ground: "0"}
+    extra = []
+    for k, o in enumerate(p for p in t.outputs if p != out):
+        nodes[o] = f"yo{k}"
+        extra.append(f"Clo{k} yo{k} 0 {load}p")
+    for p, b in sorted(side.items()):
+        nodes[p] = f"s_{p.lower()}"
+        extra.append(f"Vs_{p.lower()} s_{p.lower()} 0 {v if b else 0}")
+    deck = [f"* independent bench: {t.cell} {inp}->{out} (side {side}), {slew} ns, {load} pF, pulse train",
+            t.models, OPTIONS, t.text,
             f"Vdd vdd 0 {v}",
             f"Vin a 0 PULSE(0 {v} {td}n {ramp}n {ramp}n {pw}n {per}n)",
-            t.inst("dut", {t.inp: "a", t.out: "y", t.power: "vdd", t.ground: "0"}),
-            f"Cl y 0 {load}p",
+            t.inst("dut", nodes),
+            f"Cl y 0 {load}p"] + extra + [
             f".tran 1p {r3 + 1.0}n 0 5p",
             f".meas tran d_inrise TRIG v(a) VAL={d * v} RISE=2 TARG v(y) VAL={d * v} {y_on_in_rise}=2",
             f".meas tran d_infall TRIG v(a) VAL={d * v} FALL=2 TARG v(y) VAL={d * v} {y_on_in_fall}=2",
@@ -180,26 +210,79 @@ def arc(t: Target, slew: float, load: float, folder: Path, sense: str) -> dict:
             "rise_capacitance": -m["q_in_rise"] / v * 1e12, "fall_capacitance": m["q_in_fall"] / v * 1e12}
 
 
+def _only(pins, what):
+    if len(pins) != 1:
+        raise ValueError(f"name the arc's {what}: the cell has {len(pins)} ({pins})")
+    return pins[0]
+
+
 def dc(t: Target, folder: Path) -> dict:
-    """Function, unateness and per-state leakage (pW) from a two-point DC sweep of the input."""
+    """Truth table and per-state leakage (pW) from two-point DC sweeps of the first input, one deck per level
+    combination of the other inputs (held by sources of their own): every input state is visited.
+    {'truth': {output: {state: 0/1}}, 'leakage': {state: pW}, 'levels': {output: {state: V}}}, a state being a
+    tuple of 0/1 over t.inputs in pin order. A cell without inputs (the filler) has nothing to sweep: empty."""
     v = t.vdd
-    deck = [f"* independent bench: {t.cell} DC states", t.models, OPTIONS, shorted_for_dc(t.text, t.ports),
-            f"Vdd vdd 0 {v}", "Vin a 0 0",
-            t.inst("dut", {t.inp: "a", t.out: "y", t.power: "vdd", t.ground: "0"}),
-            f".dc Vin 0 {v} {v}",
-            ".meas dc i_lo FIND i(Vdd) AT=0", f".meas dc i_hi FIND i(Vdd) AT={v}",
-            ".meas dc y_lo FIND v(y) AT=0", f".meas dc y_hi FIND v(y) AT={v}",
-            f".meas dc iin_hi FIND i(Vin) AT={v}", ".end"]
-    m = ngspice.measures(ngspice.run("\n".join(deck) + "\n", folder))
-    y_lo, y_hi = m["y_lo"] > v / 2, m["y_hi"] > v / 2
-    if y_lo == y_hi:
-        raise ngspice.SpiceError(f"{folder}: {t.cell}: output does not follow the input (y {m['y_lo']:.3f}/"
-                                 f"{m['y_hi']:.3f} V)")
-    return {"function": f"!{t.inp}" if y_lo else t.inp,
-            "sense": "negative_unate" if y_lo else "positive_unate",
-            # static power from the supply and, with the input high, from the input source (gate leakage)
-            "leakage": {f"!{t.inp}": -m["i_lo"] * v * 1e12, t.inp: -(m["i_hi"] + m["iin_hi"]) * v * 1e12},
-            "levels": (m["y_lo"], m["y_hi"])}
+    if not t.inputs:
+        return {"truth": {}, "leakage": {}, "levels": {}}
+    first, rest = t.inputs[0], t.inputs[1:]
+    truth = {o: {} for o in t.outputs}
+    levels = {o: {} for o in t.outputs}
+    leak = {}
+    for n, others in enumerate(product((0, 1), repeat=len(rest))):
+        nodes = {first: "a", t.power: "vdd", t.ground: "0"}
+        nodes.update({o: f"y_{o.lower()}" for o in t.outputs})
+        srcs = []
+        for p, b in zip(rest, others):
+            nodes[p] = f"s_{p.lower()}"
+            srcs.append(f"Vs_{p.lower()} s_{p.lower()} 0 {v if b else 0}")
+        deck = [f"* independent bench: {t.cell} DC states, {dict(zip(rest, others))}", t.models, OPTIONS,
+                shorted_for_dc(t.text, t.ports), f"Vdd vdd 0 {v}", "Vin a 0 0"] + srcs + [
+                t.inst("dut", nodes), f".dc Vin 0 {v} {v}",
+                ".meas dc i_lo FIND i(Vdd) AT=0", f".meas dc i_hi FIND i(Vdd) AT={v}",
+                f".meas dc iin_hi FIND i(Vin) AT={v}"]
+        for p in rest:
+            deck += [f".meas dc is_{p.lower()}_lo FIND i(Vs_{p.lower()}) AT=0",
+                     f".meas dc is_{p.lower()}_hi FIND i(Vs_{p.lower()}) AT={v}"]
+        for o in t.outputs:
+            deck += [f".meas dc y_{o.lower()}_lo FIND v(y_{o.lower()}) AT=0",
+                     f".meas dc y_{o.lower()}_hi FIND v(y_{o.lower()}) AT={v}"]
+        m = ngspice.measures(ngspice.run("\n".join(deck + [".end"]) + "\n", Path(folder) / f"s{n}"))
+        for a_lvl, tag in ((0, "lo"), (1, "hi")):
+            state = (a_lvl,) + tuple(others)
+            # static power from every source: the supply, the swept input and the held ones (gate leakage)
+            p = -m[f"i_{tag}"] * v - (m["iin_hi"] * v if a_lvl else 0.0)
+            p -= sum(m[f"is_{q.lower()}_{tag}"] * v for q, b in zip(rest, others) if b)
+            leak[state] = p * 1e12
+            for o in t.outputs:
+                y = m[f"y_{o.lower()}_{tag}"]
+                if min(y, v - y) > 0.1 * v:
+                    raise ngspice.SpiceError(f"{folder}: {t.cell}.{o} = {y:.3f} V in state {state}: no logic level")
+                levels[o][state] = y
+                truth[o][state] = 1 if y > v / 2 else 0
+    return {"truth": truth, "leakage": leak, "levels": levels}
+
+
+def arc_states(t: Target, truth: dict) -> dict:
+    """{(input, output): (side {pin: 0/1}, sense)} for every arc: the side inputs at the first of their level
+    combinations, counted up as a binary number (pins in order, the first most significant), under which the
+    input toggles the output (the rule char/README.md states); the sense from that state and checked to be
+    the same in every toggling state (None when it is not: a non-unate arc)."""
+    out = {}
+    for o in t.outputs:
+        for inp in t.inputs:
+            rest = [p for p in t.inputs if p != inp]
+            found, senses = None, set()
+            for code in range(2 ** len(rest)):
+                lv = {p: (code >> (len(rest) - 1 - k)) & 1 for k, p in enumerate(rest)}
+                y = [truth[o][tuple(lv[p] if p != inp else a for p in t.inputs)] for a in (0, 1)]
+                if y[0] != y[1]:
+                    sense = "positive_unate" if y[1] > y[0] else "negative_unate"
+                    senses.add(sense)
+                    if found is None:
+                        found = (lv, sense)
+            if found is not None:
+                out[(inp, o)] = (found[0], found[1] if len(senses) == 1 else None)
+    return out
 
 
 def ring_fo4(t: Target, folder: Path, estimate_ns: float, stages: int = 5) -> float:
@@ -208,14 +291,15 @@ def ring_fo4(t: Target, folder: Path, estimate_ns: float, stages: int = 5) -> fl
     the simulated time (doubled and retried if the ring has not run long enough)."""
     if stages % 2 == 0:
         raise ValueError("a ring oscillator of inverters needs an odd number of stages")
+    inp, out = _only(t.inputs, "input"), _only(t.outputs, "output")
     v = t.vdd
     deck = [f"* independent bench: {t.cell} FO4 ring oscillator, {stages} stages", t.models, OPTIONS, t.text,
             f"Vdd vdd 0 {v}"]
     for k in range(stages):
         a, y = f"n{k}", f"n{(k + 1) % stages}"
-        deck.append(t.inst(f"s{k}", {t.inp: a, t.out: y, t.power: "vdd", t.ground: "0"}))
+        deck.append(t.inst(f"s{k}", {inp: a, out: y, t.power: "vdd", t.ground: "0"}))
         for j in range(3):
-            deck.append(t.inst(f"d{k}_{j}", {t.inp: y, t.out: f"open{k}_{j}", t.power: "vdd", t.ground: "0"}))
+            deck.append(t.inst(f"d{k}_{j}", {inp: y, out: f"open{k}_{j}", t.power: "vdd", t.ground: "0"}))
     # .ic pulls node n0 low at the start, so the ring does not sit at its metastable point
     deck.append(".ic v(n0)=0")
     tstop = 12 * 2 * stages * estimate_ns

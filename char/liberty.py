@@ -216,3 +216,85 @@ def internal_power(lib: Group, cell: str, out_pin: str, related: str) -> Group:
         if p.attr("related_pin") == related:
             return p
     raise LibertyError(f"cell {cell} pin {out_pin}: no internal_power related to {related}")
+
+
+# ---------------------------------------------------------------------------------------- boolean expressions
+def eval_bool(expr: str, values: dict) -> int:
+    """Evaluate a Liberty boolean expression (`function`, `when`) for pin values {pin: 0/1}: operators ! and a
+    trailing ' (not), * & and juxtaposition (and), + | (or), ^ (xor), parentheses, constants 0 and 1. Precedence
+    not > and > xor > or. Raises LibertyError on a syntax error or an unknown pin."""
+    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'*&+|^()]|\S", expr)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def atom():
+        t = peek()
+        if t is None:
+            raise LibertyError(f"function {expr!r}: ends early")
+        if t == "!":
+            take()
+            v = 1 - atom()
+        elif t == "(":
+            take()
+            v = orx()
+            if take() != ")":
+                raise LibertyError(f"function {expr!r}: unbalanced parentheses")
+        elif t in ("0", "1"):
+            take()
+            v = int(t)
+        elif re.fullmatch(r"[A-Za-z_]\w*", t):
+            take()
+            if t not in values:
+                raise LibertyError(f"function {expr!r}: unknown pin {t}")
+            v = int(values[t])
+        else:
+            raise LibertyError(f"function {expr!r}: unexpected {t!r}")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def andx():
+        v = atom()
+        while peek() is not None and (peek() in ("*", "&") or peek() == "!" or peek() == "(" or
+                                      re.fullmatch(r"[A-Za-z_]\w*|[01]", peek())):
+            if peek() in ("*", "&"):
+                take()
+            v &= atom()
+        return v
+
+    def xorx():
+        v = andx()
+        while peek() == "^":
+            take()
+            v ^= andx()
+        return v
+
+    def orx():
+        v = xorx()
+        while peek() in ("+", "|"):
+            take()
+            v |= xorx()
+        return v
+
+    out = orx()
+    if pos != len(toks):
+        raise LibertyError(f"function {expr!r}: unexpected {toks[pos]!r}")
+    return out
+
+
+def when_state(when: str, pins: list):
+    """The one input state (tuple of 0/1 over pins) a leakage `when` string selects; LibertyError when it
+    selects none or several."""
+    from itertools import product
+    hits = [s for s in product((0, 1), repeat=len(pins)) if eval_bool(when, dict(zip(pins, s)))]
+    if len(hits) != 1:
+        raise LibertyError(f"when {when!r} selects {len(hits)} input states of {pins}, not one")
+    return hits[0]
