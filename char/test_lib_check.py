@@ -1,18 +1,21 @@
 """Gate 6 (lib-check): the regenerated Liberty (build/lib, `make liberty`) within 1 % or 0.5 ps of the committed
-one (views/lib) at every figure; OpenSTA reads both corner files without a warning; the A->Y arc re-simulated
-by the independent bench at an off-grid point within 5 % or 2 ps of the table's bilinear value.
+one (views/lib) at every figure of every cell; OpenSTA reads both corner files without a warning; EVERY arc of
+every cell (common/paths.CELLS) re-simulated by the independent bench at an off-grid point within 5 % or 2 ps
+of the table's bilinear value.
 
 Damage: the whole gate on damaged copies in a run folder (one figure 1.1 % off fails, 0.9 % passes; a delay
-halved fails, and gate 7 catches the same copy in char/test_indep.py).
+halved fails, on every arc of every cell, and gate 7 catches the same copy in char/test_indep.py).
 """
 import pytest
 
-from char import checks, damage, liberty as L, write_liberty
-from common import paths, spec
+from char import cells as cellinfo, checks, damage, write_liberty
+from common import paths
 
 pytestmark = pytest.mark.kit
 CORNERS = ["typ", "slow"]
 INV = "ng_hv_inv_1"
+LOGIC = [c for c in paths.CELLS if not cellinfo.is_filler(c)]
+ARCS = [(c, i, o) for c in LOGIC for o in cellinfo.CELLS[c]["outputs"] for i in cellinfo.CELLS[c]["inputs"]]
 
 
 @pytest.fixture(scope="module")
@@ -47,8 +50,10 @@ def test_opensta_reads_without_warning(corner, regenerated, committed):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", CORNERS)
-def test_offgrid_arc_resimulated(corner, committed, kit):
-    probs = checks.resim(committed[corner], corner, paths.run_dir("lib-check", "resim", corner))
+@pytest.mark.parametrize("cell", LOGIC)
+def test_offgrid_arcs_resimulated(corner, cell, committed, kit):
+    """Every arc of the cell (the bench finds them from its own truth table) at the off-grid point."""
+    probs = checks.resim(committed[corner], corner, paths.run_dir("lib-check", "resim", corner, cell), [cell])
     assert not probs, "\n".join(probs)
 
 
@@ -66,11 +71,15 @@ def test_whole_gate_on_copy_one_figure_off(factor, ok, committed, regenerated):
 
 @pytest.mark.damage
 @pytest.mark.slow
-def test_whole_gate_catches_halved_delay(committed, regenerated):
-    """A delay halved at a grid point next to the off-grid point: caught by the comparison AND the re-sim."""
-    run = paths.run_dir("lib-check", "damage-halved")
+@pytest.mark.parametrize("cell,inp,out", ARCS)
+def test_whole_gate_catches_halved_delay(committed, regenerated, cell, inp, out):
+    """A delay of one arc halved at a grid point next to the off-grid point: caught by the comparison AND by that
+    arc's re-simulation (and by no other arc's)."""
+    run = paths.run_dir("lib-check", "damage-halved", cell, inp)
     copy = run / committed["typ"].name
-    copy.write_text(damage.scale_value(committed["typ"].read_text(), INV, "cell_rise", 3, 3, 0.5))
-    probs = checks.gate6(copy, regenerated["typ"], "typ", run)
-    assert any("cell_rise" in p and "%" in p and "re-simulated" not in p for p in probs), probs
-    assert any("cell_rise" in p and "re-simulated" in p for p in probs), probs
+    copy.write_text(damage.scale_value(committed["typ"].read_text(), cell, "cell_rise", 3, 3, 0.5, related=inp))
+    probs = checks.gate6(copy, regenerated["typ"], "typ", run, [cell])
+    assert any(f"cell({cell})" in p and "cell_rise" in p and "%" in p and "re-simulated" not in p
+               for p in probs), probs
+    resim = [p for p in probs if "re-simulated" in p]
+    assert resim and all(f"{cell} {inp}->{out} cell_rise" in p for p in resim), probs
