@@ -1,23 +1,51 @@
-"""Gate 7 (indep): every Liberty entry type of ng_hv_inv_1 at both corners against the independent bench
-(char/indep.py) at every grid point of the tables: cell_rise, cell_fall, rise/fall_transition, timing_sense,
-function, input capacitance (rise, fall, pin = the larger), internal power, per-state and cell leakage, and the
-output pin's max_capacitance (the bench at the stated load and the largest input transition: the worse output
-transition within 3 % of default_max_transition and not above it; above it at 1.1 x the load).
+"""Gate 7 (indep): every Liberty entry type of EVERY cell (common/paths.CELLS) at both corners against the
+independent bench (char/indep.py): for every arc (each input to each output, side inputs at the state the
+bench's own DC truth table gives) at every grid point: cell_rise, cell_fall, rise/fall_transition,
+rise/fall_power; timing_sense (DC and transient); the set of arcs and their related_pin; function (the Liberty
+expression evaluated in every input state); the capacitances of every input pin (rise, fall, pin = the larger);
+leakage of every input state (the `when` read as the state it selects) and cell_leakage_power = their max; each
+output pin's max_capacitance (the bench at the stated load and the largest input transition, over every arc
+into the pin: the worse output transition within 3 % of default_max_transition and not above it; above it at
+1.1 x the load). The filler: no devices, no leakage, no logic pins.
 
-Damage (each on a copy in a run folder, judged against the same measurements): a factor of 2 in every entry
-type, each rise/fall pair swapped, the timing_sense swapped, and min for max (slow-corner tables taken from the
-typ corner, leakage min over states reported as the cell's, the smaller capacitance as the pin's), and the
-Liberty delay halved that gate 6 also catches; max_capacitance doubled, set to the library default, halved
-(and its judge just inside / just past each of its limits).
+Damage (gate 11; each on a copy in a run folder, judged against the same measurements), for every cell and
+arc: a factor of 2 in every table, each rise/fall pair swapped, the timing_sense swapped, min for max (slow
+tables from typ, leakage min over states as the cell's, the smaller capacitance as the pin's), every pin's
+capacitances and every leakage state x2 and x0.5, a function wrong in every state and wrong in one state; for
+multi-input cells: an arc labelled with the wrong related_pin (B where A is meant), the related_pin labels of
+two arcs swapped (timing, and internal_power), two arcs' tables swapped, two pins' capacitances swapped;
+max_capacitance doubled, set to the library default, halved.
 """
+from itertools import combinations
+
 import pytest
 
-from char import checks, damage, liberty as L
+from char import cells as cellinfo, checks, damage, liberty as L
 from common import paths
 
 pytestmark = [pytest.mark.kit, pytest.mark.slow]
 CORNERS = ["typ", "slow"]
-INV = "ng_hv_inv_1"
+LOGIC = [c for c in paths.CELLS if not cellinfo.is_filler(c)]
+MULTI = [c for c in LOGIC if len(cellinfo.CELLS[c]["inputs"]) > 1]
+FILLERS = [c for c in paths.CELLS if cellinfo.is_filler(c)]
+INPUT_PINS = [(c, p) for c in LOGIC for p in cellinfo.CELLS[c]["inputs"]]
+
+
+def arcs_of(cell):
+    """Every (input, output) pair: every input reaches every output in this library (each arc is checked
+    against the measured truth table in compare_indep, which would name a missing or extra one)."""
+    return [(i, o) for o in cellinfo.CELLS[cell]["outputs"] for i in cellinfo.CELLS[cell]["inputs"]]
+
+
+ARCS = [(c, i, o) for c in LOGIC for i, o in arcs_of(c)]
+
+
+class Measurements:
+    """checks.measure() on demand (cached there for the session)."""
+
+    def __getitem__(self, key):
+        corner, cell = key
+        return checks.measure(corner, cell)
 
 
 @pytest.fixture(scope="module")
@@ -25,32 +53,70 @@ def meas(kit):
     for c in CORNERS:
         if not paths.liberty(c).exists():
             pytest.fail(f"{paths.liberty(c)} is missing: the committed Liberty view", pytrace=False)
-    return {c: checks.measure(c) for c in CORNERS}
+    return Measurements()
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_agrees_with_independent_bench(corner, meas):
-    probs = checks.compare_indep(paths.liberty(corner), corner, meas[corner])
+@pytest.mark.parametrize("cell", paths.CELLS)
+def test_liberty_agrees_with_independent_bench(corner, cell, meas):
+    probs = checks.compare_indep(paths.liberty(corner), corner, meas[corner, cell], cell)
     assert not probs, "\n".join(probs[:30])
 
 
-def test_rise_and_fall_are_told_apart(meas):
-    """The swapped-edge check only bites where the two differ: there must be such points for every pair."""
+@pytest.mark.parametrize("cell", LOGIC)
+def test_rise_and_fall_are_told_apart(cell, meas):
+    """The swapped-edge check only bites where the two differ: there must be such points for every pair of
+    every arc."""
     for corner in CORNERS:
-        for kr, kf in checks.PAIRS:
-            rel, ab = checks.TOL7[checks.KIND[kr]]
-            apart = [ij for ij, r in meas[corner]["points"].items()
-                     if abs(r[kr] - r[kf]) > 2 * max(rel * max(abs(r[kr]), abs(r[kf])), ab)]
-            assert len(apart) >= 10, (corner, kr, kf, len(apart))
+        for arc, m in meas[corner, cell]["arcs"].items():
+            for kr, kf in checks.PAIRS:
+                rel, ab = checks.TOL7[checks.KIND[kr]]
+                apart = [ij for ij, r in m["points"].items()
+                         if abs(r[kr] - r[kf]) > 2 * max(rel * max(abs(r[kr]), abs(r[kf])), ab)]
+                assert len(apart) >= 10, (corner, arc, kr, kf, len(apart))
+
+
+def arcs_apart(m1, m2, kinds):
+    """Grid points and tables at which the independent bench tells two arcs apart by more than twice gate 7's
+    tolerance (so a table given to the wrong arc fails there)."""
+    out = []
+    for k in kinds:
+        rel, ab = checks.TOL7[checks.KIND[k]]
+        for ij, r1 in m1["points"].items():
+            a, b = r1[k], m2["points"][ij][k]
+            if abs(a - b) > 2 * max(rel * max(abs(a), abs(b)), ab):
+                out.append((k, ij))
+    return out
+
+
+@pytest.mark.parametrize("cell", MULTI)
+def test_arcs_are_told_apart(cell, meas):
+    """A related_pin naming the wrong input only fails where the two arcs differ: every pair of arcs into one
+    output must differ by more than twice the tolerance at >= 10 points of the timing tables AND of the power
+    tables, and the two inputs' pin capacitance (rise or fall) by more than twice its 2 %."""
+    for corner in CORNERS:
+        m = meas[corner, cell]
+        for (a1, o1), (a2, o2) in combinations(sorted(m["arcs"]), 2):
+            if o1 != o2:
+                continue
+            x, y = m["arcs"][(a1, o1)], m["arcs"][(a2, o2)]
+            t = arcs_apart(x, y, checks.TIME_TABLES)
+            p = arcs_apart(x, y, ("rise_power", "fall_power"))
+            assert len(t) >= 10 and len(p) >= 10, (corner, cell, a1, a2, len(t), len(p))
+            ri, rj = checks.charz.REF_POINT
+            c1, c2 = x["points"][(ri, rj)], y["points"][(ri, rj)]
+            rel = checks.TOL7["capacitance"][0]
+            assert any(abs(c1[k] - c2[k]) > 2 * rel * max(c1[k], c2[k])
+                       for k in ("rise_capacitance", "fall_capacitance")), (corner, cell, a1, a2, c1, c2)
 
 
 # ---- damage ------------------------------------------------------------------------------------------------
-def judged(meas, corner, name, fn):
-    run = paths.run_dir("indep", "damage", name)
+def judged(meas, corner, cell, name, fn):
+    run = paths.run_dir("indep", "damage", cell, name)
     copy = run / paths.liberty(corner).name
     copy.write_text(fn(paths.liberty(corner).read_text()))
     assert copy.read_text() != paths.liberty(corner).read_text(), "the damage changed nothing"
-    return checks.compare_indep(copy, corner, meas[corner])
+    return checks.compare_indep(copy, corner, meas[corner, cell], cell)
 
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"]
@@ -60,74 +126,118 @@ TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("kind", TABLES)
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_factor_2_in_a_table(meas, corner, kind, factor):
-    probs = judged(meas, corner, f"x{factor}-{kind}-{corner}", lambda s: damage.scale_table(s, INV, kind, factor))
-    assert any(kind in p for p in probs), probs
+@pytest.mark.parametrize("cell,inp,out", ARCS)
+def test_factor_2_in_a_table(meas, corner, kind, factor, cell, inp, out):
+    probs = judged(meas, corner, cell, f"x{factor}-{inp}{out}-{kind}-{corner}",
+                   lambda s: damage.scale_table(s, cell, kind, factor, related=inp))
+    assert any(f"{inp}->{out} {kind}[" in p for p in probs), probs
 
 
 @pytest.mark.damage
-@pytest.mark.parametrize("name", ["capacitance", "rise_capacitance", "fall_capacitance", "cell_leakage_power",
-                                  "value"])
+@pytest.mark.parametrize("name", ["capacitance", "rise_capacitance", "fall_capacitance"])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_factor_2_in_a_figure(meas, name, factor):
-    probs = judged(meas, "typ", f"x{factor}-{name}", lambda s: damage.scale_attr(s, name, factor,
-                                                                                 after=f"cell ({INV})"))
-    assert probs
+@pytest.mark.parametrize("cell,pin", INPUT_PINS)
+def test_factor_2_in_a_pin_capacitance(meas, name, factor, cell, pin):
+    probs = judged(meas, "typ", cell, f"x{factor}-{pin}-{name}",
+                   lambda s: damage.scale_pin_attr(s, cell, pin, name, factor))
+    assert any(f"{cell}.{pin} " in p and "capacitance" in p for p in probs), probs
+
+
+def leakage_whens(cell):
+    return [g.attr("when") for g in L.parse(paths.liberty("typ")).cell(cell).groups("leakage_power")]
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("cell", LOGIC)
+def test_factor_2_in_leakage(meas, factor, cell):
+    probs = judged(meas, "typ", cell, f"x{factor}-cell_leakage_power",
+                   lambda s: damage.scale_attr(s, "cell_leakage_power", factor, after=f"cell ({cell})"))
+    assert any("cell_leakage_power" in p for p in probs), probs
+    whens = leakage_whens(cell)
+    assert len(whens) == 2 ** len(cellinfo.CELLS[cell]["inputs"])
+    for k, w in enumerate(whens):
+        def edit(s, k=k):
+            at = s.index(f"cell ({cell})")
+            for _ in range(k + 1):
+                at = s.index("leakage_power ()", at + 1)
+            return damage.scale_attr(s, "value", factor, after=s[at:at + 40])
+        probs = judged(meas, "typ", cell, f"x{factor}-leak{k}", edit)
+        assert any(f"leakage_power when" in p for p in probs), (w, probs)
 
 
 @pytest.mark.damage
 @pytest.mark.parametrize("corner", CORNERS)
-def test_halved_delay_caught(meas, corner):
+@pytest.mark.parametrize("cell,inp,out", ARCS)
+def test_halved_delay_caught(meas, corner, cell, inp, out):
     """The same damage gate 6 catches (char/test_lib_check.py): one delay figure halved."""
-    probs = judged(meas, corner, f"halved-{corner}", lambda s: damage.scale_value(s, INV, "cell_rise", 3, 3, 0.5))
-    assert any("cell_rise[3][3]" in p for p in probs), probs
+    probs = judged(meas, corner, cell, f"halved-{inp}{out}-{corner}",
+                   lambda s: damage.scale_value(s, cell, "cell_rise", 3, 3, 0.5, related=inp))
+    assert any(f"{inp}->{out} cell_rise[3][3]" in p for p in probs), probs
 
 
 @pytest.mark.damage
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("pair", checks.PAIRS)
-def test_swapped_rise_fall_tables(meas, corner, pair):
-    probs = judged(meas, corner, f"swap-{pair[0]}-{corner}", lambda s: damage.swap_tables(s, INV, *pair))
-    assert any("order" in p for p in probs), probs
+@pytest.mark.parametrize("cell,inp,out", ARCS)
+def test_swapped_rise_fall_tables(meas, corner, pair, cell, inp, out):
+    probs = judged(meas, corner, cell, f"swap-{inp}{out}-{pair[0]}-{corner}",
+                   lambda s: damage.swap_tables(s, cell, *pair, related=inp))
+    assert any(f"{inp}->{out} {pair[0]} vs" in p and "order" in p for p in probs), probs
 
 
 @pytest.mark.damage
-def test_swapped_rise_fall_capacitance(meas):
+@pytest.mark.parametrize("cell,pin", INPUT_PINS)
+def test_swapped_rise_fall_capacitance(meas, cell, pin):
     def swap(s):
-        r = damage.get_attr(s, "rise_capacitance", f"cell ({INV})")
-        f = damage.get_attr(s, "fall_capacitance", f"cell ({INV})")
-        s = damage.set_attr(s, "rise_capacitance", f, f"cell ({INV})")
-        return damage.set_attr(s, "fall_capacitance", r, f"cell ({INV})")
-    probs = judged(meas, "typ", "swap-capacitance", swap)
-    assert any("rise_capacitance" in p for p in probs) and any("fall_capacitance" in p for p in probs), probs
+        r = damage.get_pin_attr(s, cell, pin, "rise_capacitance")
+        f = damage.get_pin_attr(s, cell, pin, "fall_capacitance")
+        s = damage.set_pin_attr(s, cell, pin, "rise_capacitance", f)
+        return damage.set_pin_attr(s, cell, pin, "fall_capacitance", r)
+    probs = judged(meas, "typ", cell, f"swap-capacitance-{pin}", swap)
+    assert any(f"{pin} rise_capacitance" in p for p in probs) and \
+        any(f"{pin} fall_capacitance" in p for p in probs), probs
 
 
 @pytest.mark.damage
 @pytest.mark.parametrize("corner", CORNERS)
-def test_swapped_timing_sense(meas, corner):
-    probs = judged(meas, corner, f"unate-{corner}",
-                   lambda s: s.replace("timing_sense : negative_unate", "timing_sense : positive_unate"))
-    assert any("timing_sense" in p for p in probs), probs
+@pytest.mark.parametrize("cell,inp,out", ARCS)
+def test_swapped_timing_sense(meas, corner, cell, inp, out):
+    flip = {"negative_unate": "positive_unate", "positive_unate": "negative_unate"}
+
+    def edit(s):
+        lines = s.splitlines()
+        a, b = damage.arc_group(lines, cell, inp)
+        k = next(x for x in range(a, b) if "timing_sense :" in lines[x])
+        old = lines[k].split(":")[1].strip(" ;")
+        lines[k] = lines[k].replace(old, flip[old])
+        return "\n".join(lines) + "\n"
+    probs = judged(meas, corner, cell, f"unate-{inp}{out}-{corner}", edit)
+    assert any(f"{inp}->{out} timing_sense" in p for p in probs), probs
 
 
 @pytest.mark.damage
-def test_min_for_max_slow_tables_from_typ(meas):
-    """The slow file carrying the typ corner's (faster) tables."""
+@pytest.mark.parametrize("cell", LOGIC)
+def test_min_for_max_slow_tables_from_typ(meas, cell):
+    """The slow file carrying the typ corner's (faster) tables, every arc."""
     typ = paths.liberty("typ").read_text()
 
     def take_typ(s):
-        for kind in TABLES:
-            s = damage.set_table_values(s, INV, kind, damage.table_values(typ, INV, kind))
+        for inp, _ in arcs_of(cell):
+            for kind in TABLES:
+                s = damage.set_table_values(s, cell, kind, damage.table_values(typ, cell, kind, inp), inp)
         return s
-    probs = judged(meas, "slow", "slow-from-typ", take_typ)
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        assert any(f"{kind}[" in p for p in probs), (kind, probs)
+    probs = judged(meas, "slow", cell, "slow-from-typ", take_typ)
+    for inp, out in arcs_of(cell):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert any(f"{inp}->{out} {kind}[" in p for p in probs), (inp, kind, probs)
 
 
 @pytest.mark.damage
 def test_min_for_max_slow_header_from_typ(meas):
     typ = paths.liberty("typ").read_text()
-    probs = judged(meas, "slow", "slow-header-typ",
+    cell = LOGIC[0]
+    probs = judged(meas, "slow", cell, "slow-header-typ",
                    lambda s: damage.set_attr(damage.set_attr(s, "nom_voltage", damage.get_attr(typ, "nom_voltage")),
                                              "nom_temperature", damage.get_attr(typ, "nom_temperature")))
     assert any("nom_voltage" in p for p in probs) and any("nom_temperature" in p for p in probs), probs
@@ -135,60 +245,149 @@ def test_min_for_max_slow_header_from_typ(meas):
 
 @pytest.mark.damage
 @pytest.mark.parametrize("corner", CORNERS)
-def test_min_for_max_leakage(meas, corner):
+@pytest.mark.parametrize("cell", LOGIC)
+def test_min_for_max_leakage(meas, corner, cell):
     def smallest(s):
         lib = L.parse_text(s)
-        low = min(float(g.attr("value")) for g in lib.cell(INV).groups("leakage_power"))
-        return damage.set_attr(s, "cell_leakage_power", f"{low:.6g}", f"cell ({INV})")
-    probs = judged(meas, corner, f"leak-min-{corner}", smallest)
+        low = min(float(g.attr("value")) for g in lib.cell(cell).groups("leakage_power"))
+        return damage.set_attr(s, "cell_leakage_power", f"{low:.6g}", f"cell ({cell})")
+    probs = judged(meas, corner, cell, f"leak-min-{corner}", smallest)
     assert any("cell_leakage_power" in p for p in probs), probs
 
 
 @pytest.mark.damage
 @pytest.mark.parametrize("corner", CORNERS)
-def test_min_for_max_capacitance(meas, corner):
+@pytest.mark.parametrize("cell,pin", INPUT_PINS)
+def test_min_for_max_capacitance(meas, corner, cell, pin):
     def smaller(s):
-        r = float(damage.get_attr(s, "rise_capacitance", f"cell ({INV})"))
-        f = float(damage.get_attr(s, "fall_capacitance", f"cell ({INV})"))
-        return damage.set_attr(s, "capacitance", f"{min(r, f):.6g}", f"cell ({INV})")
-    probs = judged(meas, corner, f"cap-min-{corner}", smaller)
-    assert any(" capacitance " in p for p in probs), probs
+        r = float(damage.get_pin_attr(s, cell, pin, "rise_capacitance"))
+        f = float(damage.get_pin_attr(s, cell, pin, "fall_capacitance"))
+        return damage.set_pin_attr(s, cell, pin, "capacitance", f"{min(r, f):.6g}")
+    probs = judged(meas, corner, cell, f"cap-min-{pin}-{corner}", smaller)
+    assert any(f"{cell}.{pin} capacitance " in p for p in probs), probs
 
 
 @pytest.mark.damage
-def test_wrong_function_and_filler_leakage(meas):
-    probs = judged(meas, "typ", "function", lambda s: s.replace('function : "!A"', 'function : "A"'))
-    assert any("function" in p for p in probs), probs
-    probs = judged(meas, "typ", "filler", lambda s: damage.set_attr(s, "cell_leakage_power", "1",
-                                                                    "cell (ng_hv_fill_1)"))
-    assert any("ng_hv_fill_1" in p for p in probs), probs
+@pytest.mark.parametrize("cell", LOGIC)
+def test_wrong_function(meas, cell):
+    """The function complemented (wrong in every state), and wrong in one input state only (all inputs 1)."""
+    ins = cellinfo.CELLS[cell]["inputs"]
+    for out in cellinfo.CELLS[cell]["outputs"]:
+        f = damage.get_pin_attr(paths.liberty("typ").read_text(), cell, out, "function").strip('"')
+        for name, new in (("complement", f"!({f})"), ("one-state", f"({f})^({'*'.join(ins)})")):
+            probs = judged(meas, "typ", cell, f"function-{out}-{name}",
+                           lambda s: damage.set_pin_attr(s, cell, out, "function", f'"{new}"'))
+            assert any(f"{cell}.{out} function" in p for p in probs), (name, probs)
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("cell", FILLERS)
+def test_filler_leakage(meas, cell):
+    probs = judged(meas, "typ", cell, "filler", lambda s: damage.set_attr(s, "cell_leakage_power", "1",
+                                                                          f"cell ({cell})"))
+    assert any(cell in p for p in probs), probs
+
+
+# ---- arcs of multi-input cells: the related_pin must name the input the tables were measured on -------------
+def _pairs(cell):
+    ins = cellinfo.CELLS[cell]["inputs"]
+    return [(a, b) for a, b in combinations(ins, 2)]
+
+
+MULTI_PAIRS = [(c, a, b) for c in MULTI for a, b in _pairs(c)]
+
+
+def _value_problems(probs, inp, out):
+    """Problems that come from comparing a table's figures (not from the arc structure)."""
+    return [p for p in probs if f"{inp}->{out} " in p and "[" in p and "independent" in p]
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell,a,b", MULTI_PAIRS)
+def test_arc_labelled_with_the_wrong_input(meas, corner, cell, a, b):
+    """The arc from `a` labelled related_pin `b` (where `a` is meant): two arcs claim `b`, none `a`."""
+    out = cellinfo.CELLS[cell]["outputs"][0]
+    probs = judged(meas, corner, cell, f"relabel-{a}-as-{b}-{corner}", lambda s: damage.relabel_arc(s, cell, a, b))
+    assert any(f"related_pin {b}" in p or "timing groups related to" in p for p in probs), probs
+    # and the tables now found for `b` are `a`'s: their figures fail too
+    assert _value_problems(probs, b, out), probs
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind", ["timing", "internal_power"])
+@pytest.mark.parametrize("cell,a,b", MULTI_PAIRS)
+def test_arc_labels_swapped(meas, corner, kind, cell, a, b):
+    """The related_pin labels of two arcs exchanged: the structure is intact (each input named once), so only
+    the figures can tell; both arcs must fail on them."""
+    out = cellinfo.CELLS[cell]["outputs"][0]
+    probs = judged(meas, corner, cell, f"swap-labels-{kind}-{a}{b}-{corner}",
+                   lambda s: damage.swap_arc_labels(s, cell, a, b, kind))
+    assert not any("groups related to" in p or "two " in p for p in probs), probs
+    for inp in (a, b):
+        assert _value_problems(probs, inp, out), (inp, probs)
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kind", TABLES)
+@pytest.mark.parametrize("cell,a,b", MULTI_PAIRS)
+def test_arc_tables_swapped(meas, corner, kind, cell, a, b):
+    """One table of two arcs exchanged (A's cell_rise given to B and B's to A): caught on that table."""
+    out = cellinfo.CELLS[cell]["outputs"][0]
+    probs = judged(meas, corner, cell, f"swap-tables-{kind}-{a}{b}-{corner}",
+                   lambda s: damage.swap_arc_tables(s, cell, kind, a, b))
+    assert any(f"{a}->{out} {kind}[" in p for p in probs) or any(f"{b}->{out} {kind}[" in p for p in probs), probs
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell,a,b", MULTI_PAIRS)
+def test_pin_capacitances_swapped(meas, corner, cell, a, b):
+    """Pin A's capacitances given to B and B's to A."""
+    def swap(s):
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            va, vb = damage.get_pin_attr(s, cell, a, name), damage.get_pin_attr(s, cell, b, name)
+            s = damage.set_pin_attr(damage.set_pin_attr(s, cell, a, name, vb), cell, b, name, va)
+        return s
+    probs = judged(meas, corner, cell, f"swap-pincap-{a}{b}-{corner}", swap)
+    assert any(f"{cell}.{a} " in p for p in probs) and any(f"{cell}.{b} " in p for p in probs), probs
 
 
 # ---- the output pin's max_capacitance ----------------------------------------------------------------------
 # Judged in compare_indep (test_liberty_agrees_with_independent_bench): the bench at the stated load and the
-# largest input transition gives a worse output transition within 3 % of default_max_transition and not above
-# it, and above it at 1.1 x the load. Damage: the limit doubled, set to the library default (the fault this
-# entry fixed), halved; each must be caught by that check alone.
-def _max_cap(s):
-    return float(damage.get_attr(s, "max_capacitance", f"cell ({INV})"))
+# largest input transition gives, over every arc into the pin, a worse output transition within 3 % of
+# default_max_transition and not above it, and above it at 1.1 x the load. Damage: the limit doubled, set to
+# the library default, halved; each must be caught by that check alone.
+def _max_cap(s, cell, out):
+    return float(damage.get_pin_attr(s, cell, out, "max_capacitance"))
+
+
+def _to_default(s, cell, out):
+    """The pin set to the library default (the fault this entry fixed); a pin that already drives the default
+    gets 0.1 % above it (the one way it can claim too much)."""
+    d = float(damage.get_attr(s, "default_max_capacitance"))
+    return damage.set_pin_attr(s, cell, out, "max_capacitance", f"{d:.6g}" if _max_cap(s, cell, out) < d
+                               else f"{d * 1.001:.6g}")
 
 
 MAXCAP_DAMAGE = {
-    "doubled": (lambda s: damage.set_attr(s, "max_capacitance", f"{2 * _max_cap(s):.6g}", f"cell ({INV})"),
-                "above default_max_transition"),
-    "default": (lambda s: damage.set_attr(s, "max_capacitance",
-                                          damage.get_attr(s, "default_max_capacitance"), f"cell ({INV})"),
-                "above default_max_transition"),
-    "halved": (lambda s: damage.set_attr(s, "max_capacitance", f"{0.5 * _max_cap(s):.6g}", f"cell ({INV})"),
-               "below default_max_transition"),
+    "doubled": (lambda s, c, o: damage.set_pin_attr(s, c, o, "max_capacitance", f"{2 * _max_cap(s, c, o):.6g}"),
+                ("above default_max_transition",)),
+    "default": (_to_default, ("above default_max_transition", "above the library's default_max_capacitance")),
+    "halved": (lambda s, c, o: damage.set_pin_attr(s, c, o, "max_capacitance", f"{0.5 * _max_cap(s, c, o):.6g}"),
+               ("below default_max_transition",)),
 }
+OUTPUT_PINS = [(c, o) for c in LOGIC for o in cellinfo.CELLS[c]["outputs"]]
 
 
 @pytest.mark.damage
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", sorted(MAXCAP_DAMAGE))
-def test_max_capacitance_damage(meas, corner, name):
+@pytest.mark.parametrize("cell,out", OUTPUT_PINS)
+def test_max_capacitance_damage(meas, corner, name, cell, out):
     edit, says = MAXCAP_DAMAGE[name]
-    probs = judged(meas, corner, f"maxcap-{name}-{corner}", edit)
-    assert probs and all(f"{INV}.Y: max_capacitance" in p for p in probs), probs
-    assert any(says in p for p in probs), probs
+    probs = judged(meas, corner, cell, f"maxcap-{name}-{out}-{corner}", lambda s: edit(s, cell, out))
+    assert probs and all(f"{cell}.{out}: max_capacitance" in p for p in probs), probs
+    assert any(w in p for p in probs for w in says), probs

@@ -1,7 +1,12 @@
-"""The sim gate's own limits: the 10 % swing (synthetic and real), a wrong Verilog model, the vector walk."""
+"""The sim gate's own limits: the 10 % swing (synthetic and real), a wrong Verilog model, the vector walk.
+
+For every cell (common/paths.CELLS) with an output: the committed model made wrong in ONE input state (each
+state in turn) fails against the extracted cell, so every input vector is really compared."""
+import re
+
 import pytest
 
-from common import paths, spec
+from common import paths, pininfo, spec
 from pex import extract, sim
 
 VDD = 3.3
@@ -105,3 +110,58 @@ def test_swing_limit_real_leak(kit, built, to, state):
     assert abs(v_lo - limit) < 0.005 * vdd and abs(v_hi - limit) < 0.005 * vdd
     assert p_lo, f"{v_lo:.4f} V past the limit passed"
     assert not p_hi, f"{v_hi:.4f} V inside the limit failed: {p_hi}"
+
+
+def one_state_wrong(text: str, cell: str, inputs: list, state: int) -> str:
+    """The committed model with `cell`'s outputs complemented in input state `state` only (bits in port order,
+    the first input the most significant, as sim.vectors counts)."""
+    m = re.search(rf"module {cell} \(.*?endmodule", text, flags=re.S)
+    if not m:
+        raise AssertionError(f"no module {cell} in the model")
+    body = m.group(0)
+    n = len(inputs)
+    match = " & ".join(f"({p} == 1'b{(state >> (n - 1 - k)) & 1})" for k, p in enumerate(inputs))
+
+    def expr(line):
+        g = re.fullmatch(r"  (not|buf) \((\w+), (\w+)\);", line)
+        if g:
+            return g.group(2), ("~" if g.group(1) == "not" else "") + g.group(3)
+        g = re.fullmatch(r"  assign (\w+) = (.*);", line)
+        return (g.group(1), g.group(2)) if g else None
+
+    out, n_done = [], 0
+    for line in body.splitlines():
+        e = expr(line)
+        if e:
+            line = f"  assign {e[0]} = ({e[1]}) ^ ({match});"
+            n_done += 1
+        out.append(line)
+    if not n_done:
+        raise AssertionError(f"{cell}: no output function found in the model to damage")
+    return text[:m.start()] + "\n".join(out) + text[m.end():]
+
+
+def _cells_with_outputs():
+    """(cell, input state) for every input state of every cell with an output (pin directions from the CDL)."""
+    out = []
+    for c in paths.CELLS:
+        p = pininfo.read(c)
+        if p["outputs"]:
+            out += [(c, v) for v in range(1 << len(p["inputs"]))]
+    return out
+
+
+@pytest.mark.kit
+@pytest.mark.damage
+@pytest.mark.parametrize("cell,state", _cells_with_outputs())
+def test_model_wrong_in_one_state_fails(kit, built, cell, state):
+    if not paths.VERILOG.exists():
+        pytest.fail(f"{paths.VERILOG} is missing", pytrace=False)
+    rd = paths.run_dir("sim", "one_state_wrong", cell, str(state))
+    ports = sim.module_ports(paths.VERILOG, cell)
+    model = rd / "wrong.v"
+    model.write_text(one_state_wrong(paths.VERILOG.read_text(), cell, ports["inputs"], state))
+    run = sim.check(cell, "typ", _pex(cell), model, rd)
+    assert run.problems, f"{cell}: a model wrong in input state {state:b} passed"
+    bad_steps = {int(p.split()[1].rstrip(":")) for p in run.problems}
+    assert {run.seq[k] for k in bad_steps} == {state}, run.problems
