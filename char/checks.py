@@ -505,29 +505,25 @@ def _lef_size(text: str, kind: str, name: str):
     return float(m.group(1)), float(m.group(2))
 
 
+def _kit_devices(cell: str) -> int:
+    """Device lines of a kit cell in the kit's spice netlist (a filler has none)."""
+    lines, _ = indep._subckt_text(kit.stdcell("spice", "sg13g2_stdcell.spice"), cell)
+    return sum(1 for s in lines if s[:1].upper() in "MXQDJ" and not s.lower().startswith(".subckt"))
+
+
 @lru_cache(maxsize=None)
 def measure_report() -> dict:
-    """Independent figures for every row of the report (build/run/indep/report/)."""
+    """Independent figures for every row of the report (build/run/indep/report/): per cell and side ('ours':
+    our extracted netlist at typ; 'kit': the kit's schematic netlist), the bench's own truth table, every arc at
+    the kit's matched points, the capacitance of every input pin where each library quotes it (ours at
+    REF_POINT, the kit's at its first table point), worst-state leakage; areas from the LEF views, row heights
+    from our LEF SITE and the kit's GDS; FO4 from ring oscillators (our hand CDL and extracted netlist, the kit's
+    schematic)."""
     from . import report as R
     run = paths.run_dir("indep", "report")
     kl = R.kit_lib()
     ol = L.parse(paths.liberty("typ"))
-    ours_t = indep.ours(R.OURS, "typ")
-    kit_t = indep.kit_inv(R.kit_header(kl))
-    out = {}
-    for side, t, lib, cell in (("ours", ours_t, ol, R.OURS), ("kit", kit_t, kl, R.KITS)):
-        d = indep.dc(t, run / side / "dc")
-        ktab = R.arc_tables(kl, R.KITS)["cell_rise"]
-        pts = [(ktab.index_1[i], ktab.index_2[j]) for i, j in R.KIT_POINTS]
-        arcs = [indep.arc(t, x, y, run / side / f"p{n}", d["sense"]) for n, (x, y) in enumerate(pts, 1)]
-        # capacitance where each library quotes it: ours at REF_POINT, the kit's at its first table point
-        otab = R.arc_tables(lib, cell)["cell_rise"]
-        ci, cj = charz.REF_POINT if side == "ours" else (0, 0)
-        capp = indep.arc(t, otab.index_1[ci], otab.index_2[cj], run / side / "cap", d["sense"])
-        fo4 = indep.ring_fo4(t, run / side / "ring", R.liberty_fo4(lib, cell))
-        out[side] = {"dc": d, "points": pts, "arcs": arcs, "fo4": fo4,
-                     "cin": max(capp["rise_capacitance"], capp["fall_capacitance"]),
-                     "leakage": max(d["leakage"].values())}
+    kh = R.kit_header(kl)
     lef = paths.LEF
     if not lef.exists():
         raise FileNotFoundError(f"{lef}: missing (gate 5, `make lef`): our area and row height are checked on it")
@@ -535,69 +531,136 @@ def measure_report() -> dict:
     kit_lef = kit.stdcell("lef", "sg13g2_stdcell.lef").read_text()
     pitch = float(spec.load()["template"]["track_pitch"])
     _, kit_pitch = R.lef_site_and_pitch()
-    w, h = _lef_size(ours_lef, "MACRO", R.OURS)
-    out["ours"]["area"] = w * h
-    out["ours"]["tracks"] = _lef_size(ours_lef, "SITE", "neguard_hv_site")[1] / pitch
-    w, h = _lef_size(kit_lef, "MACRO", R.KITS)
-    out["kit"]["area"] = w * h
-    out["kit"]["tracks"] = R.gds_height_um(R.KITS, kit.stdcell("gds", "sg13g2_stdcell.gds")) / kit_pitch
+    kit_gds = kit.stdcell("gds", "sg13g2_stdcell.gds")
+    out = {"cells": {}}
+    for cell in paths.CELLS:
+        kc = R.kit_name(cell, kl)
+        w, h = _lef_size(ours_lef, "MACRO", cell)
+        cm = {"kit": kc, "ours": {"area": w * h,
+                                  "tracks": _lef_size(ours_lef, "SITE", f"{paths.LIBRARY}_site")[1] / pitch}}
+        if kc:
+            w, h = _lef_size(kit_lef, "MACRO", kc)
+            cm["kit_side"] = {"area": w * h, "tracks": R.gds_height_um(kc, kit_gds) / kit_pitch}
+        for side, name in (("ours", cell), ("kit_side", kc)):
+            if name is None:
+                continue
+            t = indep.ours(cell, "typ") if side == "ours" else indep.kit_cell(name, kh)
+            d = cm[side]
+            if not t.inputs:
+                n = filler_devices(cell) if side == "ours" else _kit_devices(name)
+                d.update({"devices": n, "leakage": 0.0 if n == 0 else None, "arcs": {}, "cin": {}})
+                continue
+            dc = indep.dc(t, run / cell / side / "dc")
+            states = indep.arc_states(t, dc["truth"])
+            d["leakage"] = max(dc["leakage"].values())
+            d["arcs"], d["cin"] = {}, {}
+            own = ol if side == "ours" else kl
+            for (inp, o), (sd, sense) in sorted(states.items()):
+                ref = R.arc_tables(kl if kc else ol, kc or cell, o, inp)["cell_rise"]
+                pts = [(ref.index_1[i], ref.index_2[j]) for i, j in R.KIT_POINTS]
+                d["arcs"][(inp, o)] = [indep.arc(t, x, y, run / cell / side / f"{inp}{o}_p{n}", sense, inp, o, sd)
+                                       for n, (x, y) in enumerate(pts, 1)]
+                if o == t.outputs[0]:
+                    # capacitance where each library quotes it: ours at REF_POINT, the kit's at its first point
+                    otab = R.arc_tables(own, name, o, inp)["cell_rise"]
+                    ci, cj = charz.REF_POINT if side == "ours" else (0, 0)
+                    capp = indep.arc(t, otab.index_1[ci], otab.index_2[cj], run / cell / side / f"cap_{inp}", sense,
+                                     inp, o, sd)
+                    d["cin"][inp] = max(capp["rise_capacitance"], capp["fall_capacitance"])
+        out["cells"][cell] = cm
+    fo4 = {}
+    for src in ("cdl", "pex"):
+        fo4[src] = indep.ring_fo4(indep.ours(R.FO4_CELL, "typ", src), run / f"ring_{src}",
+                                  R.liberty_fo4(ol, R.FO4_CELL))
+    kc = R.kit_name(R.FO4_CELL, kl)
+    fo4["kit"] = indep.ring_fo4(indep.kit_cell(kc, kh), run / "ring_kit", R.liberty_fo4(kl, kc))
+    out["fo4"] = fo4
     return out
 
 
 def compare_report(text: str, m: dict) -> list:
-    """Every figure of the report against the independent measurements `m` (measure_report())."""
+    """Every figure of the report against the independent measurements `m` (measure_report()): the rows must be
+    exactly those the library and the kit call for (every cell, input pin, arc and point), each figure within
+    TOL_REPORT of its independent value, `-` exactly where the kit has no figure, rise/fall order per arc and
+    point."""
     from . import report as R
     rows = R.parse(text)
     probs = []
+    seen = set()
 
-    def row(prefix):
-        hits = [k for k in rows if k.startswith(prefix)]
+    def row(cell, prefix):
+        hits = [k for k in rows if k[0] == cell and k[1].startswith(prefix)]
         if len(hits) != 1:
-            probs.append(f"report: {len(hits)} rows start with {prefix!r}")
+            probs.append(f"report: {len(hits)} rows of {cell} start with {prefix!r}")
             return None
+        seen.add(hits[0])
         return rows[hits[0]]
 
     def check(label, got, want, kind, side):
+        if want is None or got is None:
+            if (want is None) != (got is None):
+                probs.append(f"report: {label} ({side}): {got}, independent {want}")
+            return
         rel, ab = TOL_REPORT[side][kind]
         if not within(want, got, rel, ab):
             probs.append(f"report: {label} ({side}): {got:.5g}, independent {want:.5g}")
 
-    sides = ("ours", "kit")
-    for prefix, kind, key, scale in (("cell area", "area", "area", 1), ("row height", "tracks", "tracks", 1),
-                                     ("input capacitance", "cin", "cin", 1e3), ("leakage", "leakage", "leakage", 1),
-                                     ("FO4 delay", "fo4", "fo4", 1e3)):
-        r = row(prefix)
-        if r:
-            for k, side in enumerate(sides):
-                check(prefix, r[k], m[side][key] * scale, kind, side)
-    for n in range(1, len(R.KIT_POINTS) + 1):
-        rr, rf, re_ = row(f"cell_rise at P{n}:"), row(f"cell_fall at P{n}:"), row(f"internal energy per output "
-                                                                                  f"cycle at P{n}:")
-        for k, side in enumerate(sides):
-            a = m[side]["arcs"][n - 1]
-            if rr:
-                check(f"cell_rise P{n}", rr[k], a["cell_rise"] * 1e3, "delay", side)
-            if rf:
-                check(f"cell_fall P{n}", rf[k], a["cell_fall"] * 1e3, "delay", side)
-            if rr and rf:
-                gap = a["cell_rise"] - a["cell_fall"]
-                if abs(gap) > 0.02 * max(a["cell_rise"], a["cell_fall"]) and (rr[k] - rf[k]) * gap <= 0:
-                    probs.append(f"report: P{n} ({side}): cell_rise/cell_fall order differs from the independent one")
-            if re_:
-                check(f"internal energy P{n}", re_[k], (a["rise_power"] + a["fall_power"]) * 1e3, "energy", side)
+    for cell, cm in m["cells"].items():
+        o_m, k_m = cm["ours"], cm.get("kit_side")
+
+        def both(prefix, kind, key, scale, sub=None):
+            r = row(cell, prefix)
+            if r is None:
+                return
+            for k, (side, d) in enumerate((("ours", o_m), ("kit", k_m))):
+                v = None if d is None else (d[key] if sub is None else d[key].get(sub))
+                check(f"{cell} {prefix}", r[k], None if v is None else v * scale, kind, side)
+
+        both("cell area", "area", "area", 1)
+        both("row height", "tracks", "tracks", 1)
+        both("leakage", "leakage", "leakage", 1)
+        for p in sorted(o_m.get("cin", {})):
+            both(f"input capacitance {p},", "cin", "cin", 1e3, p)
+        for (inp, o), arcs in sorted(o_m.get("arcs", {}).items()):
+            karcs = (k_m or {}).get("arcs", {}).get((inp, o))
+            for n in range(1, len(R.KIT_POINTS) + 1):
+                rr = row(cell, f"cell_rise {inp}->{o} at P{n}:")
+                rf = row(cell, f"cell_fall {inp}->{o} at P{n}:")
+                re_ = row(cell, f"internal energy per output cycle {inp}->{o} at P{n}:")
+                for k, side, a in ((0, "ours", arcs[n - 1]), (1, "kit", karcs[n - 1] if karcs else None)):
+                    lab = f"{cell} {inp}->{o} P{n}"
+                    if rr:
+                        check(f"cell_rise {lab}", rr[k], a and a["cell_rise"] * 1e3, "delay", side)
+                    if rf:
+                        check(f"cell_fall {lab}", rf[k], a and a["cell_fall"] * 1e3, "delay", side)
+                    if rr and rf and a and rr[k] is not None and rf[k] is not None:
+                        gap = a["cell_rise"] - a["cell_fall"]
+                        if abs(gap) > 0.02 * max(a["cell_rise"], a["cell_fall"]) and (rr[k] - rf[k]) * gap <= 0:
+                            probs.append(f"report: {lab} ({side}): cell_rise/cell_fall order differs from the "
+                                         f"independent one")
+                    if re_:
+                        check(f"internal energy {lab}", re_[k], a and (a["rise_power"] + a["fall_power"]) * 1e3,
+                              "energy", side)
+    r = row(R.FO4_CELL, "FO4 delay, schematic netlist")
+    if r:
+        check("FO4 schematic", r[0], m["fo4"]["cdl"] * 1e3, "fo4", "ours")
+        check("FO4 schematic", r[1], m["fo4"]["kit"] * 1e3, "fo4", "kit")
+    r = row(R.FO4_CELL, "FO4 delay, extracted netlist")
+    if r:
+        check("FO4 extracted", r[0], m["fo4"]["pex"] * 1e3, "fo4", "ours")
+        check("FO4 extracted", r[1], None, "fo4", "kit")
+    extra = sorted(set(rows) - seen)
+    if extra:
+        probs.append(f"report: rows no independent figure stands behind: {extra}")
     return probs
 
 
-def compare_report_regen(committed: str, regenerated: str, rel: float = 0.01) -> list:
-    """The committed report must be what `make reports` writes (same rows, figures within rel)."""
-    from . import report as R
-    a, b = R.parse(committed), R.parse(regenerated)
-    probs = []
-    if list(a) != list(b):
-        probs.append(f"report rows differ from a regenerated report: {sorted(set(a) ^ set(b))}")
-    for k in a:
-        if k in b:
-            for x, y in zip(a[k], b[k]):
-                if not within(y, x, rel):
-                    probs.append(f"report: {k}: committed {x:g}, regenerated {y:g}")
-    return probs
+def compare_report_regen(committed: str, regenerated: str) -> list:
+    """The committed report must be exactly what `make reports` writes: every byte (headers, the corner row, the
+    order of rows and columns, the notes), not only the figures."""
+    if committed == regenerated:
+        return []
+    import difflib
+    diff = list(difflib.unified_diff(committed.splitlines(), regenerated.splitlines(), "committed", "regenerated",
+                                     lineterm="", n=0))
+    return [f"report differs from a regeneration ({sum(1 for d in diff if d[:1] in '+-') - 2} lines):"] + diff[:20]

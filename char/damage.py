@@ -177,3 +177,19 @@ def set_attr(text, name, value, after=None):
 
 def scale_attr(text, name, factor, after=None):
     return set_attr(text, name, _fmt(float(get_attr(text, name, after)) * factor), after)
+
+
+def scale_leakage_state(text, cell, when, factor):
+    """Multiply the value of `cell`'s leakage_power group whose when is `when` by factor."""
+    lines = text.splitlines()
+    c0, c1 = _cell_span(lines, cell)
+    for k in range(c0, c1):
+        if re.match(r"\s*leakage_power \(\) \{", lines[k]):
+            e = _group_end(lines, k)
+            if any(lines[x].strip() == f'when : "{when}";' for x in range(k, e)):
+                for x in range(k, e):
+                    m = re.match(r"(\s*value : )([^;]*);", lines[x])
+                    if m:
+                        lines[x] = f"{m.group(1)}{_fmt(float(m.group(2)) * factor)};"
+                        return "\n".join(lines) + "\n"
+    raise NotFound(f"leakage_power when {when} in cell {cell}")

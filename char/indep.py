@@ -134,20 +134,46 @@ def arc(t: Target, slew: float, load: float, folder: Path, sense: str, inp: str 
     (transition ns, load pF) point, measured on the second period of a pulse train. `sense` ('negative_unate' or
     'positive_unate', from dc()/arc_states()) says which output edge follows which input edge; the transient
     re-checks it. `side` holds every other input at a level ({pin: 0/1}, from arc_states()); other outputs
-    carry the same load. A one-input, one-output cell needs no inp/out/side."""
+    carry the same load. A one-input, one-output cell needs no inp/out/side.
+
+    Each input level is held PW_NS + 3 x the ramp. The energy subtracts the supply current just before each edge
+    as the static part over the window, so the previous edge's tail must have died out by then: the supply
+    current a fifth of the level earlier must not differ from it by more than a tenth of gate 7's energy
+    tolerance over the window (SETTLE_FRACTION); else the level time is doubled and the deck run again (at most SETTLE_RETRIES
+    times; a 0.3 pF load on two series thick-oxide PMOS at the slow corner still draws 15 nA 43 ns after its
+    edge)."""
     inp = inp or _only(t.inputs, "input")
     out = out or _only(t.outputs, "output")
     side = dict(side or {})
     if set(side) != set(t.inputs) - {inp}:
         raise ValueError(f"{t.cell}: arc {inp}->{out}: side inputs {sorted(side)}, the cell's others are "
                          f"{sorted(set(t.inputs) - {inp})}")
+    ramp = slew * FULL_OVER_2080
+    pw = PW_NS + 3 * ramp
+    for _ in range(SETTLE_RETRIES + 1):
+        r = _arc_once(t, slew, load, folder, sense, inp, out, side, pw)
+        if r["settled"]:
+            return r
+        pw *= 2
+    raise ngspice.SpiceError(f"{folder}: {t.cell} {inp}->{out} at {slew} ns, {load} pF: the supply current before "
+                             f"an edge still moves after {SETTLE_RETRIES} doublings of the level time ({pw / 2:g} ns)")
+
+
+# ns each input level is held at first (plus 3 x the ramp); the slowest inverter edge (0.3 pF, slow) settles
+# within it: its junction charge tail moves the energy by 15 % at 25 ns, < 0.1 % at 45 ns
+PW_NS = 45.0
+SETTLE_RETRIES = 3
+# the tail allowed before an edge, as a fraction of gate 7's energy tolerance (5 % or 1 fJ)
+SETTLE_FRACTION = 0.1
+POWER_TOL = (0.05, 0.001)       # pJ; gate 7's internal-power tolerance (char/checks.py TOL7 "power")
+
+
+def _arc_once(t, slew, load, folder, sense, inp, out, side, pw):
     lib = spec.load()["liberty"]
     d = lib["delay_threshold_pct"] / 100
     lo, hi = (x / 100 for x in lib["slew_threshold_pct"])
     v = t.vdd
     ramp = slew * FULL_OVER_2080
-    pw = 45.0 + 3 * ramp                 # ns; the slowest edge (0.3 pF, slow) must settle fully: its junction
-    #                                      charge tail moves the energy by 15 % at 25 ns, < 0.1 % at 45 ns
     per = 2 * (pw + ramp)
     td = 1.0
     r2 = td + per                       # second rising input edge starts
@@ -163,8 +189,8 @@ def arc(t: Target, slew: float, load: float, folder: Path, sense: str, inp: str 
     for p, b in sorted(side.items()):
         nodes[p] = f"s_{p.lower()}"
         extra.append(f"Vs_{p.lower()} s_{p.lower()} 0 {v if b else 0}")
-    deck = [f"* independent bench: {t.cell} {inp}->{out} (side {side}), {slew} ns, {load} pF, pulse train",
-            t.models, OPTIONS, t.text,
+    deck = [f"* independent bench: {t.cell} {inp}->{out} (side {side}), {slew} ns, {load} pF, pulse train, "
+            f"levels held {pw:g} ns", t.models, OPTIONS, t.text,
             f"Vdd vdd 0 {v}",
             f"Vin a 0 PULSE(0 {v} {td}n {ramp}n {ramp}n {pw}n {per}n)",
             t.inst("dut", nodes),
@@ -178,6 +204,8 @@ def arc(t: Target, slew: float, load: float, folder: Path, sense: str, inp: str 
             f".meas tran q_dd_infall INTEG i(Vdd) FROM={f2}n TO={r3}n",
             f".meas tran i_before_rise FIND i(Vdd) AT={r2 - 0.01}n",
             f".meas tran i_before_fall FIND i(Vdd) AT={f2 - 0.01}n",
+            f".meas tran i_early_rise FIND i(Vdd) AT={r2 - pw / 5}n",
+            f".meas tran i_early_fall FIND i(Vdd) AT={f2 - pw / 5}n",
             f".meas tran q_in_rise INTEG i(Vin) FROM={r2}n TO={r2 + ramp}n",
             f".meas tran q_in_fall INTEG i(Vin) FROM={f2}n TO={f2 + ramp}n",
             f".meas tran y_in_high FIND v(y) AT={f2 - 0.01}n",
@@ -186,7 +214,7 @@ def arc(t: Target, slew: float, load: float, folder: Path, sense: str, inp: str 
     log = ngspice.run("\n".join(deck) + "\n", folder)
     m = ngspice.measures(log)
     need = ["d_inrise", "d_infall", "s_yfall", "s_yrise", "q_dd_inrise", "q_dd_infall", "q_in_rise", "q_in_fall",
-            "y_in_high", "y_in_low", "i_before_rise", "i_before_fall"]
+            "y_in_high", "y_in_low", "i_before_rise", "i_before_fall", "i_early_rise", "i_early_fall"]
     miss = [k for k in need if k not in m]
     if miss:
         raise ngspice.SpiceError(f"{folder}: measures missing: {miss}")
@@ -197,6 +225,12 @@ def arc(t: Target, slew: float, load: float, folder: Path, sense: str, inp: str 
     # energy over a window: -V * charge from the supply, minus the static (leakage) part
     e_inrise = -v * (m["q_dd_inrise"] - m["i_before_rise"] * (f2 - r2) * 1e-9)
     e_infall = -v * (m["q_dd_infall"] - m["i_before_fall"] * (r3 - f2) * 1e-9)
+    # how much the static part would move had it been taken a fifth of the level earlier (a decaying tail
+    # changes by more than what is left of it over that time once the level is 3.5 time constants long)
+    tails = [(v * abs(m["i_early_rise"] - m["i_before_rise"]) * (f2 - r2) * 1e-9, e_inrise),
+             (v * abs(m["i_early_fall"] - m["i_before_fall"]) * (r3 - f2) * 1e-9, e_infall)]
+    rel, ab = POWER_TOL
+    settled = all(tail <= SETTLE_FRACTION * max(rel * abs(e), ab * 1e-12) for tail, e in tails)
     cv2 = load * 1e-12 * v * v
     if neg:
         rise_e, fall_e = e_infall - cv2, e_inrise
@@ -207,7 +241,8 @@ def arc(t: Target, slew: float, load: float, folder: Path, sense: str, inp: str 
     return {"sense": seen, "cell_rise": cell_rise * 1e9, "cell_fall": cell_fall * 1e9,
             "rise_transition": m["s_yrise"] * 1e9, "fall_transition": m["s_yfall"] * 1e9,
             "rise_power": rise_e * 1e12, "fall_power": fall_e * 1e12,
-            "rise_capacitance": -m["q_in_rise"] / v * 1e12, "fall_capacitance": m["q_in_fall"] / v * 1e12}
+            "rise_capacitance": -m["q_in_rise"] / v * 1e12, "fall_capacitance": m["q_in_fall"] / v * 1e12,
+            "settled": settled, "level_ns": pw}
 
 
 def _only(pins, what):

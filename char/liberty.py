@@ -231,6 +231,8 @@ def eval_bool(expr: str, values: dict) -> int:
 
     def take():
         nonlocal pos
+        if pos >= len(toks):
+            raise LibertyError(f"function {expr!r}: ends early")
         pos += 1
         return toks[pos - 1]
 

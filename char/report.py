@@ -1,10 +1,15 @@
-"""reports/ng_hv_inv_1_vs_sg13g2_inv_1.md: our thick-oxide inverter against the kit's sg13g2_inv_1.
+"""reports/neguard_hv_vs_sg13g2_stdcell.md: every cell of the library against its nearest sg13g2_stdcell cell.
 
     python -m char.report [--out FILE] [--gds GDS]
 
-Figures from the committed Liberty (views/lib, typ), the library GDS, the kit's Liberty, LEF and spice files,
-and one direct ngspice bench per cell (FO4 delay of a driven chain). Never edit the output by hand: gate 7
-(char/test_report.py) regenerates it and checks every figure against an independent ngspice measurement.
+ONE table, every cell of common/paths.CELLS against the kit cell of the same function and drive
+(ng_hv_X_N -> sg13g2_X_N; a cell without one is listed as such): area, row height, input capacitance per pin,
+cell_rise / cell_fall and internal energy of EVERY arc at two matched table points, worst-state leakage; and the
+FO4 delay of ng_hv_inv_1 from its schematic (hand CDL) and from its extracted netlist beside sg13g2_inv_1's.
+Figures come from the committed Liberty (views/lib, typ), the library GDS, the kit's Liberty, LEF and spice files,
+and one direct ngspice bench per FO4 figure (a driven chain). Never edit the output by hand: gate 7
+(char/test_report.py) regenerates it and compares the whole file byte for byte, and checks every figure against
+an independent source.
 """
 import argparse
 import re
@@ -13,16 +18,21 @@ from pathlib import Path
 
 from common import kit, paths, spec
 
+from . import cells as cellinfo
 from . import characterise as charz
 from . import liberty as L
 from . import netlist as netlist_mod
 from common import ngspice
 
-OURS, KITS = "ng_hv_inv_1", "sg13g2_inv_1"
+OURS_PREFIX, KIT_PREFIX = "ng_hv_", "sg13g2_"
+FO4_CELL = "ng_hv_inv_1"
 KIT_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
-REPORT = paths.REPO / "reports" / f"{OURS}_vs_{KITS}.md"
+REPORT = paths.REPO / "reports" / f"{paths.LIBRARY}_vs_sg13g2_stdcell.md"
 # Matched table points: (index_1, index_2) positions in the KIT's tables; ours is interpolated there.
 KIT_POINTS = [(2, 1), (3, 3)]
+# Columns of the one table; gate 7 finds each figure by (our cell, figure label).
+HEADER = ["cell", "kit cell", "figure", "neguard_hv", "sg13g2_stdcell"]
+NONE = "-"
 
 
 def kit_lib() -> L.Group:
@@ -31,6 +41,15 @@ def kit_lib() -> L.Group:
 
 def kit_header(lib: L.Group) -> dict:
     return {"vdd": lib.num("nom_voltage"), "temp": lib.num("nom_temperature")}
+
+
+def kit_name(cell: str, kl: L.Group = None):
+    """The nearest kit cell: the same name after the library prefix; None when the kit has no such cell."""
+    if not cell.startswith(OURS_PREFIX):
+        raise ValueError(f"{cell}: not a {OURS_PREFIX}* cell")
+    name = KIT_PREFIX + cell[len(OURS_PREFIX):]
+    kl = kl or kit_lib()
+    return name if kl.group("cell", name) is not None else None
 
 
 def lef_site_and_pitch():
@@ -49,36 +68,44 @@ def gds_height_um(cell: str, gds: Path) -> float:
     from common import layers
     ly = db.Layout()
     ly.read(str(gds))
+    if not ly.has_cell(cell):
+        raise KeyError(f"{gds}: no cell {cell}")
     li = ly.find_layer(*layers.gds("prBoundary.boundary"))
     return ly.cell(cell).dbbox_per_layer(li).height()
 
 
+def pins(lib: L.Group, cell: str):
+    g = lib.cell(cell)
+    return ([p.args[0] for p in g.groups("pin") if p.attr("direction") == "input"],
+            [p.args[0] for p in g.groups("pin") if p.attr("direction") == "output"])
+
+
 def leakage_worst(lib: L.Group, cell: str) -> float:
+    """The largest per-state leakage_power; a cell with none (a filler) states only cell_leakage_power."""
     vals = [float(g.attr("value")) for g in lib.cell(cell).groups("leakage_power")]
-    if not vals:
-        raise L.LibertyError(f"{cell}: no leakage_power groups")
-    return max(vals)
+    return max(vals) if vals else lib.cell(cell).num("cell_leakage_power")
 
 
-def cin_max(lib: L.Group, cell: str) -> float:
-    """The larger of rise_capacitance and fall_capacitance of pin A (the kit's `capacitance` is their mean,
-    ours their maximum: the report compares like with like)."""
-    p = lib.cell(cell).group("pin", "A")
+def cin_max(lib: L.Group, cell: str, pin: str) -> float:
+    """The larger of rise_capacitance and fall_capacitance of an input pin (the kit's `capacitance` is their
+    mean, ours their maximum: the report compares like with like)."""
+    p = lib.cell(cell).group("pin", pin)
     return max(float(p.attr("rise_capacitance")), float(p.attr("fall_capacitance")))
 
 
-def arc_tables(lib: L.Group, cell: str) -> dict:
-    a = L.arc(lib, cell, "Y", "A")
-    p = L.internal_power(lib, cell, "Y", "A")
-    out = {k: L.table(a.group(k), lib) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    out.update({k: L.table(p.group(k), lib) for k in ("rise_power", "fall_power")})
-    return out
+def arc_tables(lib: L.Group, cell: str, out: str, rel: str) -> dict:
+    a = L.arc(lib, cell, out, rel)
+    p = L.internal_power(lib, cell, out, rel)
+    out_t = {k: L.table(a.group(k), lib) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    out_t.update({k: L.table(p.group(k), lib) for k in ("rise_power", "fall_power")})
+    return out_t
 
 
 def liberty_fo4(lib: L.Group, cell: str) -> float:
     """A rough FO4 delay from the tables (only to size the benches' simulated time)."""
-    t = arc_tables(lib, cell)
-    cin = float(lib.cell(cell).group("pin", "A").attr("capacitance"))
+    ins, outs = pins(lib, cell)
+    t = arc_tables(lib, cell, outs[0], ins[0])
+    cin = float(lib.cell(cell).group("pin", ins[0]).attr("capacitance"))
     s = t["rise_transition"].index_1[1]
     for _ in range(5):
         s = 0.5 * (t["rise_transition"].at(s, 4 * cin) + t["fall_transition"].at(s, 4 * cin))
@@ -109,40 +136,63 @@ def chain_fo4(text: str, cell: str, ports: list, models: str, vdd: float, folder
     return {"tphl": m["tphl"] * 1e9, "tplh": m["tplh"] * 1e9, "fo4": 0.5 * (m["tphl"] + m["tplh"]) * 1e9}
 
 
+def kit_subckt(cell: str):
+    """(subcircuit text, ports) of a kit cell from the kit's schematic spice netlist."""
+    kpath = kit.stdcell("spice", "sg13g2_stdcell.spice")
+    m = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends", kpath.read_text(), flags=re.S | re.M | re.I)
+    if not m:
+        raise KeyError(f"{kpath}: no .subckt {cell}")
+    return m.group(0) + "\n", m.group(0).splitlines()[0].split()[2:]
+
+
 def figures(gds: Path, run: Path, ours_lib_path: Path = None) -> dict:
-    """Every figure of the report, with the table points used; ns, pF, pJ, pW, um2."""
+    """Every figure of the report; ns, pF, pJ, pW, um2. {'cells': [{'cell', 'kit', 'rows': [(label, ours,
+    kit)]}], 'fo4': {...}, ...}: a figure the kit has no counterpart for is None."""
     kit.kit_root()
     ours_lib_path = Path(ours_lib_path or paths.liberty("typ"))
     ol, kl = L.parse(ours_lib_path), kit_lib()
-    ot, kt = arc_tables(ol, OURS), arc_tables(kl, KITS)
     kh = kit_header(kl)
     site_h, kit_pitch = lef_site_and_pitch()
     pitch = float(spec.load()["template"]["track_pitch"])
     f = {"ours_lib": ours_lib_path.name, "kit_lib": KIT_LIB, "kit_vdd": kh["vdd"], "kit_temp": kh["temp"],
-         "ours_corner": spec.corner("typ"), "source": netlist_mod.SOURCE,
-         "area": (ol.cell(OURS).num("area"), kl.cell(KITS).num("area")),
-         "tracks": (gds_height_um(OURS, gds) / pitch, site_h / kit_pitch),
-         "cin": (cin_max(ol, OURS), cin_max(kl, KITS)),
-         "leakage": (leakage_worst(ol, OURS), leakage_worst(kl, KITS)), "points": []}
-    for i, j in KIT_POINTS:
-        x, y = kt["cell_rise"].index_1[i], kt["cell_rise"].index_2[j]
-        p = {"slew": x, "load": y, "kit_index": (i, j)}
-        for k in ("cell_rise", "cell_fall"):
-            p[k] = (ot[k].at(x, y), kt[k].values[i][j])
-        p["energy"] = (ot["rise_power"].at(x, y) + ot["fall_power"].at(x, y),
-                       kt["rise_power"].values[i][j] + kt["fall_power"].values[i][j])
-        f["points"].append(p)
-    # direct FO4 benches
+         "ours_corner": spec.corner("typ"), "cells": []}
+    for cell in paths.CELLS:
+        kc = kit_name(cell, kl)
+        rows = [("cell area (um2)", ol.cell(cell).num("area"), kl.cell(kc).num("area") if kc else None),
+                ("row height (tracks)", gds_height_um(cell, gds) / pitch, site_h / kit_pitch if kc else None)]
+        ins, outs = pins(ol, cell)
+        for p in ins:
+            rows.append((f"input capacitance {p}, larger of rise/fall (fF)", cin_max(ol, cell, p),
+                         cin_max(kl, kc, p) if kc else None))
+        for o in outs:
+            for p in ins:
+                ot = arc_tables(ol, cell, o, p)
+                kt = arc_tables(kl, kc, o, p) if kc else None
+                ref = kt or ot
+                for n, (i, j) in enumerate(KIT_POINTS, 1):
+                    x, y = ref["cell_rise"].index_1[i], ref["cell_rise"].index_2[j]
+                    at = f"{p}->{o} at P{n}: {g(x)} ns, {g(y * 1e3)} fF"
+                    for k in ("cell_rise", "cell_fall"):
+                        rows.append((f"{k} {at} (ps)", ot[k].at(x, y), kt[k].values[i][j] if kt else None))
+                    rows.append((f"internal energy per output cycle {at} (fJ)",
+                                 ot["rise_power"].at(x, y) + ot["fall_power"].at(x, y),
+                                 kt["rise_power"].values[i][j] + kt["fall_power"].values[i][j] if kt else None))
+        rows.append(("leakage, worst input state (pW)", leakage_worst(ol, cell),
+                     leakage_worst(kl, kc) if kc else None))
+        f["cells"].append({"cell": cell, "kit": kc, "rows": rows})
+    # FO4 of the inverter: our schematic (hand CDL) and extracted netlists, the kit's schematic
     c = spec.corner("typ")
-    net = netlist_mod.load(OURS, c["r"], c["c"])
-    ours_fo4 = chain_fo4(net.text, OURS, net.ports, charz.preamble(c), float(c["vdd"]), run / "fo4_ours",
-                         liberty_fo4(ol, OURS))
-    kpath = kit.stdcell("spice", "sg13g2_stdcell.spice")
-    ktext = re.search(r"^\.subckt sg13g2_inv_1 .*?^\.ends", kpath.read_text(), flags=re.S | re.M | re.I).group(0)
-    kports = ktext.splitlines()[0].split()[2:]
-    kit_fo4 = chain_fo4(ktext + "\n", KITS, kports, f".lib cornerMOSlv.lib mos_tt\n.temp {kh['temp']:g}",
-                        kh["vdd"], run / "fo4_kit", liberty_fo4(kl, KITS))
-    f["fo4"] = (ours_fo4["fo4"], kit_fo4["fo4"])
+    fo4 = {}
+    for src in ("cdl", "pex"):
+        net = netlist_mod.load(FO4_CELL, c["r"], c["c"], src)
+        fo4[src] = chain_fo4(net.text, FO4_CELL, net.ports, charz.preamble(c), float(c["vdd"]), run / f"fo4_{src}",
+                             liberty_fo4(ol, FO4_CELL))["fo4"]
+    kc = kit_name(FO4_CELL, kl)
+    ktext, kports = kit_subckt(kc)
+    fo4["kit"] = chain_fo4(ktext, kc, kports, f".lib cornerMOSlv.lib mos_tt\n.temp {kh['temp']:g}", kh["vdd"],
+                           run / "fo4_kit", liberty_fo4(kl, kc))["fo4"]
+    f["fo4"] = fo4
+    f["fo4_kit_cell"] = kc
     return f
 
 
@@ -150,55 +200,76 @@ def g(x, n=4):
     return f"{x:.{n}g}"
 
 
-# Row labels: gate 7 finds each figure by its label (char/test_report.py).
+def _scale(label: str) -> float:
+    """The unit a row is printed in, from its label: (ps) and (fF), (fJ) from ns, pF, pJ; else as is."""
+    return 1e3 if label.endswith(("(ps)", "(fF)", "(fJ)")) else 1.0
+
+
+def _fmt(label, v):
+    if v is None:
+        return NONE
+    return g(v * _scale(label), 6 if label.startswith("cell area") else 4)
+
+
+def fo4_rows(f: dict):
+    """(label, ours, kit) of the FO4 rows: the schematic pair side by side; the kit ships no extraction."""
+    return [("FO4 delay, schematic netlist, ngspice chain (ps)", f["fo4"]["cdl"], f["fo4"]["kit"]),
+            ("FO4 delay, extracted netlist, ngspice chain (ps)", f["fo4"]["pex"], None)]
+
+
 def render(f: dict) -> str:
     oc = f["ours_corner"]
-    rows = [("cell area (um2)", g(f["area"][0], 6), g(f["area"][1], 6)),
-            ("row height (tracks)", g(f["tracks"][0]), g(f["tracks"][1])),
-            ("input capacitance A, larger of rise/fall (fF)", g(f["cin"][0] * 1e3), g(f["cin"][1] * 1e3))]
-    for n, p in enumerate(f["points"], 1):
-        at = f"P{n}: {g(p['slew'])} ns, {g(p['load'] * 1e3)} fF"
-        rows += [(f"cell_rise at {at} (ps)", g(p["cell_rise"][0] * 1e3), g(p["cell_rise"][1] * 1e3)),
-                 (f"cell_fall at {at} (ps)", g(p["cell_fall"][0] * 1e3), g(p["cell_fall"][1] * 1e3)),
-                 (f"internal energy per output cycle at {at} (fJ)", g(p["energy"][0] * 1e3),
-                  g(p["energy"][1] * 1e3))]
-    rows += [("leakage, worst input state (pW)", g(f["leakage"][0]), g(f["leakage"][1])),
-             ("FO4 delay, ngspice chain (ps)", g(f["fo4"][0] * 1e3), g(f["fo4"][1] * 1e3))]
-    pts = ", ".join(f"P{n} = index_1[{p['kit_index'][0]}], index_2[{p['kit_index'][1]}]"
-                    for n, p in enumerate(f["points"], 1))
-    out = [f"# {OURS} against {KITS}", "",
-           "Generated by `make reports` (char/report.py); never edited by hand. Gate 7 (`make indep`) checks every",
-           "figure against an independent ngspice measurement.", "",
-           f"| figure | {OURS} | {KITS} |", "|---|---|---|",
-           f"| corner | typ: {oc['mos']}, {g(oc['vdd'], 3)} V, {g(oc['temp'], 3)} C | typ: mos_tt, "
+    pts = ", ".join(f"P{n} = index_1[{i}], index_2[{j}]" for n, (i, j) in enumerate(KIT_POINTS, 1))
+    out = [f"# {paths.LIBRARY} against sg13g2_stdcell", "",
+           "Generated by `make reports` (char/report.py); never edited by hand. Gate 7 (`make indep`,",
+           "char/test_report.py) regenerates it byte for byte and checks every figure against an independent source.",
+           "",
+           "| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER),
+           f"| all | all | corner | typ: {oc['mos']}, {g(oc['vdd'], 3)} V, {g(oc['temp'], 3)} C | typ: mos_tt, "
            f"{g(f['kit_vdd'], 3)} V, {g(f['kit_temp'], 3)} C |"]
-    out += [f"| {a} | {b} | {c} |" for a, b, c in rows]
+    for c in f["cells"]:
+        kc = c["kit"] or f"none (no {KIT_PREFIX}{c['cell'][len(OURS_PREFIX):]})"
+        out += [f"| {c['cell']} | {kc} | {lab} | {_fmt(lab, a)} | {_fmt(lab, b)} |" for lab, a, b in c["rows"]]
+    out += [f"| {FO4_CELL} | {f['fo4_kit_cell']} | {lab} | {_fmt(lab, a)} | {_fmt(lab, b)} |"
+            for lab, a, b in fo4_rows(f)]
     out += ["", "Sources and definitions:",
-            f"- {OURS}: {f['ours_lib']} (committed Liberty) and the prBoundary of the library GDS;",
-            f"  {KITS}: the kit's {f['kit_lib']}, sg13g2_stdcell.lef (CoreSite), sg13g2_tech.lef (Metal1 pitch).",
-            "- Row height: cell height over the horizontal track pitch (ours: the spec's 0.42 um; the kit's: its",
+            f"- neguard_hv: {f['ours_lib']} (committed Liberty, characterised from the extracted netlists) and the",
+            "  prBoundary of the library GDS; sg13g2_stdcell: the kit's "
+            f"{f['kit_lib']}, sg13g2_stdcell.lef (CoreSite),",
+            "  sg13g2_tech.lef (Metal1 pitch).",
+            f"- Kit cell: the same name with {KIT_PREFIX} for {OURS_PREFIX} (function and drive); `{NONE}` where the kit "
+            "has no figure.",
+            "- Row height: cell height over the horizontal track pitch (ours: the spec's "
+            f"{g(spec.load()['template']['track_pitch'])} um; the kit's: its",
             "  Metal1 PITCH).",
-            f"- Table points are the kit's own index values ({pts});",
-            f"  {OURS}'s value there is interpolated bilinearly in its 7x7 table (its indices differ).",
+            f"- Table points are the kit's own index values of each arc ({pts}); the neguard_hv value there is",
+            "  interpolated bilinearly in its 7x7 table (its indices differ). An arc A->Y is characterised with the",
+            "  other inputs at their first sensitising state (char/README.md), as the kit's single arc per pin.",
             "- Internal energy per output cycle = rise_power + fall_power: the two libraries split it between the",
             "  edges differently, the sum means the same in both.",
-            "- Leakage: the larger of the per-state leakage_power values of each Liberty file.",
+            "- Input capacitance: the larger of rise_capacitance and fall_capacitance of the pin in each Liberty.",
+            "- Leakage: the larger of the per-state leakage_power values of each Liberty file (a filler: its",
+            "  cell_leakage_power).",
             f"- FO4: mean of tpHL and tpLH of the third of five stages, each driving four copies, after a ramp;",
-            f"  {OURS} from its {f['source']} netlist at typ, {KITS} from the kit's schematic spice netlist",
-            "  (libs.ref/sg13g2_stdcell/spice) with cornerMOSlv.lib mos_tt.", ""]
+            f"  {FO4_CELL} from its hand CDL (schematic) and from its extracted netlist at typ, "
+            f"{f['fo4_kit_cell']} from the kit's",
+            "  schematic spice netlist (libs.ref/sg13g2_stdcell/spice) with cornerMOSlv.lib mos_tt; the kit ships no",
+            "  extracted netlist.", ""]
     return "\n".join(out)
 
 
 def parse(text: str) -> dict:
-    """{row label: (ours, kit)} of a report's table (numeric rows only)."""
+    """{(our cell, figure label): (ours, kit)} of the report's table; a figure written `-` is None. The corner
+    row is not numeric and not included."""
     out = {}
     for line in text.splitlines():
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cells) == 3:
-            try:
-                out[cells[0]] = (float(cells[1]), float(cells[2]))
-            except ValueError:
-                pass
+        if len(cells) != len(HEADER) or cells == HEADER or cells[2] == "corner" or set(cells[0]) <= {"-"}:
+            continue
+        try:
+            out[(cells[0], cells[2])] = tuple(None if v == NONE else float(v) for v in cells[3:5])
+        except ValueError:
+            continue
     return out
 
 

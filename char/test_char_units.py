@@ -208,6 +208,8 @@ def test_damage_helpers_refuse_to_damage_nothing(committed_typ):
 
 
 def test_verilog_expressions():
+    assert write_verilog.verilog_expr("!(A*B)") == "~(A & B)"
+    assert write_verilog.verilog_expr("!(A+B)") == "~(A | B)"
     assert write_verilog.verilog_expr("!A") == "~A"
     assert write_verilog.verilog_expr("A*B") == "A & B"
     assert write_verilog.verilog_expr("!(A B)") == "~(A & B)"
@@ -243,3 +245,146 @@ def test_max_capacitance_judge_limits(at_stated, at_over, ok):
 def test_max_capacitance_judge_at_the_default(stated, at_stated, ok):
     probs = checks.max_capacitance_problems("pin", stated, CAP, LIM, SLEW, at_stated, None)
     assert (probs == []) == ok, probs
+
+
+# ---- char/logic.py: function, when strings and side-input states from a truth table ---------------------------
+def _truth(fn, n):
+    from char import logic
+    return {s: int(bool(fn(*s))) for s in logic.states(n)}
+
+
+@pytest.mark.parametrize("fn,n,want", [
+    (lambda a: not a, 1, "!A"), (lambda a: a, 1, "A"),
+    (lambda a, b: not (a and b), 2, "!(A*B)"), (lambda a, b: not (a or b), 2, "!(A+B)"),
+    (lambda a, b: a and b, 2, "A*B"), (lambda a, b: a or b, 2, "A+B"),
+    (lambda a, b: a ^ b, 2, "!A*B+A*!B"), (lambda a, b, c: not ((a and b) or c), 3, "!(A*B+C)"),
+])
+def test_function_string_from_truth_table(fn, n, want):
+    """The written function is the kit's form and means the truth table it was written from (evaluated back by
+    the Liberty reader, which is written apart from the writer)."""
+    from char import logic
+    ins = ["A", "B", "C"][:n]
+    t = _truth(fn, n)
+    got = logic.function_string(ins, t)
+    assert got == want
+    assert {s: L.eval_bool(got, dict(zip(ins, s))) for s in t} == t
+
+
+def test_function_of_a_constant_output_is_refused():
+    from char import logic
+    with pytest.raises(logic.LogicError, match="constant"):
+        logic.function_string(["A", "B"], _truth(lambda a, b: 1, 2))
+
+
+def test_when_strings_in_the_kits_style():
+    from char import logic
+    assert [logic.when_string(["A", "B"], s) for s in logic.states(2)] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert [logic.when_string(["A"], s) for s in logic.states(1)] == ["!A", "A"]
+    for s in logic.states(3):
+        assert L.when_state(logic.when_string(["A", "B", "C"], s), ["A", "B", "C"]) == s
+
+
+def test_side_input_state_is_the_first_sensitising_one():
+    from char import logic
+    nand = _truth(lambda a, b: not (a and b), 2)
+    nor = _truth(lambda a, b: not (a or b), 2)
+    assert logic.arc_state(["A", "B"], nand, "A") == ({"B": 1}, "negative_unate")
+    assert logic.arc_state(["A", "B"], nand, "B") == ({"A": 1}, "negative_unate")
+    assert logic.arc_state(["A", "B"], nor, "B") == ({"A": 0}, "negative_unate")
+    # A*B + C: A toggles Y for (B, C) = (1, 0) only; C for (A, B) in {00, 01, 10}: the first is 00
+    f = _truth(lambda a, b, c: (a and b) or c, 3)
+    assert logic.arc_state(["A", "B", "C"], f, "A") == ({"B": 1, "C": 0}, "positive_unate")
+    assert logic.arc_state(["A", "B", "C"], f, "C") == ({"A": 0, "B": 0}, "positive_unate")
+    with pytest.raises(logic.LogicError, match="non_unate"):
+        logic.arc_state(["A", "B"], _truth(lambda a, b: a ^ b, 2), "A")
+    with pytest.raises(logic.LogicError, match="does not depend"):
+        logic.arc_state(["A", "B"], _truth(lambda a, b: a, 2), "B")
+
+
+def test_independent_side_input_rule_agrees_with_the_characterisers():
+    """indep.arc_states is written apart from char/logic.py; on every 2- and 3-input unate function they must
+    pick the same side-input state and sense (non-unate arcs: the bench says None, the characteriser refuses)."""
+    from itertools import product
+    from char import indep, logic
+    for n in (2, 3):
+        ins = ["A", "B", "C"][:n]
+        t = indep.Target("x", "", ins, "", 3.3, ins, ["Y"])
+        for bits in product((0, 1), repeat=2 ** n):
+            truth = dict(zip(logic.states(n), bits))
+            got = indep.arc_states(t, {"Y": truth})
+            for inp in ins:
+                try:
+                    want = logic.arc_state(ins, truth, inp)
+                except logic.LogicError as e:
+                    assert (inp, "Y") not in got or got[(inp, "Y")][1] is None, (bits, inp, str(e))
+                    continue
+                assert got[(inp, "Y")] == want, (bits, inp)
+
+
+def test_liberty_boolean_reader():
+    vals = {"A": 1, "B": 0}
+    for expr, want in [("!(A*B)", 1), ("!(A+B)", 0), ("A&!B", 1), ("A B", 0), ("A^B", 1), ("A'", 0),
+                       ("(A*B)+!B", 1), ("!A", 0), ("1", 1)]:
+        assert L.eval_bool(expr, vals) == want, expr
+    for bad in ("A*", "A*(B", "A ? B", "C"):
+        with pytest.raises(L.LibertyError):
+            L.eval_bool(bad, vals)
+    with pytest.raises(L.LibertyError, match="selects 2"):
+        L.when_state("A", ["A", "B"])
+
+
+# ---- the committed Liberty comes from the extracted netlists and has every cell's layout ----------------------
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_committed_liberty_is_from_extracted_netlists(corner):
+    p = paths.liberty(corner)
+    if not p.exists():
+        pytest.fail(f"{p} is missing", pytrace=False)
+    text = p.read_text()
+    assert "from the pex netlists" in text, f"{p}: not characterised from the extracted (pex) netlists"
+    assert "bring-up" not in text, f"{p}: a bring-up (hand CDL) file"
+    lib = L.parse(p)
+    assert sorted(g.args[0] for g in lib.groups("cell")) == sorted(paths.CELLS)
+    for cell in paths.CELLS:
+        assert lib.cell(cell).num("area") > 0, cell
+
+
+@pytest.mark.parametrize("case", ["cdl", "no_area"])
+def test_bring_up_liberty_is_refused_as_committed(case, rundir, monkeypatch):
+    """The check above fails on a bring-up file (its limit case: the real file passes above)."""
+    src = paths.liberty("typ")
+    if not src.exists():
+        pytest.fail(f"{src} is missing", pytrace=False)
+    text = src.read_text()
+    if case == "cdl":
+        text = text.replace("from the pex netlists", "from the cdl netlists")
+    else:
+        text = text.replace(f"  cell ({INV}) {{\n", f"  cell ({INV}) {{\n    /* bring-up from the hand CDL: no "
+                            f"layout yet, no area */\n", 1)
+    views = rundir / "views"
+    (views / "lib").mkdir(parents=True)
+    (views / "lib" / src.name).write_text(text)
+    monkeypatch.setattr(paths, "VIEWS", views)
+    with pytest.raises(AssertionError):
+        test_committed_liberty_is_from_extracted_netlists("typ")
+
+
+# ---- damage helpers on one arc of a multi-input cell ---------------------------------------------------------
+def test_damage_helpers_pick_the_named_arc():
+    text = ('library (x) {\n  cell (c) {\n    pin (A) {\n      capacitance : 1;\n    }\n'
+            '    pin (B) {\n      capacitance : 2;\n    }\n    pin (Y) {\n'
+            '      timing () {\n        related_pin : "A";\n        cell_rise (t) {\n          values ( \\\n'
+            '            "1, 2" \\\n          );\n        }\n      }\n'
+            '      timing () {\n        related_pin : "B";\n        cell_rise (t) {\n          values ( \\\n'
+            '            "3, 4" \\\n          );\n        }\n      }\n    }\n  }\n}\n')
+    s = damage.scale_value(text, "c", "cell_rise", 0, 1, 10, related="B")
+    assert '"3, 40"' in s and '"1, 2"' in s
+    s = damage.swap_arc_labels(text, "c", "A", "B")
+    assert s.index('related_pin : "B"') < s.index('related_pin : "A"')
+    s = damage.relabel_arc(text, "c", "A", "B")
+    assert s.count('related_pin : "B"') == 2
+    s = damage.swap_arc_tables(text, "c", "cell_rise", "A", "B")
+    assert s.index('"3, 4"') < s.index('"1, 2"')
+    assert damage.get_pin_attr(text, "c", "B", "capacitance") == "2"
+    assert damage.get_pin_attr(damage.set_pin_attr(text, "c", "B", "capacitance", 5), "c", "A", "capacitance") == "1"
+    with pytest.raises(damage.NotFound):
+        damage.scale_value(text, "c", "cell_rise", 0, 0, 2, related="C")

@@ -156,14 +156,10 @@ def test_factor_2_in_leakage(meas, factor, cell):
     assert any("cell_leakage_power" in p for p in probs), probs
     whens = leakage_whens(cell)
     assert len(whens) == 2 ** len(cellinfo.CELLS[cell]["inputs"])
-    for k, w in enumerate(whens):
-        def edit(s, k=k):
-            at = s.index(f"cell ({cell})")
-            for _ in range(k + 1):
-                at = s.index("leakage_power ()", at + 1)
-            return damage.scale_attr(s, "value", factor, after=s[at:at + 40])
-        probs = judged(meas, "typ", cell, f"x{factor}-leak{k}", edit)
-        assert any(f"leakage_power when" in p for p in probs), (w, probs)
+    for w in whens:
+        probs = judged(meas, "typ", cell, f"x{factor}-leak-{w}",
+                       lambda s: damage.scale_leakage_state(s, cell, w, factor))
+        assert any(f"{cell} leakage_power when" in p for p in probs), (w, probs)
 
 
 @pytest.mark.damage
@@ -186,17 +182,45 @@ def test_swapped_rise_fall_tables(meas, corner, pair, cell, inp, out):
     assert any(f"{inp}->{out} {pair[0]} vs" in p and "order" in p for p in probs), probs
 
 
+def _cin_ref(meas, corner, cell, pin):
+    m = meas[corner, cell]
+    return m["arcs"][(pin, m["outputs"][0])]["points"][checks.charz.REF_POINT]
+
+
+def _cin_apart(ref):
+    """The independent bench tells the pin's rise from its fall capacitance apart by more than twice gate 7's
+    2 % (where it does not, the two are the same figure to within the tolerance and a swap is no fault)."""
+    r, f = ref["rise_capacitance"], ref["fall_capacitance"]
+    return abs(r - f) > 2 * checks.TOL7["capacitance"][0] * max(r, f)
+
+
 @pytest.mark.damage
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell,pin", INPUT_PINS)
-def test_swapped_rise_fall_capacitance(meas, cell, pin):
+def test_swapped_rise_fall_capacitance(meas, corner, cell, pin):
+    """Caught wherever the bench tells the two apart (see test_rise_and_fall_capacitance_told_apart_somewhere);
+    where they are less than half the tolerance apart, the judge must not call the swap a fault."""
     def swap(s):
         r = damage.get_pin_attr(s, cell, pin, "rise_capacitance")
         f = damage.get_pin_attr(s, cell, pin, "fall_capacitance")
         s = damage.set_pin_attr(s, cell, pin, "rise_capacitance", f)
         return damage.set_pin_attr(s, cell, pin, "fall_capacitance", r)
-    probs = judged(meas, "typ", cell, f"swap-capacitance-{pin}", swap)
-    assert any(f"{pin} rise_capacitance" in p for p in probs) and \
-        any(f"{pin} fall_capacitance" in p for p in probs), probs
+    probs = judged(meas, corner, cell, f"swap-capacitance-{pin}-{corner}", swap)
+    ref = _cin_ref(meas, corner, cell, pin)
+    r, f = ref["rise_capacitance"], ref["fall_capacitance"]
+    if _cin_apart(ref):
+        assert any(f"{pin} rise_capacitance" in p for p in probs) and \
+            any(f"{pin} fall_capacitance" in p for p in probs), probs
+    elif abs(r - f) < 0.5 * checks.TOL7["capacitance"][0] * max(r, f):
+        # the two differ by less than half the tolerance: swapping them is no fault
+        assert not probs, probs
+    # in between (1x-4x the tolerance apart) the swap may or may not exceed the tolerance: no claim
+
+
+def test_rise_and_fall_capacitance_told_apart_somewhere(meas):
+    """The swapped rise/fall capacitance damage must bite on at least one pin at each corner."""
+    for corner in CORNERS:
+        assert any(_cin_apart(_cin_ref(meas, corner, c, p)) for c, p in INPUT_PINS), corner
 
 
 @pytest.mark.damage
@@ -391,3 +415,32 @@ def test_max_capacitance_damage(meas, corner, name, cell, out):
     probs = judged(meas, corner, cell, f"maxcap-{name}-{out}-{corner}", lambda s: edit(s, cell, out))
     assert probs and all(f"{cell}.{out}: max_capacitance" in p for p in probs), probs
     assert any(w in p for p in probs for w in says), probs
+
+
+# ---- the bench itself -------------------------------------------------------------------------------------
+def test_bench_tolerance_is_gate_7s():
+    from char import indep
+    assert indep.POWER_TOL == checks.TOL7["power"]
+
+
+@pytest.mark.damage
+def test_bench_waits_for_the_previous_edges_tail(kit, monkeypatch):
+    """Levels held far too short for a 0.3 pF load (6 ns): the bench sees the supply current still moving
+    before an edge, doubles the level time until it settles and then agrees with its normal run; a level the
+    retries cannot settle (none allowed) is an error, never a figure."""
+    from char import indep
+    from common import ngspice
+    cell = LOGIC[0]
+    t = indep.ours(cell, "typ")
+    st = indep.arc_states(t, indep.dc(t, paths.run_dir("indep", "tail", "dc"))["truth"])
+    (inp, out), (side, sense) = sorted(st.items())[0]
+    ref = indep.arc(t, 0.02, 0.3, paths.run_dir("indep", "tail", "ref"), sense, inp, out, side)
+    monkeypatch.setattr(indep, "PW_NS", 6.0)
+    got = indep.arc(t, 0.02, 0.3, paths.run_dir("indep", "tail", "short"), sense, inp, out, side)
+    assert got["level_ns"] > 6.0 + 3 * 0.02 / 0.6 + 1e-9, got["level_ns"]
+    for k in ("rise_power", "fall_power", "cell_rise", "cell_fall"):
+        rel, ab = checks.TOL7[checks.KIND[k]]
+        assert checks.within(ref[k], got[k], rel / 5, ab / 5), (k, ref[k], got[k])
+    monkeypatch.setattr(indep, "SETTLE_RETRIES", 0)
+    with pytest.raises(ngspice.SpiceError, match="still moves"):
+        indep.arc(t, 0.02, 0.3, paths.run_dir("indep", "tail", "none"), sense, inp, out, side)

@@ -1,18 +1,22 @@
-"""Gate 7, the report: every figure of reports/ng_hv_inv_1_vs_sg13g2_inv_1.md is what `make reports` writes
-(so it was not edited by hand) and agrees with an independent measurement: our Liberty figures and the kit's
-with char/indep.py's benches (our extracted netlist, the kit's schematic netlist), FO4 with a ring oscillator
-where the report uses a driven chain, area and row height with the LEF views and the kit's GDS.
+"""Gate 7, the report: reports/neguard_hv_vs_sg13g2_stdcell.md is exactly, byte for byte, what `make reports`
+writes (so it was not edited by hand: headers, the corner row, row order and notes included), and every figure
+agrees with an independent source: our Liberty figures and the kit's with char/indep.py's benches (our
+extracted netlist, the kit's schematic netlist; every cell, input pin and arc), FO4 with a ring oscillator
+where the report uses a driven chain (our hand CDL and extracted netlist, the kit's schematic), area and row
+height with the LEF views and the kit's GDS.
 
-Damage: a factor of 2, a swapped rise/fall and min for max planted in copies of the report are caught.
+Damage: a factor of 2 in every kind of row and both columns, rise/fall swapped per arc, min for max (leakage,
+capacitance), two pins' capacitances swapped, a row dropped, a 2 % hand edit, swapped column headers and a
+wrong corner row (the last three caught by the byte-for-byte regeneration).
 """
-import re
-
 import pytest
 
-from char import checks, report
+from char import cells as cellinfo, checks, liberty as L, report
 from common import paths
 
 pytestmark = [pytest.mark.kit, pytest.mark.slow]
+LOGIC = [c for c in paths.CELLS if not cellinfo.is_filler(c)]
+MULTI = [c for c in LOGIC if len(cellinfo.CELLS[c]["inputs"]) > 1]
 
 
 @pytest.fixture(scope="module")
@@ -23,6 +27,14 @@ def committed(kit):
 
 
 @pytest.fixture(scope="module")
+def regenerated(kit, built):
+    run = paths.run_dir("indep", "report-regen")
+    text = report.render(report.figures(paths.LIB_GDS, run))
+    (run / report.REPORT.name).write_text(text)
+    return text
+
+
+@pytest.fixture(scope="module")
 def meas(kit):
     try:
         return checks.measure_report()
@@ -30,12 +42,24 @@ def meas(kit):
         pytest.fail(str(e), pytrace=False)
 
 
-def test_report_is_regenerated_not_edited(committed, built):
-    run = paths.run_dir("indep", "report-regen")
-    text = report.render(report.figures(paths.LIB_GDS, run))
-    (run / report.REPORT.name).write_text(text)
-    probs = checks.compare_report_regen(committed, text)
+def test_report_is_regenerated_not_edited(committed, regenerated):
+    probs = checks.compare_report_regen(committed, regenerated)
     assert not probs, "\n".join(probs)
+
+
+def test_report_has_every_cell_pin_and_arc(committed):
+    rows = report.parse(committed)
+    for cell in paths.CELLS:
+        ins, outs = cellinfo.CELLS[cell]["inputs"], cellinfo.CELLS[cell]["outputs"]
+        labels = [k[1] for k in rows if k[0] == cell]
+        assert any(x.startswith("cell area") for x in labels), cell
+        for p in ins:
+            assert any(x.startswith(f"input capacitance {p},") for x in labels), (cell, p)
+        for o in outs:
+            for p in ins:
+                for n in range(1, len(report.KIT_POINTS) + 1):
+                    for k in ("cell_rise", "cell_fall", "internal energy per output cycle"):
+                        assert any(x.startswith(f"{k} {p}->{o} at P{n}:") for x in labels), (cell, k, p, n)
 
 
 def test_report_figures_agree_with_independent_benches(committed, meas):
@@ -43,59 +67,119 @@ def test_report_figures_agree_with_independent_benches(committed, meas):
     assert not probs, "\n".join(probs)
 
 
-def _edit(text, label_prefix, col, fn):
-    """Apply fn to column col (0 ours, 1 kit) of the row whose label starts with label_prefix."""
+def _edit(text, cell, label_prefix, col, fn):
+    """Apply fn to column col (0 ours, 1 kit) of `cell`'s row whose label starts with label_prefix."""
     lines = text.splitlines()
     for k, ln in enumerate(lines):
         cells = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if len(cells) == 3 and cells[0].startswith(label_prefix):
-            cells[1 + col] = fn(cells[1 + col], cells)
+        if len(cells) == 5 and cells[0] == cell and cells[2].startswith(label_prefix):
+            cells[3 + col] = fn(cells[3 + col])
             lines[k] = "| " + " | ".join(cells) + " |"
             return "\n".join(lines) + "\n"
-    raise AssertionError(f"no row {label_prefix!r}")
+    raise AssertionError(f"no row {cell} {label_prefix!r}")
+
+
+def _x2(v):
+    assert v != report.NONE, "no figure to damage"
+    return f"{float(v) * 2:.4g}"
+
+
+FACTOR2 = [(c, p) for c in paths.CELLS for p in ("cell area", "row height")]
+FACTOR2 += [(c, f"input capacitance {p},") for c in LOGIC for p in cellinfo.CELLS[c]["inputs"]]
+FACTOR2 += [(c, f"{k} {p}->{cellinfo.CELLS[c]['outputs'][0]} at P{n}:") for c in LOGIC
+            for p in cellinfo.CELLS[c]["inputs"] for n in (1, 2)
+            for k in ("cell_rise", "cell_fall", "internal energy per output cycle")]
+FACTOR2 += [(c, "leakage") for c in LOGIC]
+FACTOR2 += [(report.FO4_CELL, "FO4 delay, schematic"), (report.FO4_CELL, "FO4 delay, extracted")]
 
 
 @pytest.mark.damage
-@pytest.mark.parametrize("prefix", ["input capacitance", "cell_rise at P1:", "cell_fall at P2:",
-                                    "internal energy per output cycle at P1:", "leakage", "FO4 delay", "cell area",
-                                    "row height"])
+@pytest.mark.parametrize("cell,prefix", FACTOR2)
 @pytest.mark.parametrize("col", [0, 1])
-def test_factor_2_caught(committed, meas, prefix, col):
-    bad = _edit(committed, prefix, col, lambda v, _: f"{float(v) * 2:.4g}")
+def test_factor_2_caught(committed, meas, cell, prefix, col):
+    if col == 1 and prefix == "FO4 delay, extracted":
+        # the kit has no extracted figure: a number where `-` belongs is the damage
+        bad = _edit(committed, cell, prefix, col, lambda v: "100")
+    else:
+        bad = _edit(committed, cell, prefix, col, _x2)
     assert checks.compare_report(bad, meas)
 
 
 @pytest.mark.damage
 @pytest.mark.parametrize("point", [1, 2])
 @pytest.mark.parametrize("col", [0, 1])
-def test_swapped_rise_fall_caught(committed, meas, point, col):
+@pytest.mark.parametrize("cell,inp", [(c, p) for c in LOGIC for p in cellinfo.CELLS[c]["inputs"]])
+def test_swapped_rise_fall_caught(committed, meas, point, col, cell, inp):
+    out = cellinfo.CELLS[cell]["outputs"][0]
     rows = report.parse(committed)
-    r = next(v for k, v in rows.items() if k.startswith(f"cell_rise at P{point}:"))
-    f = next(v for k, v in rows.items() if k.startswith(f"cell_fall at P{point}:"))
-    bad = _edit(committed, f"cell_rise at P{point}:", col, lambda v, _: f"{f[col]:g}")
-    bad = _edit(bad, f"cell_fall at P{point}:", col, lambda v, _: f"{r[col]:g}")
+    r = next(v for k, v in rows.items() if k[0] == cell and k[1].startswith(f"cell_rise {inp}->{out} at P{point}:"))
+    f = next(v for k, v in rows.items() if k[0] == cell and k[1].startswith(f"cell_fall {inp}->{out} at P{point}:"))
+    bad = _edit(committed, cell, f"cell_rise {inp}->{out} at P{point}:", col, lambda v: f"{f[col]:g}")
+    bad = _edit(bad, cell, f"cell_fall {inp}->{out} at P{point}:", col, lambda v: f"{r[col]:g}")
     probs = checks.compare_report(bad, meas)
     assert any("order" in p for p in probs), probs
 
 
 @pytest.mark.damage
 @pytest.mark.parametrize("col", [0, 1])
-def test_min_for_max_caught(committed, meas, col):
+@pytest.mark.parametrize("cell", LOGIC)
+def test_min_for_max_caught(committed, meas, col, cell):
     """The best input state's leakage, and the smaller of rise/fall capacitance, in place of the larger."""
-    from char import liberty as L
     lib = L.parse(paths.liberty("typ")) if col == 0 else report.kit_lib()
-    cell = report.OURS if col == 0 else report.KITS
-    low_leak = min(float(g.attr("value")) for g in lib.cell(cell).groups("leakage_power"))
-    pin = lib.cell(cell).group("pin", "A")
-    low_cap = min(float(pin.attr("rise_capacitance")), float(pin.attr("fall_capacitance")))
-    bad = _edit(committed, "leakage", col, lambda v, _: f"{low_leak:.4g}")
+    name = cell if col == 0 else report.kit_name(cell)
+    low_leak = min(float(g.attr("value")) for g in lib.cell(name).groups("leakage_power"))
+    bad = _edit(committed, cell, "leakage", col, lambda v: f"{low_leak:.4g}")
     assert any("leakage" in p for p in checks.compare_report(bad, meas))
-    bad = _edit(committed, "input capacitance", col, lambda v, _: f"{low_cap * 1e3:.4g}")
-    probs = checks.compare_report(bad, meas)
-    assert any("input capacitance" in p for p in probs), probs
+    for p in cellinfo.CELLS[cell]["inputs"]:
+        pin = lib.cell(name).group("pin", p)
+        low_cap = min(float(pin.attr("rise_capacitance")), float(pin.attr("fall_capacitance")))
+        bad = _edit(committed, cell, f"input capacitance {p},", col, lambda v: f"{low_cap * 1e3:.4g}")
+        probs = checks.compare_report(bad, meas)
+        assert any(f"input capacitance {p}," in x for x in probs), (p, probs)
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("col", [0, 1])
+@pytest.mark.parametrize("cell", MULTI)
+def test_pin_capacitances_swapped_caught(committed, meas, col, cell):
+    a, b = cellinfo.CELLS[cell]["inputs"][:2]
+    rows = report.parse(committed)
+    va = next(v for k, v in rows.items() if k[0] == cell and k[1].startswith(f"input capacitance {a},"))[col]
+    vb = next(v for k, v in rows.items() if k[0] == cell and k[1].startswith(f"input capacitance {b},"))[col]
+    bad = _edit(committed, cell, f"input capacitance {a},", col, lambda v: f"{vb:g}")
+    bad = _edit(bad, cell, f"input capacitance {b},", col, lambda v: f"{va:g}")
+    assert checks.compare_report(bad, meas)
+
+
+@pytest.mark.damage
+def test_dropped_row_caught(committed, meas):
+    cell = MULTI[0] if MULTI else LOGIC[0]
+    lines = [ln for ln in committed.splitlines() if not (ln.startswith(f"| {cell} |") and "cell_fall" in ln)]
+    probs = checks.compare_report("\n".join(lines) + "\n", meas)
+    assert any("0 rows" in p for p in probs), probs
 
 
 @pytest.mark.damage
 def test_hand_edit_caught(committed):
-    bad = _edit(committed, "FO4 delay", 0, lambda v, _: f"{float(v) * 1.02:.4g}")
+    bad = _edit(committed, report.FO4_CELL, "FO4 delay, schematic", 0, lambda v: f"{float(v) * 1.02:.4g}")
     assert checks.compare_report_regen(committed, bad)
+
+
+@pytest.mark.damage
+def test_swapped_column_headers_caught(committed):
+    h = "| " + " | ".join(report.HEADER) + " |"
+    assert h in committed
+    swapped = report.HEADER[:3] + report.HEADER[3:][::-1]
+    bad = committed.replace(h, "| " + " | ".join(swapped) + " |")
+    assert bad != committed and checks.compare_report_regen(committed, bad)
+
+
+@pytest.mark.damage
+def test_wrong_corner_row_caught(committed):
+    from common import spec
+    s = spec.corner("slow")
+    line = next(ln for ln in committed.splitlines() if ln.startswith("| all | all | corner |"))
+    bad_line = line.split("| typ:", 1)[0] + f"| slow: {s['mos']}, {report.g(s['vdd'], 3)} V, {report.g(s['temp'], 3)} C " \
+        + "| typ:" + line.split("| typ:", 2)[2]
+    bad = committed.replace(line, bad_line)
+    assert bad != committed and checks.compare_report_regen(committed, bad)
