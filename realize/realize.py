@@ -39,8 +39,8 @@ def check_device(layout, pcell_cell, dev, cell_name):
         "GatPoly.drawing": sorted(shift(b) for b in dev["expect"]["GatPoly"]),
         "Metal1.drawing": sorted(shift(b) for b in dev["expect"]["Metal1"]),
     }
-    if "pSD" in dev["expect"]:
-        want["pSD.drawing"] = [shift(dev["expect"]["pSD"])]
+    for layer_name in ("pSD", "NWell", "ThickGateOx"):
+        want[f"{layer_name}.drawing"] = ([shift(dev["expect"][layer_name])] if layer_name in dev["expect"] else [])
     for layer_name, boxes in want.items():
         got = region_boxes(layout, pcell_cell, layer_name)
         if layer_name == "Activ.drawing":

@@ -19,8 +19,13 @@ DeviceModel device_model(const sticks::Device& d, Coord x0, Coord y0) {
     Coord x = x0 + P::gate_to_activ + k * m.sd_pitch;
     m.gates.push_back(Box(x, y0 - P::endcap, x + d.l, y0 + wf + P::endcap));
   }
-  if (d.pcell == "pmosHV")
+  if (d.pcell == "pmosHV") {
     m.psd = Box(m.activ.x0 - P::psd_x, m.activ.y0 - P::psd_y, m.activ.x1 + P::psd_x, m.activ.y1 + P::psd_y);
+    m.nwell = m.activ.bloated(P::nwell);
+    m.tgo = m.nwell;
+  } else {
+    m.tgo = Box(m.activ.x0 - P::tgo_x, m.activ.y0 - P::tgo_y, m.activ.x1 + P::tgo_x, m.activ.y1 + P::tgo_y);
+  }
   return m;
 }
 

@@ -15,6 +15,8 @@ struct PcellConst {
   static constexpr Coord sd_len = 380;       // gate to next gate, less L
   static constexpr Coord endcap = 180;       // GatPoly beyond Activ (= Gat.c)
   static constexpr Coord psd_x = 180, psd_y = 400;  // pmosHV pSD beyond its Activ
+  static constexpr Coord nwell = 620;        // pmosHV NWell (and its ThickGateOx) beyond its Activ
+  static constexpr Coord tgo_x = 270, tgo_y = 520;  // nmosHV ThickGateOx beyond its Activ (end cap + 0.34)
 };
 
 }  // namespace neguard::realize

@@ -35,6 +35,8 @@ std::string plan_json(const Plan& p) {
     for (size_t k = 0; k < d.expect.sd_metal.size(); ++k) o << (k ? ", " : "") << box(d.expect.sd_metal[k]);
     o << "]";
     if (!d.expect.psd.empty()) o << ", \"pSD\": " << box(d.expect.psd);
+    if (!d.expect.nwell.empty()) o << ", \"NWell\": " << box(d.expect.nwell);
+    o << ", \"ThickGateOx\": " << box(d.expect.tgo);
     o << "}}";
   }
   o << "\n  ],\n  \"shapes\": [";

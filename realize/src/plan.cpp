@@ -1,15 +1,18 @@
-// Placement of a cell's devices on the track grid, their gate contacts and pin access, then routing.
+// Placement of a cell's devices on the grid, their gate contacts and pin access, routing, and the planner's own
+// checks of everything it is about to draw.
+//
+// The grid: x in site columns (0.48 um, the block's Metal2 tracks), y in track rows (0.42 um, its Metal1/Metal3
+// tracks), both from the cell's lower left corner. Every grid node is thus an access point of the block router,
+// and a pin made of routed wire holds one per node.
 #include <algorithm>
-#include <boost/polygon/polygon.hpp>
 #include <map>
 #include <set>
 
 #include "internal.hpp"
 #include "neguard/log.hpp"
+#include "neguard/spacing.hpp"
 
 namespace neguard::realize {
-
-namespace bp = boost::polygon;
 
 static std::string metal(int k) { return "Metal" + std::to_string(k + 1) + ".drawing"; }
 
@@ -28,14 +31,30 @@ static route::Rules router_rules(const KitRules& r, int top) {
 }
 
 static Coord ceil_grid(Coord v) { return (v + kMfgGrid - 1) / kMfgGrid * kMfgGrid; }
+static std::string at(const Box& b) { return "(" + um(b.x0) + ", " + um(b.y0) + ")"; }
 
 namespace {
 struct Placed {
   const sticks::Device* dev;
   DeviceModel m;
   bool nmos;
+  std::string term(size_t k) const { return dev->nets.at(k % 2 == 0 ? "s" : "d"); }  // net of S/D column k
 };
 }  // namespace
+
+// x of a device's PCell origin (its Activ's left edge).
+static Coord device_x0(const sticks::Device& d, const std::vector<Placed>& placed, const TemplateGeom& tg, Coord px) {
+  const Coord sd_pitch = d.l + PcellConst::sd_len;
+  if (!d.share.empty()) {
+    for (const auto& o : placed)
+      if (o.dev->name == d.share) return o.m.sd_metal.back().x0 - PcellConst::sd_edge;
+    error("RLZ", 40, d.src.at() + d.name + ": share=" + d.share + " names no device placed before it");
+  }
+  if (d.col < 0) return ceil_grid(tg.device_edge_clearance);
+  const int k_align = d.align == "s" ? 0 : 1;
+  if (k_align > d.ng) error("RLZ", 22, d.src.at() + d.name + ": align=d needs a drain column");
+  return d.col * px - (PcellConst::sd_edge + PcellConst::sd_width / 2) - k_align * sd_pitch;
+}
 
 Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules& r) {
   if (cell.template_name != tg.t.library)
@@ -45,8 +64,8 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
   p.cell = cell.name;
   p.library = tg.t.library;
   p.source = cell.src.file;
-  const Coord W = cell.sites * tg.t.site_width, P = tg.t.pitch;
-  p.boundary = Box(0, 0, W, tg.height);
+  const Coord PX = tg.t.site_width, PY = tg.t.pitch, W = cell.sites * PX, H = tg.height;
+  p.boundary = Box(0, 0, W, H);
   emit_template(p, tg, W, r);
 
   // Nets of the template: every pin that is a rail must be a net of a rail of the template.
@@ -57,10 +76,33 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
     if (!found) error("RLZ", 21, pin.src.at() + "pin " + pin.net + " is declared a rail but the template has no such rail");
   }
 
-  route::Grid grid{0, 0, P, static_cast<int>(W / P) + 1, tg.t.tracks + 1};
-  std::vector<route::Shape> fixed;  // Metal1 that the router must respect
+  // The nets the router takes, in its order: the sticks' order, or rails, pins, then device nets.
+  std::vector<std::string> order = cell.route_order;
+  if (order.empty()) {
+    std::set<std::string> seen;
+    for (const auto& rail : tg.t.rails) order.push_back(rail.net), seen.insert(rail.net);
+    for (const auto& pin : cell.pins)
+      if (seen.insert(pin.net).second) order.push_back(pin.net);
+    for (const auto& d : cell.devices)
+      for (const auto& kv : d.nets)
+        if (seen.insert(kv.second).second) order.push_back(kv.second);
+  }
+  const std::set<std::string> routed(order.begin(), order.end());
+
+  route::Grid grid{0, 0, PX, PY, cell.sites + 1, tg.t.tracks + 1};
+  std::vector<route::Shape> fixed;  // metal the router must respect
   for (const auto& s : p.shapes)
     if (s.layer == "Metal1.drawing" && !s.net.empty()) fixed.push_back({0, s.box, s.net, "strap/rail " + s.net});
+  // Metal2 and up keep half their space from the cell edges, so that any neighbour (abutted, flipped or
+  // mirrored) that does the same keeps the full space. Metal1 meets the neighbour's only in the template's own
+  // rails and tap sides, which are the same in every cell.
+  const Coord far = 10 * H;
+  for (int L = 1; L <= cell.route_top; ++L) {
+    const Coord sp = r.um("Mn_b"), keep = sp - ceil_grid((sp + 1) / 2);
+    for (const Box& b : {Box(-far, -far, -keep, H + far), Box(W + keep, -far, W + far, H + far),
+                         Box(-far, -far, W + far, -keep), Box(-far, H + keep, W + far, H + far)})
+      fixed.push_back({L, b, "", "the cell edge"});
+  }
 
   // ---- devices
   const Coord cont = r.um("Cnt_a");
@@ -69,10 +111,7 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
     const bool nmos = d.pcell == "nmosHV";
     const Coord wf = d.w / d.ng;
     const Coord y0 = nmos ? tg.nmos_y0 : tg.pmos_y1 - wf;
-    const int k_align = d.align == "s" ? 0 : 1;
-    if (k_align > d.ng) error("RLZ", 22, d.src.at() + d.name + ": align=d needs a drain column");
-    const Coord sd_pitch = d.l + PcellConst::sd_len;
-    const Coord x0 = d.col * P - (PcellConst::sd_edge + PcellConst::sd_width / 2) - k_align * sd_pitch;
+    const Coord x0 = device_x0(d, placed, tg, PX);
     DeviceModel m = device_model(d, x0, y0);
     const Coord zy0 = nmos ? tg.nmos_y0 : tg.pmos_y0, zy1 = nmos ? tg.nmos_y1 : tg.pmos_y1;
     if (m.activ.y1 > zy1 || m.activ.y0 < zy0)
@@ -83,8 +122,15 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
                            " um; the tap sides need " + um(tg.device_edge_clearance) + " um from each cell edge (cell is " +
                            um(W) + " um wide): move col or widen the cell");
     for (const auto& o : placed) {
-      if (dist2(o.m.activ, m.activ) < r.um("Act_b") * r.um("Act_b"))
-        error("RLZ", 25, d.src.at() + d.name + ": Activ closer than Act.b to " + o.dev->name);
+      const bool shares = d.share == o.dev->name;
+      if (shares && o.term(o.m.sd_metal.size() - 1) != d.nets.at("s"))
+        error("RLZ", 41, d.src.at() + d.name + ": its source column (" + d.nets.at("s") + ") overlays " + o.dev->name +
+                             "'s last column, which is " + o.term(o.m.sd_metal.size() - 1) + ": shared diffusion is one net");
+      const Coord a2 = dist2(o.m.activ, m.activ);
+      if (!shares && a2 == 0)
+        error("RLZ", 25, d.src.at() + d.name + ": its Activ touches " + o.dev->name + "'s; diffusion is shared only with share=");
+      if (!shares && a2 < r.um("Act_b") * r.um("Act_b"))
+        error("RLZ", 42, d.src.at() + d.name + ": Activ closer than Act.b (" + um(r.um("Act_b")) + " um) to " + o.dev->name);
       for (const auto& ga : o.m.gates)
         for (const auto& gb : m.gates)
           if (dist2(ga, gb) < r.um("Gat_b1") * r.um("Gat_b1"))
@@ -93,16 +139,19 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
     PlanDevice pd{d.name, d.pcell, nmos ? "sg13_hv_nmos" : "sg13_hv_pmos", um(d.w) + "u", um(d.l) + "u",
                   std::to_string(d.ng), x0, y0, m};
     p.devices.push_back(pd);
+    placed.push_back({&d, m, nmos});
+    const Placed& me = placed.back();
 
-    // Source/drain columns: alternate s, d, s ... from the left; each gets grid access, by a short Metal1 stub
-    // when no grid column crosses it.
+    // Source/drain columns: s, d, s ... from the left. A column whose net is routed gets grid access, by a short
+    // Metal1 stub when no grid column crosses it; a net the router never takes (the inner node of a stack)
+    // keeps only the PCell's own contacts.
     for (size_t k = 0; k < m.sd_metal.size(); ++k) {
       const Box& bar = m.sd_metal[k];
-      const std::string term = k % 2 == 0 ? "s" : "d";
-      const std::string net = d.nets.at(term);
-      fixed.push_back({0, bar, net, d.name + "." + term});
-      Coord cx = (bar.x0 + bar.x1) / 2;
-      int c = static_cast<int>((cx + P / 2) / P);
+      const std::string net = me.term(k);
+      const std::string what = d.name + "." + (k % 2 == 0 ? "s" : "d");
+      fixed.push_back({0, bar, net, what});
+      if (!routed.count(net)) continue;
+      const int c = static_cast<int>(((bar.x0 + bar.x1) / 2 + PX / 2) / PX);
       if (grid.x(c) >= bar.x0 && grid.x(c) <= bar.x1) continue;
       const Coord half = r.um("M1_a") / 2;
       int best_r = -1;
@@ -110,17 +159,20 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
         if (grid.y(row) - half >= bar.y0 && grid.y(row) + half <= bar.y1 &&
             (best_r < 0 || std::llabs(grid.y(row) - (bar.y0 + bar.y1) / 2) < std::llabs(grid.y(best_r) - (bar.y0 + bar.y1) / 2)))
           best_r = row;
-      if (best_r < 0) error("RLZ", 27, d.src.at() + d.name + "." + term + ": no track row crosses its Metal1; make W/ng larger");
+      if (best_r < 0) error("RLZ", 27, d.src.at() + what + ": no track row crosses its Metal1; make W/ng larger");
       Box stub(std::min(bar.x0, grid.x(c) - half), grid.y(best_r) - half, std::max(bar.x1, grid.x(c) + half),
                grid.y(best_r) + half);
       p.shapes.push_back({"Metal1.drawing", stub, net});
-      fixed.push_back({0, stub, net, d.name + "." + term});
+      fixed.push_back({0, stub, net, what});
     }
 
-    // Gate contact: a GatPoly pad with one Cont on the track grid between the device and its inner strap
-    // (above an NMOS, below a PMOS), joined to every finger by GatPoly that never crosses Activ.
+    // Gate contact: a GatPoly pad with one Cont on the grid between the device and its inner strap (above an
+    // NMOS, below a PMOS), joined to every finger by GatPoly that never crosses Activ.
     const Coord padh = cont / 2 + r.um("Cnt_d");
-    const Coord gx = d.gate_col * P;
+    const Coord gx = d.gate_col * PX;
+    if (d.gate_col <= 0 || d.gate_col >= cell.sites)
+      error("RLZ", 43, d.src.at() + d.name + ": gate_col=" + std::to_string(d.gate_col) + " is not a column inside the cell (1.." +
+                           std::to_string(cell.sites - 1) + ")");
     int pad_row = -1;
     if (nmos) {
       for (int row = 0; row < grid.rows && pad_row < 0; ++row)
@@ -144,32 +196,36 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
     }
     p.shapes.push_back({"GatPoly.drawing", Box(gx0, pad.y0, gx1, pad.y1), ""});
     p.shapes.push_back({"Cont.drawing", Box(gx - cont / 2, gy - cont / 2, gx + cont / 2, gy + cont / 2), ""});
-    const Coord mw = std::max(cont + 2 * r.um("M1_c1"), r.um("V1_a") + 2 * r.um("V1_c"));
-    const Coord mh = std::max({cont + 2 * r.um("M1_c1"), r.um("V1_a") + 2 * r.um("V1_c1"),
-                               ceil_grid(static_cast<Coord>(r.value("M1_d") * 1e6 / static_cast<double>(mw) + 0.999))});
-    Box gm(gx - mw / 2, gy - mh / 2, gx + mw / 2, gy + mh / 2);
+    // Metal1 over the gate contact: as narrow as a Via1 pad, long enough for M1.d, and grown away from the
+    // device: on the device's side the contact is only Cnt.e from its Activ, where the next source/drain
+    // column's Metal1 may stand. It keeps M1.b from the inner strap's Metal1 (widening if it must).
+    const Coord area = static_cast<Coord>(r.value("M1_d") * 1e6 + 0.5);
+    const Coord near = nmos ? gy - cont / 2 - r.um("M1_c1") : gy + cont / 2 + r.um("M1_c1");
+    const Coord strap_m1 = nmos ? tg.inner_p->y0 + tg.t.strap_metal_inset : tg.inner_n->y1 - tg.t.strap_metal_inset;
+    const Coord room = nmos ? strap_m1 - r.um("M1_b") - near : near - strap_m1 - r.um("M1_b");
+    const Coord min_h = std::max(cont + 2 * r.um("M1_c1"), r.um("V1_a") + 2 * r.um("V1_c1"));
+    auto even = [](Coord v) { return (v + 2 * kMfgGrid - 1) / (2 * kMfgGrid) * (2 * kMfgGrid); };  // centred on grid
+    Coord mw = even(std::max(cont + 2 * r.um("M1_c"), r.um("V1_a") + 2 * r.um("V1_c")));
+    Coord mh = std::max(min_h, ceil_grid((area + mw - 1) / mw));
+    if (mh > room && room >= min_h) {
+      mw = even((area + room - 1) / room);
+      mh = std::max(min_h, ceil_grid((area + mw - 1) / mw));
+    }
+    if (mh > room)
+      error("RLZ", 44, d.src.at() + d.name + ": no room for the gate contact's Metal1 between the contact and the inner "
+                           "strap's Metal1 (" + um(room) + " um, needs " + um(min_h) + ")");
+    Box gm = nmos ? Box(gx - mw / 2, near, gx + mw / 2, near + mh) : Box(gx - mw / 2, near - mh, gx + mw / 2, near);
     p.shapes.push_back({"Metal1.drawing", gm, d.nets.at("g")});
     fixed.push_back({0, gm, d.nets.at("g"), d.name + ".g"});
-    placed.push_back({&d, m, nmos});
   }
 
   // ---- route the cell's own nets
-  std::vector<std::string> order = cell.route_order;
-  if (order.empty()) {
-    std::set<std::string> seen;
-    for (const auto& rail : tg.t.rails) order.push_back(rail.net), seen.insert(rail.net);
-    for (const auto& pin : cell.pins)
-      if (seen.insert(pin.net).second) order.push_back(pin.net);
-    for (const auto& d : cell.devices)
-      for (const auto& kv : d.nets)
-        if (seen.insert(kv.second).second) order.push_back(kv.second);
-  }
   route::Router router(grid, router_rules(r, cell.route_top));
   for (const auto& f : fixed) router.add_fixed(f);
   try {
     p.routes = router.route(order);
   } catch (const Error& e) {
-    error("RLZ", 29, cell.src.at() + cell.name + ": " + e.what());
+    error("RLZ", 29, cell.route_src.at() + cell.name + ": " + e.what());
   }
   for (const auto& nr : p.routes)
     for (const auto& s : nr.shapes)
@@ -177,22 +233,32 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
                                                      : metal(s.layer),
                           s.box, s.net});
 
-  // ---- pins and labels
+  // ---- pins: the routed wires of the pin's net on its layer, each holding at least two grid nodes (access
+  // points of the block router); via pads and notch fill stay drawing only.
   for (const auto& pin : cell.pins) {
     if (pin.layer == "rail") continue;
-    const std::string drawing = pin.layer + ".drawing";
-    const Box* longest = nullptr;
-    for (const auto& s : p.shapes)
-      if (s.layer == drawing && s.net == pin.net &&
-          (!longest || std::max(s.box.width(), s.box.height()) > std::max(longest->width(), longest->height())))
-        longest = &s.box;
-    if (!longest)
+    const int L = pin.layer.back() - '1';
+    Region wires;
+    for (const auto& nr : p.routes)
+      if (nr.net == pin.net)
+        for (const auto& s : nr.shapes)
+          if (s.layer == L && s.what == route::kWire) wires.add(s.box);
+    std::vector<Box> pins;
+    for (const auto& b : wires.boxes()) {
+      int nodes = 0;
+      for (int c = 0; c < grid.cols; ++c)
+        for (int row = 0; row < grid.rows; ++row) nodes += b.contains(grid.x(c), grid.y(row));
+      if (nodes >= 2) pins.push_back(b);
+    }
+    if (pins.empty())
       error("RLZ", 30, pin.src.at() + "pin " + pin.net + ": the routed net has no " + pin.layer +
-                           " shape to carry the pin; route it with top=" + pin.layer + " or higher");
-    std::vector<PlanShape> pins;
-    for (const auto& s : p.shapes)
-      if (s.layer == drawing && s.net == pin.net) pins.push_back({pin.layer + ".pin", s.box, pin.net});
-    p.shapes.insert(p.shapes.end(), pins.begin(), pins.end());
+                           " wire over two grid nodes (access points of the block) to carry the pin; route it with top=" +
+                           pin.layer + " or higher, or give it a longer run on " + pin.layer);
+    const Box* longest = &pins.front();
+    for (const auto& b : pins) {
+      p.shapes.push_back({pin.layer + ".pin", b, pin.net});
+      if (std::max(b.width(), b.height()) > std::max(longest->width(), longest->height())) longest = &b;
+    }
     p.labels.push_back({pin.layer + ".text", pin.net, (longest->x0 + longest->x1) / 2, (longest->y0 + longest->y1) / 2});
   }
 
@@ -214,18 +280,41 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
     }
   }
 
-  // ---- self-checks before KLayout draws anything: the grid, spacing between nets, minimum metal area
+  check_plan(p, cell, r);
+  return p;
+}
+
+// The planner's checks of what it is about to draw, on the union of its own shapes and the PCells' (as modelled
+// in device.cpp, which realize.py holds to the kit): the 5 nm grid; spacing between nets; minimum metal area;
+// space or notch on every layer the PCells and the template draw (Activ, GatPoly, pSD, NWell, ThickGateOx) and on
+// every metal (same-net notches included, which the kit's DRC flags whatever the net); GatPoly that is no gate
+// keeps Gat.d from Activ; pSD keeps pSD.j1 from an NMOS gate.
+void check_plan(const Plan& p, const sticks::Cell& cell, const KitRules& r) {
   for (const auto& s : p.shapes)
     if (s.box.x0 % kMfgGrid || s.box.y0 % kMfgGrid || s.box.x1 % kMfgGrid || s.box.y1 % kMfgGrid)
-      error("RLZ", 33, cell.name + ": a " + s.layer + " shape is off the 5 nm grid");
+      error("RLZ", 33, cell.name + ": a " + s.layer + " shape is off the 5 nm grid at " + at(s.box));
+  std::map<std::string, Region> layer;
   std::vector<PlanShape> metals;
-  for (const auto& s : p.shapes)
-    if (s.layer.rfind("Metal", 0) == 0 && s.layer.find(".drawing") != std::string::npos) metals.push_back(s);
-  for (const auto& pd : p.devices)
-    for (size_t k = 0; k < pd.expect.sd_metal.size(); ++k) {
-      const sticks::Device* d = cell.device(pd.name);
-      metals.push_back({"Metal1.drawing", pd.expect.sd_metal[k], d->nets.at(k % 2 == 0 ? "s" : "d")});
+  for (const auto& s : p.shapes) {
+    const auto dot = s.layer.find(".drawing");
+    if (dot == std::string::npos) continue;
+    layer[s.layer.substr(0, dot)].add(s.box);
+    if (s.layer.rfind("Metal", 0) == 0) metals.push_back(s);
+  }
+  Region gates;
+  for (const auto& pd : p.devices) {
+    const sticks::Device* d = cell.device(pd.name);
+    const auto& m = pd.expect;
+    layer["Activ"].add(m.activ);
+    for (const auto& g : m.gates) layer["GatPoly"].add(g), gates.add(g);
+    for (size_t k = 0; k < m.sd_metal.size(); ++k) {
+      layer["Metal1"].add(m.sd_metal[k]);
+      metals.push_back({"Metal1.drawing", m.sd_metal[k], d->nets.at(k % 2 == 0 ? "s" : "d")});
     }
+    if (!m.psd.empty()) layer["pSD"].add(m.psd);
+    if (!m.nwell.empty()) layer["NWell"].add(m.nwell);
+    layer["ThickGateOx"].add(m.tgo);
+  }
   for (size_t i = 0; i < metals.size(); ++i)
     for (size_t j = i + 1; j < metals.size(); ++j) {
       const auto &a = metals[i], &b = metals[j];
@@ -234,28 +323,46 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
       Coord sp = m1 ? r.um("M1_b") : r.um("Mn_b");
       if (dist2(a.box, b.box) < sp * sp)
         error("RLZ", 34, cell.name + ": " + a.layer + " of " + a.net + " and of " + b.net + " are closer than " + um(sp) +
-                             " um near (" + um(a.box.x0) + ", " + um(a.box.y0) + ")");
+                             " um near " + at(a.box));
     }
-  std::map<std::string, bp::polygon_set_data<Coord>> merged;
-  for (const auto& s : metals) {
-    bp::rectangle_data<Coord> rect(s.box.x0, s.box.y0, s.box.x1, s.box.y1);
-    merged[s.layer].insert(rect);
-  }
-  for (auto& kv : merged) {
-    std::vector<bp::polygon_with_holes_data<Coord>> polys;
-    kv.second.get(polys);
-    double min_area = kv.first == "Metal1.drawing" ? r.value("M1_d") : r.value("Mn_d");
-    for (const auto& poly : polys) {
-      double area = static_cast<double>(bp::area(poly)) / 1e6;
-      if (area + 1e-9 < min_area) {
-        bp::rectangle_data<Coord> bb;
-        bp::extents(bb, poly);
-        error("RLZ", 35, cell.name + ": a " + kv.first + " piece at (" + um(bp::xl(bb)) + ", " + um(bp::yl(bb)) +
-                             ") has area " + std::to_string(area) + " um2, below the kit minimum " + std::to_string(min_area));
-      }
+  for (auto& kv : layer) {
+    if (kv.first.rfind("Metal", 0) != 0) continue;
+    double min_area = kv.first == "Metal1" ? r.value("M1_d") : r.value("Mn_d");
+    for (const auto& poly : kv.second.components()) {
+      double area = static_cast<double>(gtl::area(poly)) / 1e6;
+      if (area + 1e-9 < min_area)
+        error("RLZ", 35, cell.name + ": a " + kv.first + " piece at " + at(bbox_of(poly)) + " has area " +
+                             std::to_string(area) + " um2, below the kit minimum " + std::to_string(min_area));
     }
   }
-  return p;
+  const std::vector<std::pair<std::string, std::string>> space_rules = {
+      {"Activ", "Act_b"}, {"GatPoly", "Gat_b"}, {"pSD", "pSD_b"}, {"NWell", "NW_b"}, {"ThickGateOx", "TGO_e"},
+      {"Metal1", "M1_b"}, {"Metal2", "Mn_b"},   {"Metal3", "Mn_b"}, {"Metal4", "Mn_b"}, {"Metal5", "Mn_b"},
+      {"Cont", "Cnt_b"},  {"Via1", "V1_b"},     {"Via2", "Vn_b"},   {"Via3", "Vn_b"},   {"Via4", "Vn_b"}};
+  for (const auto& sr : space_rules) {
+    auto it = layer.find(sr.first);
+    if (it == layer.end()) continue;
+    auto gaps = narrow_gaps(it->second, r.um(sr.second));
+    if (!gaps.empty()) {
+      std::string rule = sr.second;
+      std::replace(rule.begin(), rule.end(), '_', '.');
+      error("RLZ", 37, cell.name + ": " + sr.first + " space or notch below " + rule + " (" + um(r.um(sr.second)) +
+                           " um): " + describe(gaps.front()));
+    }
+  }
+  // GatPoly that is not a device's gate (pads, risers, bars) keeps Gat.d from Activ.
+  const Region activ = layer["Activ"];
+  const Region extra = layer["GatPoly"] - gates;
+  const Region near_activ = extra & activ.dilated(r.um("Gat_d") - 1);
+  if (!near_activ.empty())
+    error("RLZ", 38, cell.name + ": GatPoly at " + at(near_activ.bbox()) + " is closer than Gat.d (" + um(r.um("Gat_d")) +
+                         " um) to Activ");
+  // An NMOS gate (over Activ, outside NWell and pSD) keeps pSD.j1 from pSD (thick oxide).
+  const Region ngates = ((gates & activ) - layer["NWell"]) - layer["pSD"];
+  const Region psd_near = layer["pSD"] & ngates.dilated(r.um("pSD_j1") - 1);
+  if (!psd_near.empty())
+    error("RLZ", 39, cell.name + ": pSD at " + at(psd_near.bbox()) + " is closer than pSD.j1 (" + um(r.um("pSD_j1")) +
+                         " um) to an NMOS gate");
 }
 
 }  // namespace neguard::realize

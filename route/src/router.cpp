@@ -5,9 +5,11 @@
 #include <limits>
 #include <map>
 #include <numeric>
+#include <set>
 
 #include "neguard/log.hpp"
 #include "neguard/route.hpp"
+#include "neguard/spacing.hpp"
 
 namespace neguard::route {
 
@@ -64,17 +66,17 @@ struct Router::Impl {
       boost::add_edge(a, b, EdgeProps(w, idx), g);
       edges.push_back({a, b, via});
     };
-    const long p = grid.pitch;
+    const long px = grid.pitch_x, py = grid.pitch_y;
     for (int L = 0; L < layers; ++L)
       for (int r = 0; r < grid.rows; ++r)
         for (int c = 0; c < grid.cols; ++c) {
           // Non-preferred direction costs three times as much; higher layers cost a little more, so
           // routes stay low and short.
-          long layer_cost = L * p / 4;
+          long layer_cost = L * py / 4;
           bool hor = rules.metal[L].horizontal;
-          if (c + 1 < grid.cols) add(id(c, r, L), id(c + 1, r, L), (hor ? p : 3 * p) + layer_cost, false);
-          if (r + 1 < grid.rows) add(id(c, r, L), id(c, r + 1, L), (hor ? 3 * p : p) + layer_cost, false);
-          if (L + 1 < layers) add(id(c, r, L), id(c, r, L + 1), 2 * p, true);
+          if (c + 1 < grid.cols) add(id(c, r, L), id(c + 1, r, L), (hor ? px : 3 * px) + layer_cost, false);
+          if (r + 1 < grid.rows) add(id(c, r, L), id(c, r + 1, L), (hor ? 3 * py : py) + layer_cost, false);
+          if (L + 1 < layers) add(id(c, r, L), id(c, r, L + 1), 2 * py, true);
         }
     first_source_edge = static_cast<int>(edges.size());
     for (int v = 0; v < n_nodes; ++v) add(static_cast<int>(source), v, 0, false);
@@ -100,8 +102,8 @@ struct Router::Impl {
   }
 
   // A box of `net` may go on `layer` if every shape of another net (or of no net) is at least the spacing
-  // away. Shapes of the same net are ignored: a path that comes near one goes on to join it (the kit's DRC would
-  // still flag a notch, and gate 1 runs it on every cell).
+  // away. Shapes of the same net are ignored here: a path that comes near one goes on to join it, and the
+  // notch it leaves is filled afterwards (fill_notches), under the same check.
   bool clear(const std::vector<Shape>& shapes, int layer, const Box& b, const std::string& net) const {
     for (const auto& s : shapes) {
       if (s.layer != layer) continue;
@@ -112,20 +114,59 @@ struct Router::Impl {
     return true;
   }
 
-  Coord pad_half(int via, bool lower) const {
+  // The metal pad of via `via` on its lower or upper layer at (x, y), with the end enclosure along x or y (the
+  // rule asks it on two opposite sides, whichever they are).
+  Box pad(int via, bool lower, Coord x, Coord y, bool ends_x) const {
     const ViaRules& v = rules.via[via];
-    return v.size / 2 + (lower ? std::max(v.below_enc, v.below_end) : std::max(v.above_enc, v.above_end));
+    const Coord h = v.size / 2, enc = lower ? v.below_enc : v.above_enc, end = lower ? v.below_end : v.above_end;
+    const Coord ex = ends_x ? end : enc, ey = ends_x ? enc : end;
+    return Box(x - h - ex, y - h - ey, x + h + ex, y + h + ey);
   }
 };
 
 Router::Router(const Grid& grid, const Rules& rules) : grid_(grid), rules_(rules) {
-  if (grid.cols < 1 || grid.rows < 1 || grid.pitch <= 0) error("RTE", 1, "empty routing grid");
+  if (grid.cols < 1 || grid.rows < 1 || grid.pitch_x <= 0 || grid.pitch_y <= 0) error("RTE", 1, "empty routing grid");
   if (rules.top < 0 || rules.top >= kMetals) error("RTE", 2, "top routing layer out of range");
 }
 
 void Router::add_fixed(const Shape& s) { shapes_.push_back(s); }
 
+std::vector<std::vector<int>> Router::terminal_groups(const std::string& net) const {
+  std::vector<int> mine;
+  for (int i = 0; i < static_cast<int>(shapes_.size()); ++i)
+    if (shapes_[i].net == net) mine.push_back(i);
+  Dsu dsu(static_cast<int>(mine.size()));
+  for (size_t i = 0; i < mine.size(); ++i)
+    for (size_t j = i + 1; j < mine.size(); ++j) {
+      const Shape &a = shapes_[mine[i]], &b = shapes_[mine[j]];
+      bool joined = false;
+      if (a.layer == b.layer) joined = a.box.touches(b.box);
+      else if (a.layer >= kViaBase && b.layer < kViaBase)
+        joined = (b.layer == a.layer - kViaBase || b.layer == a.layer - kViaBase + 1) && a.box.overlaps(b.box);
+      else if (b.layer >= kViaBase && a.layer < kViaBase)
+        joined = (a.layer == b.layer - kViaBase || a.layer == b.layer - kViaBase + 1) && a.box.overlaps(b.box);
+      if (joined) dsu.join(static_cast<int>(i), static_cast<int>(j));
+    }
+  std::map<int, std::vector<int>> groups;  // root -> shape indices
+  for (size_t i = 0; i < mine.size(); ++i) groups[dsu.find(static_cast<int>(i))].push_back(mine[i]);
+  std::vector<std::vector<int>> out;
+  for (auto& kv : groups) out.push_back(std::move(kv.second));
+  return out;
+}
+
 std::vector<NetRoute> Router::route(const std::vector<std::string>& nets) {
+  // Every net left in two or more pieces must be routed: a net the order forgets would stay open.
+  std::set<std::string> listed(nets.begin(), nets.end()), checked;
+  for (const auto& s : shapes_) {
+    if (s.net.empty() || listed.count(s.net) || !checked.insert(s.net).second) continue;
+    auto groups = terminal_groups(s.net);
+    if (groups.size() >= 2) {
+      std::string what;
+      for (const auto& g : groups) what += (what.empty() ? "" : ", ") + shapes_[g.front()].what;
+      error("RTE", 7, "net " + s.net + " is in " + std::to_string(groups.size()) + " pieces (" + what +
+                          ") but the route order leaves it out; add it to order=");
+    }
+  }
   // Try the given order; when a net fails, rip everything up and route it first. At most one attempt per
   // net: a limit by count, so the result never depends on the machine's speed.
   const std::vector<Shape> fixed = shapes_;
@@ -160,34 +201,21 @@ NetRoute Router::route_net(const std::string& net) {
   result.net = net;
 
   // Terminals: the net's fixed metal shapes grouped by contact (touching on a layer, or joined by a via).
-  std::vector<int> mine;
-  for (int i = 0; i < static_cast<int>(shapes_.size()); ++i)
-    if (shapes_[i].net == net) mine.push_back(i);
-  if (mine.empty()) error("RTE", 4, "net " + net + " has no terminal shape in the cell");
-  Dsu dsu(static_cast<int>(mine.size()));
-  for (size_t i = 0; i < mine.size(); ++i)
-    for (size_t j = i + 1; j < mine.size(); ++j) {
-      const Shape &a = shapes_[mine[i]], &b = shapes_[mine[j]];
-      bool joined = false;
-      if (a.layer == b.layer) joined = a.box.touches(b.box);
-      else if (a.layer >= kViaBase && b.layer < kViaBase)
-        joined = (b.layer == a.layer - kViaBase || b.layer == a.layer - kViaBase + 1) && a.box.overlaps(b.box);
-      else if (b.layer >= kViaBase && a.layer < kViaBase)
-        joined = (a.layer == b.layer - kViaBase || a.layer == b.layer - kViaBase + 1) && a.box.overlaps(b.box);
-      if (joined) dsu.join(static_cast<int>(i), static_cast<int>(j));
-    }
-  std::map<int, std::vector<int>> groups;  // root -> shape indices
-  for (size_t i = 0; i < mine.size(); ++i) groups[dsu.find(static_cast<int>(i))].push_back(mine[i]);
-  if (groups.size() < 2) return result;  // already one piece
+  auto groups = terminal_groups(net);
+  if (groups.empty()) error("RTE", 4, "net " + net + " has no terminal shape in the cell");
+  if (groups.size() < 2) {  // already one piece: only its notches to fill
+    fill_notches(result);
+    return result;
+  }
 
   struct Terminal {
     std::string what;
     std::vector<int> nodes;
   };
   std::vector<Terminal> terms;
-  for (const auto& kv : groups) {
+  for (const auto& grp : groups) {
     Terminal t;
-    for (int si : kv.second) {
+    for (int si : grp) {
       const Shape& s = shapes_[si];
       if (t.what.empty() || (!s.what.empty() && t.what.find(s.what) == std::string::npos))
         t.what += (t.what.empty() ? "" : "+") + (s.what.empty() ? layer_name(s.layer) : s.what);
@@ -214,9 +242,13 @@ NetRoute Router::route_net(const std::string& net) {
       int L = im.lay(ed.a), x = static_cast<int>(im.vx(ed.a)), y = static_cast<int>(im.vy(ed.a));
       const ViaRules& vr = rules_.via[L];
       Box cut(x - vr.size / 2, y - vr.size / 2, x + vr.size / 2, y + vr.size / 2);
-      Coord lo = im.pad_half(L, true), hi = im.pad_half(L, false);
-      ok[e] = im.clear(shapes_, kViaBase + L, cut, "") && im.clear(shapes_, L, Box(x - lo, y - lo, x + lo, y + lo), net) &&
-              im.clear(shapes_, L + 1, Box(x - hi, y - hi, x + hi, y + hi), net);
+      // each pad fits in at least one orientation (the geometry below picks one that fits)
+      auto fits = [&](bool lower) {
+        const int ML = lower ? L : L + 1;
+        return im.clear(shapes_, ML, im.pad(L, lower, x, y, true), net) ||
+               im.clear(shapes_, ML, im.pad(L, lower, x, y, false), net);
+      };
+      ok[e] = im.clear(shapes_, kViaBase + L, cut, "") && fits(true) && fits(false);
     }
   }
 
@@ -282,25 +314,64 @@ NetRoute Router::route_net(const std::string& net) {
   for (const auto& pe : path_edges) {
     int a = pe.first, b = pe.second;
     if (im.lay(a) == im.lay(b)) {
-      result.shapes.push_back({im.lay(a), im.node_square(a).united(im.node_square(b)), net, ""});
-      result.wire_length += grid_.pitch;
+      result.shapes.push_back({im.lay(a), im.node_square(a).united(im.node_square(b)), net, kWire});
+      result.wire_length += im.row(a) == im.row(b) ? grid_.pitch_x : grid_.pitch_y;
       continue;
     }
     int L = std::min(im.lay(a), im.lay(b));
     const ViaRules& vr = rules_.via[L];
     Coord x = im.vx(a), y = im.vy(a), h = vr.size / 2;
-    result.shapes.push_back({kViaBase + L, Box(x - h, y - h, x + h, y + h), net, ""});
+    result.shapes.push_back({kViaBase + L, Box(x - h, y - h, x + h, y + h), net, kVia});
     for (int side = 0; side < 2; ++side) {
-      int ML = L + side;
+      const int ML = L + side;
+      const bool lower = side == 0;
       int d = planar_dir(im.id(im.col(a), im.row(a), ML), ML);
       if (d == 0) d = terminal_dir(im.id(im.col(a), im.row(a), ML), ML);
-      Coord enc = side ? vr.above_enc : vr.below_enc, end = side ? vr.above_end : vr.below_end;
-      Coord ex = (d & 1) ? end : enc, ey = (d & 2) ? end : enc;
-      result.shapes.push_back({ML, Box(x - h - ex, y - h - ey, x + h + ex, y + h + ey), net, ""});
+      // Ends along the wire that meets the pad (both at a corner) unless that pad would come too close to
+      // another net; then the other orientation, which the search made sure fits.
+      std::vector<Box> cands;
+      if (d == 3) cands.push_back(im.pad(L, lower, x, y, true).united(im.pad(L, lower, x, y, false)));
+      cands.push_back(im.pad(L, lower, x, y, d != 2));
+      cands.push_back(im.pad(L, lower, x, y, d == 2));
+      Box chosen = cands.front();
+      for (const auto& c : cands)
+        if (im.clear(shapes_, ML, c, net)) {
+          chosen = c;
+          break;
+        }
+      result.shapes.push_back({ML, chosen, net, kVia});
     }
     ++result.vias;
   }
+  fill_notches(result);
   return result;
+}
+
+// Gaps narrower than the layer's space between shapes of one net (fixed terminals and the new route) are
+// filled, as the kit's DRC flags a notch whatever the net; each fill must keep the spacing to every other net
+// (a fill that cannot fails the net, and the rip-up tries another order).
+void Router::fill_notches(NetRoute& r) const {
+  for (int L = 0; L <= rules_.top; ++L) {
+    Region mine;
+    for (const auto& s : shapes_)
+      if (s.net == r.net && s.layer == L) mine.add(s.box);
+    for (const auto& s : r.shapes)
+      if (s.layer == L) mine.add(s.box);
+    if (mine.empty()) continue;
+    for (const auto& b : notch_fill(mine, rules_.metal[L].space)) {
+      for (const auto& o : shapes_) {
+        if (o.layer != L || o.net == r.net) continue;
+        Coord sp = std::max(rules_.metal[L].space, (std::max({std::min(o.box.width(), o.box.height()),
+                                                              std::min(b.width(), b.height())}) > rules_.metal[L].wide_width)
+                                                       ? rules_.metal[L].wide_space : 0);
+        if (dist2(o.box, b) < sp * sp)
+          error("RTE", 8, "net " + r.net + ": filling a " + um(std::min(b.width(), b.height())) + " um notch on " +
+                              layer_name(L) + " at (" + um(b.x0) + ", " + um(b.y0) + ") would come closer than " +
+                              um(sp) + " um to " + (o.what.empty() ? (o.net.empty() ? std::string("an obstruction") : "net " + o.net) : o.what));
+      }
+      r.shapes.push_back({L, b, r.net, kNotchFill});
+    }
+  }
 }
 
 }  // namespace neguard::route

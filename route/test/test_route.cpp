@@ -5,6 +5,7 @@
 #include "neguard/check.hpp"
 #include "neguard/log.hpp"
 #include "neguard/route.hpp"
+#include "neguard/spacing.hpp"
 
 using namespace neguard;
 using namespace neguard::route;
@@ -36,7 +37,7 @@ static Coord worst_margin(const std::vector<Shape>& all, const Rules& r) {
 }
 
 int main() {
-  Grid g{0, 0, 420, 8, 8};
+  Grid g{0, 0, 420, 420, 8, 8};
   Rules rules = kit_like_rules();
 
   {  // two M1 pads on one row: a straight Metal1 wire, no via
@@ -100,7 +101,7 @@ int main() {
   }
   {  // rip-up: B's straight path closes A's only way; B has a detour. Given B first, the router must
      // rip up and route A first.
-    Grid small{0, 0, 420, 5, 3};
+    Grid small{0, 0, 420, 420, 5, 3};
     Rules m1 = rules;
     m1.top = 0;
     Router rt(small, m1);
@@ -113,6 +114,56 @@ int main() {
     CHECK_EQ(out[0].net, std::string("A"));
     CHECK(out[1].wire_length > 2 * 420);  // B took the detour
     CHECK(worst_margin(rt.shapes(), m1) >= 0);
+  }
+  {  // a net in two pieces that the order leaves out is an error (it would stay open); listed, it routes
+    Router rt(g, rules);
+    rt.add_fixed({0, Box(-100, 740, 100, 940), "A", "A1"});
+    rt.add_fixed({0, Box(2840, 740, 3040, 940), "A", "A2"});
+    rt.add_fixed({0, Box(-100, 1580, 100, 1780), "B", "B1"});
+    bool thrown = false;
+    try {
+      rt.route({"B"});
+    } catch (const Error& e) {
+      std::string w = e.what();
+      thrown = w.find("RTE-0007") != std::string::npos && w.find("net A") != std::string::npos;
+    }
+    CHECK(thrown);
+    CHECK_EQ(rt.route({"A"}).size(), size_t(1));  // B is one piece: it needs no route
+  }
+  {  // an anisotropic grid (0.48 x 0.42): wire length counts each axis's pitch
+    Grid ag{0, 0, 480, 420, 6, 4};
+    Router rt(ag, rules);
+    rt.add_fixed({0, Box(-100, 320, 100, 520), "A", "A1"});
+    rt.add_fixed({0, Box(2300, 320, 2500, 520), "A", "A2"});
+    auto out = rt.route({"A"});
+    CHECK_EQ(out[0].wire_length, Coord(5 * 480));
+  }
+  // Notch fill: two pads of one net joined by a thin wire leave a notch on each side of the wire, which the
+  // router fills; a fill that would come within M1.b of another net fails the net (RTE-0008). The other net's
+  // wire just at the space passes, 5 nm closer fails.
+  for (Coord gap : {Coord(180), Coord(175)}) {
+    Grid ng{0, 0, 420, 420, 4, 3};
+    Rules m1 = rules;
+    m1.top = 0;
+    Router rt(ng, m1);
+    rt.add_fixed({0, Box(-145, 275, 145, 565), "A", "A1"});   // 0.29 pads at (0, 0.42) and (0.42, 0.42)
+    rt.add_fixed({0, Box(275, 275, 565, 565), "A", "A2"});
+    rt.add_fixed({0, Box(130, 420 + 145 + gap, 290, 1200), "B", "B1"});  // above the notch between the pads
+    bool failed = false;
+    std::vector<NetRoute> out;
+    try {
+      out = rt.route({"A"});
+    } catch (const Error& e) {
+      failed = std::string(e.what()).find("RTE-0008") != std::string::npos;
+    }
+    CHECK_EQ(failed, gap < 180);
+    if (!failed) {  // the notch between the pads (x 0.145..0.275) is filled on both sides of the wire
+      Region a;
+      for (const auto& sh : out[0].shapes) a.add(sh.box);
+      a.add(Box(-145, 275, 145, 565));
+      a.add(Box(275, 275, 565, 565));
+      CHECK(narrow_gaps(a, 180).empty());
+    }
   }
   return check_summary("route");
 }

@@ -15,10 +15,12 @@ std::vector<Box> notch_fill(const Region& shapes, Coord space) {
 std::vector<Gap> narrow_gaps(const Region& shapes, Coord space) {
   std::vector<Gap> out;
   for (const auto& b : notch_fill(shapes, space)) {
-    // the gap runs across the direction in which the shapes bound it on both sides
-    bool lr = !(Region({Box(b.x0 - 1, b.y0, b.x0, b.y1)}) & shapes).empty() &&
-              !(Region({Box(b.x1, b.y0, b.x1 + 1, b.y1)}) & shapes).empty();
-    out.push_back({b, lr ? b.width() : b.height()});
+    // A facing-edge gap is bounded by the shapes on two opposite sides; what the square closing adds where two
+    // pieces only meet corner-wise is judged below, Euclidean, as the DRC judges it.
+    auto bounded = [&](const Box& strip) { return !(Region({strip}) & shapes).empty(); };
+    const bool lr = bounded(Box(b.x0 - 1, b.y0, b.x0, b.y1)) && bounded(Box(b.x1, b.y0, b.x1 + 1, b.y1));
+    const bool tb = bounded(Box(b.x0, b.y0 - 1, b.x1, b.y0)) && bounded(Box(b.x0, b.y1, b.x1, b.y1 + 1));
+    if (lr || tb) out.push_back({b, lr ? b.width() : b.height()});
   }
   // Corner to corner between separate pieces: the closing with a square does not see a diagonal gap.
   auto comps = shapes.components();

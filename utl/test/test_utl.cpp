@@ -40,6 +40,8 @@ int main() {
     CHECK(narrow_gaps(Region({Box(0, 0, 1000, 1000), Box(1000 + d_ok, 1000 + d_ok, 2000, 2000)}), s).empty());
     CHECK_EQ(narrow_gaps(Region({Box(0, 0, 1000, 1000), Box(1000 + d_bad, 1000 + d_bad, 2000, 2000)}), s).size(), size_t(1));
   }
+  // two pieces offset diagonally with overlapping-free projections: Chebyshev 165 nm but Euclidean 207 nm passes
+  CHECK(narrow_gaps(Region({Box(0, 0, 690, 1410), Box(855, 1535, 1065, 1825)}), 180).empty());
   // the notch fill closes a gap below the space and leaves one at it alone
   CHECK_EQ(notch_fill(Region({Box(0, 0, 100, 100), Box(280, 0, 400, 100)}), 180).size(), size_t(0));
   auto fill = notch_fill(Region({Box(0, 0, 100, 100), Box(275, 0, 400, 100)}), 180);

@@ -25,13 +25,15 @@ struct TemplateGeom {
 
 TemplateGeom derive_template(const sticks::Template& t, const KitRules& rules);
 
-// Geometry of an nmosHV/pmosHV PCell instance as the kit draws it (checked against the real PCell by
-// realize.py on every build, so a change in the kit cannot go unseen).
+// Geometry of an nmosHV/pmosHV PCell instance as the kit draws it on every layer the planner checks (checked
+// against the real PCell by realize.py on every build, so a change in the kit cannot go unseen).
 struct DeviceModel {
   Box activ;
   std::vector<Box> sd_metal;  // Metal1 over each source/drain column, left to right
   std::vector<Box> gates;     // GatPoly of each finger
   Box psd;                    // pmosHV only (empty for nmosHV)
+  Box nwell;                  // pmosHV only (empty for nmosHV)
+  Box tgo;                    // ThickGateOx
   Coord sd_pitch = 0;
 };
 DeviceModel device_model(const sticks::Device& d, Coord x0, Coord y0);
@@ -66,6 +68,9 @@ struct Plan {
 };
 
 Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules& rules);
+// The planner's own checks of a plan (grid, spacing between nets, metal area, space or notch per layer, Gat.d,
+// pSD.j1); throws RLZ-* naming the layer, the rule and where. plan_cell() calls it last.
+void check_plan(const Plan& plan, const sticks::Cell& cell, const KitRules& rules);
 
 std::string plan_json(const Plan& p);
 std::string rings_text(const Plan& p);

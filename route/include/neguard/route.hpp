@@ -1,10 +1,13 @@
 // Maze router for a cell's own nets on Metal1..Metal5 (Boost.Graph, Dijkstra on a 3-D grid graph).
 //
-// The grid is the 0.42 um track grid in x and y on every layer. Fixed shapes (rails, straps, device terminals)
-// carry nets; a net's terminals are the connected groups of its fixed shapes, and the router joins them one
-// group at a time (nearest first). Spacing is checked on real geometry (Euclidean, the kit's space and wide-space
-// rules) against everything already placed, including the nets routed before, so a route that is found is
-// spacing-clean. A net that cannot be routed is an error naming the net and the group left unconnected.
+// The grid has one pitch in x (the site width, 0.48 um: the block's Metal2 tracks) and one in y (the track pitch,
+// 0.42 um: Metal1/Metal3), the same on every layer, so every grid node is an access point of the block router.
+// Fixed shapes (rails, straps, device terminals) carry nets; a net's terminals are the connected groups of its
+// fixed shapes, and the router joins them one group at a time (nearest first). Spacing to other nets is checked
+// on real geometry (Euclidean, the kit's space and wide-space rules) against everything already placed, including
+// the nets routed before, so a route that is found is spacing-clean. Between shapes of one net, every gap
+// narrower than the layer's space (a notch) is filled, and the fill must keep the spacing to every other net.
+// A net that cannot be routed is an error naming the net and the group left unconnected.
 #pragma once
 #include <string>
 #include <vector>
@@ -35,11 +38,14 @@ struct Rules {
 };
 
 struct Grid {
-  Coord x0 = 0, y0 = 0, pitch = 0;
+  Coord x0 = 0, y0 = 0, pitch_x = 0, pitch_y = 0;
   int cols = 0, rows = 0;
-  Coord x(int c) const { return x0 + c * pitch; }
-  Coord y(int r) const { return y0 + r * pitch; }
+  Coord x(int c) const { return x0 + c * pitch_x; }
+  Coord y(int r) const { return y0 + r * pitch_y; }
 };
+
+// Shape::what of the router's own shapes: wires (pins are made of these), via cuts and pads, notch fill.
+inline const std::string kWire = "wire", kVia = "via", kNotchFill = "notch fill";
 
 struct Shape {
   int layer = 0;    // 0..4 metal, kViaBase+k via
@@ -50,7 +56,7 @@ struct Shape {
 
 struct NetRoute {
   std::string net;
-  std::vector<Shape> shapes;  // wires, via cuts and via pads added by the router
+  std::vector<Shape> shapes;  // wires, via cuts, via pads and notch fill added by the router
   int vias = 0;
   Coord wire_length = 0;
 };
@@ -61,8 +67,11 @@ class Router {
  public:
   Router(const Grid& grid, const Rules& rules);
   void add_fixed(const Shape& s);
-  // Routes the nets in the given order; throws neguard::Error (RTE-*) when one cannot be routed.
+  // Routes the nets in the given order; throws neguard::Error (RTE-*) when one cannot be routed, and when a net
+  // whose fixed shapes form two or more separate terminals is not in the order (it would be left open).
   std::vector<NetRoute> route(const std::vector<std::string>& nets);
+  // The fixed shapes of `net` grouped into terminals (touching on a layer, or joined by a via).
+  std::vector<std::vector<int>> terminal_groups(const std::string& net) const;
   const std::vector<Shape>& shapes() const { return shapes_; }
 
  private:
@@ -71,6 +80,7 @@ class Router {
   Rules rules_;
   std::vector<Shape> shapes_;  // fixed shapes, then each routed net's shapes
   NetRoute route_net(const std::string& net);
+  void fill_notches(NetRoute& r) const;
 };
 
 }  // namespace neguard::route

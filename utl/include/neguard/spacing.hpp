@@ -14,8 +14,8 @@ struct Gap {
 };
 
 // Gaps narrower than `space` in the merged shapes: between facing edges (of two pieces or a notch of one
-// piece), found as what a closing with a square of half-side (space-1)/2 adds, and corner to corner between two
-// separate pieces (Euclidean). A gap of exactly `space` passes; 1 nm less fails.
+// piece), found as what a closing with a square of half-side (space-1)/2 adds between two opposite edges, and
+// corner to corner between two separate pieces (Euclidean). A gap of exactly `space` passes; 1 nm less fails.
 std::vector<Gap> narrow_gaps(const Region& shapes, Coord space);
 
 // What to add so that the shapes have no facing-edge gap narrower than `space` (the closing's residue): the
