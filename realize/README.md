@@ -4,18 +4,29 @@
    from the kit's own rule values ($PDK_ROOT/.../drc/rule_decks/sg13g2_tech_default.json; never retyped) and
    writes `build/template/neguard_hv.json` for the other stages.
 2. `ngcell plan cells/X/X.sticks --template ... -o X.plan.json --rings X.rings` places the devices (the model of
-   the kit's nmosHV/pmosHV in `src/device.cpp`), puts each gate contact on the track grid between its device and
-   the inner strap, gives each source/drain column grid access (a Metal1 stub when no column crosses it), draws
-   the template's rails, tap loops (Activ + pSD + Cont + Metal1), NWell and ThickGateOx, routes the cell's nets
-   with `route/`, makes pins of the routed pin layer, and checks its own output (5 nm grid, spacing between nets,
-   minimum metal area) before anything is drawn. `X.rings` declares each tap loop and the channel it must enclose,
-   for the ring checks (`rings/`).
+   the kit's nmosHV/pmosHV in `src/device.cpp`: Activ, GatPoly, source/drain Metal1, pSD, NWell, ThickGateOx) on
+   the grid of site columns (0.48 um) and track rows (0.42 um); a device with `share=` overlays its first
+   source/drain column on the named device's last one (shared diffusion: a series stack, or parallel devices
+   sharing a drain), and a device with no `col=` starts at the left tap side's clearance. It puts each gate
+   contact on a grid node between its device and the inner strap, with Metal1 as narrow as a Via1 pad and grown
+   away from the device (on the device's side the contact is only Cnt.e from the Activ), gives each source/drain
+   column of a routed net grid access (a Metal1 stub when no column crosses it; the inner node of a stack keeps
+   only the PCells' own contacts), draws the template's rails, tap loops (Activ + pSD + Cont + Metal1), NWell
+   and ThickGateOx, routes the cell's nets with `route/` (Metal2 and up kept half a space inside the cell edges),
+   makes the pins of the routed pin-layer wires that hold two or more grid nodes (access points of the block),
+   and checks its own output before anything is drawn (`check_plan`): the 5 nm grid, spacing between nets,
+   minimum metal area, space or notch on Activ (Act.b), GatPoly (Gat.b), pSD (pSD.b), NWell (NW.b),
+   ThickGateOx (TGO.e), Cont, every via and every metal (same-net notches included), GatPoly that is no gate
+   to Activ (Gat.d) and pSD to an NMOS gate (pSD.j1), on the union of its shapes and the PCells'. `X.rings`
+   declares each tap loop and the channel it must enclose, for the ring checks (`rings/`).
 3. `klayout -zz -r realize/realize.py -rd plans=... -rd out=build/lib/neguard_hv.gds` draws every plan into one
    GDS: SG13_dev PCells for the devices (each compared with the planner's model; a difference stops the build,
    `RLZ-0101`), made static as `<pcell>_<cell>_<device>`, and boxes/labels on the kit's layers (names from the
    kit's sg13g2.lyp).
 
-`make cells` runs all three for every cell of `common/paths.CELLS`; `make figures` renders
-`reports/figures/ng_hv_inv_1.png`. Tests (`make realize-test`): plans are deterministic, bad cells stop with a
+`make cells` runs all three for every cell (the folders under cells/, `common/paths.CELLS`); `make figures` renders
+`reports/figures/ng_hv_inv_1.png`. Tests: `test/test_plan.cpp` (ctest `realize`): each of the planner's spacing checks at the kit's value passes
+and one grid step (5 nm) past it fails, as a pair of shapes and as a notch of one net (drc/test_drc_spacing_limits.py
+shows the kit's DRC draws the same line); `make realize-test`: plans are deterministic, bad cells stop with a
 clear error (tests/cases/realize), ngcell without a kit says `nokit`, a wrong PCell model stops realize.py, and
 the GDS holds exactly the plan plus the PCells.

@@ -55,5 +55,13 @@ Where the two sides of a cell would stand closer than Act.b (a one-site filler),
 For comparison, the kit's sg13g2_stdcell row is 3.78 um (9 tracks) on the same 0.48 um site: the thick-oxide
 row is 16 tracks because of the two tap loops and the 0.62 um well rules between them.
 
-Device sizes are the cells' choice (their sticks files); `ng_hv_inv_1` uses L = 0.60 um (nmos) and 0.50 um (pmos),
-above the kit minimum, because the process quotes 3.3 V operation for L >= 0.60 / 0.50 um.
+Device sizes are the cells' choice (their sticks files). Every logic cell draws its sg13_hv_nmos and
+sg13_hv_pmos at L = 0.45 um, the length the kit's own 3.3 V logic uses: sg13g2_LevelUp, sg13g2_LevelUpInv and
+sg13g2_LevelDown in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl` (`l=450.00n` on each of their 14
+thick-oxide devices). The L = 0.60 um devices of the same file are pad-connected (ESD clamps and output
+drivers), not logic; no kit file found here asks more than 0.45 um of a 3.3 V logic gate. 0.45 um is the
+nmosHV minimum (Gat.a3) and above the pmosHV one (Gat.a4, 0.40 um).
+
+Inside the row a cell is planned on site columns (x = k x 0.48 um, the block's Metal2 tracks) and track rows
+(y = k x 0.42 um): every node of that grid is an access point of the block router, so each pin (a routed
+Metal2 wire over two or more nodes) is reached on-grid; see `route/README.md` for why the pins are on Metal2.
