@@ -15,18 +15,41 @@ TemplateGeom derive_template(const sticks::Template& t, const KitRules& r) {
     if (s.kind == "ptap") (s.role == "outer" ? g.outer_p : g.inner_p) = &g.t.straps[&s - &t.straps[0]];
     else (s.role == "outer" ? g.outer_n : g.inner_n) = &g.t.straps[&s - &t.straps[0]];
   }
-  auto bad = [&](const sticks::Source& src, const std::string& msg) { error("RLZ", 10, src.at() + "template: " + msg); };
-  if (!(g.outer_p->y1 <= 0 + g.half && g.outer_n->y0 >= g.height - g.half))
-    bad(t.src, "the ptap loop must sit on the bottom row edge and the ntap loop on the top one");
-  if (!(g.outer_p->y1 < g.inner_p->y0 && g.inner_p->y1 < g.inner_n->y0 && g.inner_n->y1 < g.outer_n->y0))
-    bad(t.src, "straps must stack outer ptap < inner ptap < inner ntap < outer ntap");
+  // read_template() guarantees the four straps; a template made any other way must have them too.
+  if (!g.outer_p || !g.inner_p || !g.inner_n || !g.outer_n)
+    error("RLZ", 18, t.src.at() + "template: needs an outer and an inner strap of each kind (ptap, ntap)");
+  // Each error names the statement that causes it (file:line of the template).
+  if (g.outer_p->y1 > g.half)
+    error("RLZ", 10, g.outer_p->src.at() + "template: the outer ptap strap must sit on the bottom row edge (y=0)");
+  if (g.outer_n->y0 < g.height - g.half)
+    error("RLZ", 19, g.outer_n->src.at() + "template: the outer ntap strap must sit on the top row edge (y=" +
+                         um(g.height) + ")");
+  const sticks::Strap* stack[] = {g.outer_p, g.inner_p, g.inner_n, g.outer_n};
+  for (int i = 1; i < 4; ++i)
+    if (!(stack[i - 1]->y1 < stack[i]->y0))
+      error("RLZ", 11, stack[i]->src.at() + "template: the " + stack[i]->role + " " + stack[i]->kind + " strap (y0=" +
+                           um(stack[i]->y0) + ") must lie above the " + stack[i - 1]->role + " " + stack[i - 1]->kind +
+                           " strap (y1=" + um(stack[i - 1]->y1) +
+                           "): straps stack outer ptap < inner ptap < inner ntap < outer ntap");
+
+  // The router's track grid: a pitch below a metal's width + space cannot carry wires on neighbouring tracks
+  // (and the pitch bounds the grid's size from below).
+  const Coord m1_pitch = r.um("M1_a") + r.um("M1_b"), mn_pitch = r.um("Mn_a") + r.um("Mn_b");
+  if (t.pitch < std::max(m1_pitch, mn_pitch))
+    error("RLZ", 17, t.site_src.at() + "template: site pitch=" + um(t.pitch) + " is below the kit's metal pitch " +
+                         um(std::max(m1_pitch, mn_pitch)) + " um (width + space: Metal1 " + um(m1_pitch) +
+                         ", Metal2-5 " + um(mn_pitch) + ")");
+  // Contacts along a strap, pitch apart: Cnt.a + Cnt.b at least.
+  if (t.cont_pitch_x < r.um("Cnt_a") + r.um("Cnt_b"))
+    error("RLZ", 16, t.cont_src.at() + "template: strap_cont pitch=" + um(t.cont_pitch_x) +
+                         " is below Cnt.a + Cnt.b = " + um(r.um("Cnt_a") + r.um("Cnt_b")) + " um");
 
   // NWell: its lower edge is NW.f1 above the inner P+ tap (thick oxide, so the 0.62 um rules apply, no DigiBnd),
   // and must still enclose the inner N+ tap by NW.e1.
   g.nwell_y0 = g.inner_p->y1 + r.um("NW_f1");
   if (g.inner_n->y0 - g.nwell_y0 < r.um("NW_e1"))
-    bad(g.inner_n->src, "inner ntap strap is " + um(g.inner_n->y0 - g.nwell_y0) + " um inside the NWell; NW.e1 needs " +
-                             um(r.um("NW_e1")));
+    error("RLZ", 12, g.inner_n->src.at() + "template: inner ntap strap is " + um(g.inner_n->y0 - g.nwell_y0) +
+                         " um inside the NWell; NW.e1 needs " + um(r.um("NW_e1")));
   g.nwell_y1 = g.outer_n->y1 + r.um("NW_e1");
   g.nwell_x_overhang = g.half + r.um("NW_e1");
   g.tgo_overhang = g.half + r.um("TGO_a");
@@ -38,16 +61,22 @@ TemplateGeom derive_template(const sticks::Template& t, const KitRules& r) {
   g.nmos_y1 = g.inner_p->y0 - g.psd_enclosure - r.um("pSD_j1");
   g.pmos_y0 = g.inner_n->y1 + r.um("pSD_d1") + PcellConst::psd_y;
   g.pmos_y1 = g.outer_n->y0 - r.um("pSD_d1") - PcellConst::psd_y;
-  if (g.nmos_y1 - g.nmos_y0 < 300 || g.pmos_y1 - g.pmos_y0 < 300)
-    bad(t.src, "no room for a 0.30 um device between the straps");
+  const bool nmos_short = g.nmos_y1 - g.nmos_y0 < 300, pmos_short = g.pmos_y1 - g.pmos_y0 < 300;
+  if (nmos_short || pmos_short) {
+    const sticks::Strap* inner = nmos_short ? g.inner_p : g.inner_n;
+    error("RLZ", 13, inner->src.at() + "template: no room for a 0.30 um " + (nmos_short ? "NMOS" : "PMOS") +
+                         " between the " + inner->kind + " straps (its zone runs from " +
+                         um(nmos_short ? g.nmos_y0 : g.pmos_y0) + " to " + um(nmos_short ? g.nmos_y1 : g.pmos_y1) +
+                         " um)");
+  }
   g.device_edge_clearance =
       std::max(g.half + g.psd_enclosure + r.um("pSD_d"), g.half + r.um("pSD_d1") + PcellConst::psd_x);
 
   for (const auto& rail : t.rails)
     if (rail.width < t.edge_strap_width)
-      bad(rail.src, "rail " + rail.net + " is narrower than the outer strap it covers");
+      error("RLZ", 14, rail.src.at() + "template: rail " + rail.net + " is narrower than the outer strap it covers");
   for (const auto& rail : t.rails)
-    if (rail.layer != "Metal1") bad(rail.src, "rails are on Metal1");
+    if (rail.layer != "Metal1") error("RLZ", 15, rail.src.at() + "template: rails are on Metal1");
   return g;
 }
 

@@ -27,7 +27,8 @@ static std::vector<std::string> split_list(const std::string& s) {
   return out;
 }
 
-// The kit's PCell limits are not enforced by the PCells themselves (see the notes), so the reader does it.
+// The kit's PCell limits are not enforced by the PCells themselves (see the notes), so the reader does it. The
+// minimums are the kit's *mosHV_minW (per finger) and *mosHV_minL; the maximums (Limits) its maxW, maxL, maxNG.
 struct PcellLimits {
   const char* name;
   Coord wmin, lmin;
@@ -48,6 +49,10 @@ Cell read_cell(const std::string& path) {
       c.template_name = f.str("template");
       c.sites = f.integer("sites");
       if (c.sites <= 0) error("STK", 42, st.src.at() + "sites must be positive");
+      if (c.sites > Limits::sites)
+        error("STK", 62, st.src.at() + "cell: sites=" + std::to_string(c.sites) + " is above the maximum " +
+                             std::to_string(Limits::sites) + " (a cell is at most " + std::to_string(Limits::sites) +
+                             " sites wide)");
       c.src = st.src;
       have_cell = true;
     } else if (st.keyword == "pin") {
@@ -63,10 +68,16 @@ Cell read_cell(const std::string& path) {
       d.name = f.arg(0, "device name");
       d.pcell = f.arg(1, "PCell name (nmosHV|pmosHV)");
       f.max_args(2);
+      if (c.devices.size() >= static_cast<size_t>(Limits::devices))
+        error("STK", 63, st.src.at() + "device " + d.name + ": a cell has at most " + std::to_string(Limits::devices) +
+                             " devices");
       d.w = f.length("w");
       d.l = f.length("l");
       d.ng = f.integer("ng", 1);
       if (d.ng < 1) error("STK", 45, st.src.at() + "device " + d.name + ": ng must be at least 1");
+      if (d.ng > Limits::ng)
+        error("STK", 64, st.src.at() + "device " + d.name + ": ng=" + std::to_string(d.ng) + " is above the kit's maximum " +
+                             std::to_string(Limits::ng) + " fingers");
       for (const char* t : {"d", "g", "s"}) d.nets[t] = f.str(t);
       if (f.has("share")) {
         // Placed by its neighbour: its leftmost source/drain column overlays the named device's rightmost one.
@@ -85,8 +96,16 @@ Cell read_cell(const std::string& path) {
       } else if (f.has("col") || f.has("align")) {
         d.col = f.integer("col");
         d.align = f.one_of("align", {"d", "s"});
+        if (d.col < 0 || d.col > c.sites)
+          error("STK", 67, st.src.at() + "device " + d.name + ": col=" + std::to_string(d.col) +
+                               " is outside the cell: columns are 0 (left edge) to " + std::to_string(c.sites) +
+                               " (right edge)");
       }  // neither: its Activ starts at the left tap side's clearance
       d.gate_col = f.integer("gate_col");
+      if (d.gate_col < 0 || d.gate_col > c.sites)
+        error("STK", 68, st.src.at() + "device " + d.name + ": gate_col=" + std::to_string(d.gate_col) +
+                             " is outside the cell: columns are 0 (left edge) to " + std::to_string(c.sites) +
+                             " (right edge)");
       d.src = st.src;
       const PcellLimits* lim = nullptr;
       for (const auto& p : kPcells)
@@ -95,9 +114,15 @@ Cell read_cell(const std::string& path) {
       if (d.w / d.ng < lim->wmin)
         error("STK", 46, st.src.at() + "device " + d.name + ": finger width " + um(d.w / d.ng) + " um is below the " +
                              d.pcell + " minimum " + um(lim->wmin) + " um");
+      if (d.w / d.ng > Limits::finger_w)
+        error("STK", 65, st.src.at() + "device " + d.name + ": finger width " + um(d.w / d.ng) + " um is above the " +
+                             d.pcell + " maximum " + um(Limits::finger_w) + " um");
       if (d.l < lim->lmin)
         error("STK", 47, st.src.at() + "device " + d.name + ": L " + um(d.l) + " um is below the " + d.pcell +
                              " minimum " + um(lim->lmin) + " um");
+      if (d.l > Limits::l)
+        error("STK", 66, st.src.at() + "device " + d.name + ": L " + um(d.l) + " um is above the " + d.pcell +
+                             " maximum " + um(Limits::l) + " um");
       if (d.w % (d.ng * kMfgGrid) != 0)
         error("STK", 48, st.src.at() + "device " + d.name + ": W/ng is off the 5 nm grid");
       if (c.device(d.name)) error("STK", 49, st.src.at() + "device " + d.name + " declared twice");
@@ -140,7 +165,7 @@ Cell read_cell(const std::string& path) {
     bool known = c.pin(n) != nullptr;
     for (const auto& d : c.devices)
       for (const auto& kv : d.nets) known |= kv.second == n;
-    if (!known) error("STK", 55, c.src.at() + "route order names net '" + n + "', which no pin or device has");
+    if (!known) error("STK", 55, c.route_src.at() + "route order names net '" + n + "', which no pin or device has");
   }
   // Each device must be inside a declared loop of the right kind: that is the point of the library.
   for (const auto& d : c.devices) {

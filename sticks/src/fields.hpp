@@ -1,6 +1,7 @@
 // Typed access to a statement's key=value pairs with file:line errors.
 #pragma once
 #include <set>
+#include <stdexcept>
 #include <string>
 
 #include "neguard/log.hpp"
@@ -25,25 +26,42 @@ class Fields {
     return it->second;
   }
   std::string str(const std::string& k, const std::string& dflt) const { return has(k) ? str(k) : dflt; }
+  // A length in um, within +-Limits::length (numbers too large for a double's exact range are reported the same).
   Coord length(const std::string& k) const {
     std::string v = str(k);
+    Coord r = 0;
+    bool huge = false;
     try {
-      return parse_um(v);
+      r = parse_um(v);
+    } catch (const std::out_of_range&) {
+      huge = true;
     } catch (const std::exception& e) {
       error("STK", 12, st_.src.at() + st_.keyword + ": " + k + "=" + v + ": " + e.what() + " (um expected)");
     }
+    if (huge || r > Limits::length || r < -Limits::length)
+      error("STK", 17, st_.src.at() + st_.keyword + ": " + k + "=" + v + " is out of range: lengths are within +-" +
+                           um(Limits::length) + " um");
+    return r;
   }
   Coord length(const std::string& k, Coord dflt) const { return has(k) ? length(k) : dflt; }
+  // A whole number within +-Limits::integer (each key then has its own limit); never wraps or throws past here.
   int integer(const std::string& k) const {
     std::string v = str(k);
+    long long r = 0;
+    bool huge = false;
     try {
       size_t used = 0;
-      int r = std::stoi(v, &used);
+      r = std::stoll(v, &used);
       if (used != v.size()) throw std::invalid_argument(v);
-      return r;
+    } catch (const std::out_of_range&) {
+      huge = true;
     } catch (const std::exception&) {
       error("STK", 13, st_.src.at() + st_.keyword + ": " + k + "=" + v + " is not an integer");
     }
+    if (huge || r > Limits::integer || r < -Limits::integer)
+      error("STK", 18, st_.src.at() + st_.keyword + ": " + k + "=" + v + " is out of range: integers are within +-" +
+                           std::to_string(Limits::integer));
+    return static_cast<int>(r);
   }
   int integer(const std::string& k, int dflt) const { return has(k) ? integer(k) : dflt; }
   std::string one_of(const std::string& k, std::set<std::string> values) const {

@@ -1,4 +1,5 @@
 // Tokeniser shared by the template and cell readers.
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 
@@ -7,7 +8,7 @@
 
 namespace neguard::sticks {
 
-std::string Source::at() const { return where(file, line); }
+std::string Source::at() const { return line > 0 ? where(file, line) : file + ": "; }
 
 std::vector<Statement> parse_statements(const std::string& text, const std::string& file) {
   std::vector<Statement> out;
@@ -46,11 +47,22 @@ std::vector<Statement> parse_statements(const std::string& text, const std::stri
 }
 
 std::vector<Statement> read_statements(const std::string& path) {
-  std::ifstream f(path);
+  std::ifstream f(path, std::ios::binary);
   if (!f) error("STK", 4, path + ": cannot open");
-  std::stringstream ss;
-  ss << f.rdbuf();
-  return parse_statements(ss.str(), path);
+  std::error_code ec;
+  if (std::filesystem::is_directory(path, ec)) error("STK", 6, path + ": is a folder, not a file");
+  // Read at most the limit (and one chunk more to know it was passed): a device such as /dev/zero, or a wrong
+  // file, must not make the reader grow without bound.
+  std::string text;
+  char buf[16384];
+  while (f.read(buf, sizeof buf) || f.gcount() > 0) {
+    text.append(buf, static_cast<size_t>(f.gcount()));
+    if (static_cast<long>(text.size()) > Limits::file_bytes)
+      error("STK", 5, path + ": larger than " + std::to_string(Limits::file_bytes / 1024) +
+                          " KiB; a sticks or template file is a few KiB");
+  }
+  if (f.bad()) error("STK", 7, path + ": cannot read");
+  return parse_statements(text, path);
 }
 
 }  // namespace neguard::sticks

@@ -13,6 +13,8 @@ Coord parse_um(const std::string& text) {
   if (end == text.c_str() || *end != '\0' || !std::isfinite(v))
     throw std::invalid_argument("'" + text + "' is not a number");
   double dbu = v * kDbuPerUm;
+  // Past 2^53 a double no longer holds every whole nm, and llround would overflow further out.
+  if (std::fabs(dbu) > 9007199254740992.0) throw std::out_of_range("'" + text + "' is out of range");
   Coord r = static_cast<Coord>(std::llround(dbu));
   if (std::fabs(dbu - static_cast<double>(r)) > 1e-6)
     throw std::invalid_argument("'" + text + "' is finer than 1 nm");

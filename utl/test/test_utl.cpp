@@ -14,6 +14,17 @@ int main() {
   CHECK_THROWS(parse_um("0.0001"));
   CHECK_THROWS(parse_um("abc"));
   CHECK_THROWS(parse_um("1.2u"));
+  // Too large for a whole number of nm in a double: out_of_range (never an overflowed llround).
+  for (const char* huge : {"1e300", "-1e300", "9007199254741"}) {
+    bool out_of_range = false;
+    try {
+      parse_um(huge);
+    } catch (const std::out_of_range&) {
+      out_of_range = true;
+    }
+    CHECK(out_of_range);
+  }
+  CHECK_EQ(parse_um("9007199254740"), Coord(9007199254740000));
   CHECK_EQ(um(420), std::string("0.42"));
   CHECK_EQ(um(-180), std::string("-0.18"));
   CHECK_EQ(dist2(Box(0, 0, 10, 10), Box(13, 14, 20, 20)), 9 + 16);

@@ -14,7 +14,23 @@ namespace neguard::sticks {
 struct Source {
   std::string file;
   int line = 0;
-  std::string at() const;  // "file:line: "
+  std::string at() const;  // "file:line: ", or "file: " for the file as a whole (line 0)
+};
+
+// What the readers accept beyond the kit's own rules: every value that sizes ngcell's work or memory is bounded,
+// so no input makes it abort, hang or grow without bound. sticks/README.md gives the reason for each limit.
+struct Limits {
+  static constexpr long file_bytes = 256 * 1024;  // a sticks or template file
+  static constexpr Coord length = 1000 * kDbuPerUm;  // |any length|: 1 mm
+  static constexpr long long integer = 2147483647;   // |any integer| before its own limit (an int)
+  static constexpr int sites = 200;                  // a cell's width in sites
+  static constexpr int devices = 100;                // devices in one cell
+  static constexpr int ng = 100;                     // fingers of one device (kit: *mosHV_maxNG)
+  static constexpr Coord finger_w = 10 * kDbuPerUm;  // W/ng (kit: *mosHV_maxW)
+  static constexpr Coord l = 10 * kDbuPerUm;         // L (kit: *mosHV_maxL)
+  static constexpr Coord site_width = 2 * kDbuPerUm; // template site width
+  static constexpr Coord pitch = 2 * kDbuPerUm;      // template track pitch
+  static constexpr int tracks = 64;                  // template tracks per row
 };
 
 // ---- row template ----------------------------------------------------------------------------------------
@@ -41,7 +57,8 @@ struct Template {
   Coord edge_metal_width = 0;   // Metal1 over those sides
   Coord strap_metal_inset = 0;  // Metal1 over a horizontal strap is its Activ less this on each side
   Coord cont_pitch_x = 0, cont_offset_x = 0;  // contacts on horizontal straps
-  Source src;
+  Source src;                                 // the file (line 0)
+  Source site_src, edge_src, metal_src, cont_src;  // the site, edge_strap, strap_metal, strap_cont statements
   Coord height() const { return pitch * tracks; }
 };
 

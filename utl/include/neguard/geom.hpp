@@ -35,7 +35,8 @@ inline Coord dist2(const Box& a, const Box& b) {
   return dx * dx + dy * dy;
 }
 
-// "0.42" -> 420. Throws std::invalid_argument on anything that is not a number or not on the 1 nm grid.
+// "0.42" -> 420. Throws std::invalid_argument on anything that is not a number or not on the 1 nm grid, and
+// std::out_of_range on a number of more than 2^53 nm.
 Coord parse_um(const std::string& text);
 std::string um(Coord dbu);  // 420 -> "0.42"
 
