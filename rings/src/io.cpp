@@ -18,22 +18,7 @@ namespace {
 constexpr const char* kLayersHeader = "# ngrings layers v1";
 constexpr const char* kDeclHeader = "# ngrings declarations v1";
 
-// Input error ids (thrown).
-enum : int {
-  kErrOpen = 1,
-  kErrHeader = 2,
-  kErrRecord = 3,
-  kErrNumber = 4,
-  kErrLayer = 5,
-  kErrShape = 6,
-  kErrEnd = 7,
-  kErrMissing = 8,
-  kErrDbu = 9,
-  kErrCell = 10,
-  kErrKey = 11,
-  kErrDuplicate = 12,
-  kErrRules = 13,
-};
+// Input errors (thrown) carry one id per call site: rings/messages.txt lists them.
 
 std::vector<std::string> split(const std::string& line) {
   std::istringstream is(line);
@@ -48,10 +33,10 @@ Coord to_int(const std::string& s, const std::string& at, const std::string& wha
   size_t i = (!s.empty() && (s[0] == '-' || s[0] == '+')) ? 1 : 0;
   bool ok = s.size() > i && s.size() < 19;
   for (size_t k = i; ok && k < s.size(); ++k) ok = std::isdigit(static_cast<unsigned char>(s[k]));
-  if (!ok) error(kTool, kErrNumber, cat(at, what, " '", s, "' is not an integer (nm)"));
+  if (!ok) error(kTool, 4, cat(at, what, " '", s, "' is not an integer (nm)"));
   Coord v = std::stoll(s);
   if (v <= -kMaxCoord || v >= kMaxCoord)
-    error(kTool, kErrNumber, cat(at, what, " ", s, " is out of range (|x| < ", kMaxCoord, " nm)"));
+    error(kTool, 21, cat(at, what, " ", s, " is out of range (|x| < ", kMaxCoord, " nm)"));
   return v;
 }
 
@@ -86,22 +71,22 @@ Layers read_layers(std::istream& in, const std::string& file) {
     std::string at = where(file, n);
     if (n == 1) {
       if (line != kLayersHeader)
-        error(kTool, kErrHeader, cat(at, "expected the header '", kLayersHeader, "', found '", line, "'"));
+        error(kTool, 2, cat(at, "expected the header '", kLayersHeader, "', found '", line, "'"));
       continue;
     }
     auto w = split(line);
     if (w.empty() || w[0][0] == '#') continue;
-    if (ended) error(kTool, kErrEnd, cat(at, "text after 'end'"));
+    if (ended) error(kTool, 7, cat(at, "text after 'end'"));
     const std::string& r = w[0];
     auto need = [&](size_t k) {
       if (w.size() != k)
-        error(kTool, kErrRecord, cat(at, "'", r, "' takes ", k - 1, " fields, found ", w.size() - 1));
+        error(kTool, 3, cat(at, "'", r, "' takes ", k - 1, " fields, found ", w.size() - 1));
     };
     auto layer_of = [&](const std::string& name) {
       Layer l;
-      if (!parse_layer(name, l)) error(kTool, kErrLayer, cat(at, "unknown layer '", name, "'"));
+      if (!parse_layer(name, l)) error(kTool, 5, cat(at, "unknown layer '", name, "'"));
       if (!declared.count(static_cast<int>(l)))
-        error(kTool, kErrLayer, cat(at, "layer '", name, "' is used before its 'layer' line"));
+        error(kTool, 22, cat(at, "layer '", name, "' is used before its 'layer' line"));
       return l;
     };
     if (r == "top") {
@@ -110,21 +95,21 @@ Layers read_layers(std::istream& in, const std::string& file) {
     } else if (r == "dbu") {
       need(2);
       if (w[1] != "0.001")
-        error(kTool, kErrDbu, cat(at, "dbu ", w[1], " is not supported: ngrings works in nm (dbu 0.001)"));
+        error(kTool, 9, cat(at, "dbu ", w[1], " is not supported: ngrings works in nm (dbu 0.001)"));
       have_dbu = true;
     } else if (r == "layer") {
       need(3);
       Layer l;
-      if (!parse_layer(w[1], l)) error(kTool, kErrLayer, cat(at, "unknown layer '", w[1], "'"));
+      if (!parse_layer(w[1], l)) error(kTool, 23, cat(at, "unknown layer '", w[1], "'"));
       if (!declared.insert(static_cast<int>(l)).second)
-        error(kTool, kErrDuplicate, cat(at, "layer '", w[1], "' declared twice"));
+        error(kTool, 12, cat(at, "layer '", w[1], "' declared twice"));
     } else if (r == "box") {
       need(6);
       Layer l = layer_of(w[1]);
       Coord c[4];
       for (int i = 0; i < 4; ++i) c[i] = to_int(w[2 + i], at, "coordinate");
       if (c[2] <= c[0] || c[3] <= c[1])
-        error(kTool, kErrShape, cat(at, "box ", w[1], " is empty or inverted (x0 < x1 and y0 < y1 needed)"));
+        error(kTool, 6, cat(at, "box ", w[1], " is empty or inverted (x0 < x1 and y0 < y1 needed)"));
       out[l].push_back(Box(c[0], c[1], c[2], c[3]));
       ++records;
     } else if (r == "poly") {
@@ -132,7 +117,7 @@ Layers read_layers(std::istream& in, const std::string& file) {
       Layer l = layer_of(w[1]);
       Coord np = to_int(w[2], at, "point count");
       if (np < 4 || w.size() != static_cast<size_t>(3 + 2 * np))
-        error(kTool, kErrRecord, cat(at, "poly needs a count >= 4 and that many x y pairs"));
+        error(kTool, 24, cat(at, "poly needs a count >= 4 and that many x y pairs"));
       std::vector<Pt> pts;
       for (Coord i = 0; i < np; ++i)
         pts.emplace_back(to_int(w[3 + 2 * i], at, "x"), to_int(w[4 + 2 * i], at, "y"));
@@ -140,7 +125,7 @@ Layers read_layers(std::istream& in, const std::string& file) {
         const Pt& a = pts[i];
         const Pt& b = pts[(i + 1) % np];
         if (a.x() != b.x() && a.y() != b.y())
-          error(kTool, kErrShape,
+          error(kTool, 25,
                 cat(at, "poly on ", w[1], " has a non-Manhattan edge (", a.x(), ",", a.y(), ")-(", b.x(), ",",
                     b.y(), "): ngrings checks Manhattan geometry only"));
       }
@@ -154,33 +139,33 @@ Layers read_layers(std::istream& in, const std::string& file) {
       need(5);
       Layer l = layer_of(w[1]);
       if (l != Layer::Metal1 && l != Layer::Metal2)
-        error(kTool, kErrLayer, cat(at, "labels are read on Metal1 and Metal2 only, not on ", w[1]));
+        error(kTool, 26, cat(at, "labels are read on Metal1 and Metal2 only, not on ", w[1]));
       out.labels.push_back({l, w[2], to_int(w[3], at, "x"), to_int(w[4], at, "y")});
       ++records;
     } else if (r == "end") {
       need(2);
       Coord count = to_int(w[1], at, "record count");
       if (count != records)
-        error(kTool, kErrEnd, cat(at, "'end' says ", count, " records, the file holds ", records));
+        error(kTool, 27, cat(at, "'end' says ", count, " records, the file holds ", records));
       ended = true;
     } else {
-      error(kTool, kErrRecord, cat(at, "unknown record '", r, "'"));
+      error(kTool, 28, cat(at, "unknown record '", r, "'"));
     }
   }
-  if (n == 0) error(kTool, kErrHeader, cat(file, ": empty file (expected '", kLayersHeader, "')"));
+  if (n == 0) error(kTool, 29, cat(file, ": empty file (expected '", kLayersHeader, "')"));
   std::string at = where(file, n);
-  if (!ended) error(kTool, kErrEnd, cat(at, "no 'end' line: the export is truncated"));
-  if (out.top.empty()) error(kTool, kErrMissing, cat(at, "no 'top' line"));
-  if (!have_dbu) error(kTool, kErrMissing, cat(at, "no 'dbu' line"));
+  if (!ended) error(kTool, 30, cat(at, "no 'end' line: the export is truncated"));
+  if (out.top.empty()) error(kTool, 8, cat(at, "no 'top' line"));
+  if (!have_dbu) error(kTool, 31, cat(at, "no 'dbu' line"));
   for (int i = 0; i < kLayers; ++i)
     if (!declared.count(i))
-      error(kTool, kErrMissing, cat(at, "layer ", layer_name(static_cast<Layer>(i)), " is missing from the export"));
+      error(kTool, 32, cat(at, "layer ", layer_name(static_cast<Layer>(i)), " is missing from the export"));
   return out;
 }
 
 Layers read_layers_file(const std::string& path) {
   std::ifstream in(path);
-  if (!in) error(kTool, kErrOpen, cat(path, ": cannot open the layer export"));
+  if (!in) error(kTool, 1, cat(path, ": cannot open the layer export"));
   return read_layers(in, path);
 }
 
@@ -194,66 +179,66 @@ Declarations read_declarations(std::istream& in, const std::string& file) {
     std::string at = where(file, n);
     if (n == 1) {
       if (line.rfind(kDeclHeader, 0) != 0)
-        error(kTool, kErrHeader, cat(at, "expected the header '", kDeclHeader, ", units nm', found '", line, "'"));
+        error(kTool, 33, cat(at, "expected the header '", kDeclHeader, ", units nm', found '", line, "'"));
       continue;
     }
     auto w = split(line);
     if (w.empty() || w[0][0] == '#') continue;
     if (w[0] == "cell") {
-      if (w.size() != 2) error(kTool, kErrRecord, cat(at, "'cell' takes one name"));
-      if (!out.cell.empty()) error(kTool, kErrCell, cat(at, "a second 'cell' line (one cell per file)"));
+      if (w.size() != 2) error(kTool, 34, cat(at, "'cell' takes one name"));
+      if (!out.cell.empty()) error(kTool, 10, cat(at, "a second 'cell' line (one cell per file)"));
       out.cell = w[1];
     } else if (w[0] == "loop") {
-      if (out.cell.empty()) error(kTool, kErrCell, cat(at, "'loop' before the 'cell' line"));
+      if (out.cell.empty()) error(kTool, 35, cat(at, "'loop' before the 'cell' line"));
       if (w.size() < 2 || w[1].find('=') != std::string::npos)
-        error(kTool, kErrRecord, cat(at, "'loop' needs a name first"));
+        error(kTool, 36, cat(at, "'loop' needs a name first"));
       Loop lp;
       lp.name = w[1];
       lp.where = at;
-      if (!names.insert(lp.name).second) error(kTool, kErrDuplicate, cat(at, "loop '", lp.name, "' declared twice"));
+      if (!names.insert(lp.name).second) error(kTool, 37, cat(at, "loop '", lp.name, "' declared twice"));
       std::map<std::string, std::string> kv;
       for (size_t i = 2; i < w.size(); ++i) {
         auto eq = w[i].find('=');
         if (eq == std::string::npos || eq == 0 || eq + 1 == w[i].size())
-          error(kTool, kErrKey, cat(at, "'", w[i], "' is not key=value"));
+          error(kTool, 11, cat(at, "'", w[i], "' is not key=value"));
         std::string k = w[i].substr(0, eq);
         if (k != "kind" && k != "net" && k != "width" && k != "encloses")
-          error(kTool, kErrKey, cat(at, "unknown key '", k, "' (kind, net, width, encloses)"));
-        if (!kv.emplace(k, w[i].substr(eq + 1)).second) error(kTool, kErrKey, cat(at, "key '", k, "' given twice"));
+          error(kTool, 38, cat(at, "unknown key '", k, "' (kind, net, width, encloses)"));
+        if (!kv.emplace(k, w[i].substr(eq + 1)).second) error(kTool, 39, cat(at, "key '", k, "' given twice"));
       }
       for (const char* k : {"kind", "net", "width", "encloses"})
-        if (!kv.count(k)) error(kTool, kErrKey, cat(at, "loop '", lp.name, "' has no ", k, "="));
+        if (!kv.count(k)) error(kTool, 40, cat(at, "loop '", lp.name, "' has no ", k, "="));
       if (kv["kind"] == "ptap") lp.kind = TapKind::ptap;
       else if (kv["kind"] == "ntap") lp.kind = TapKind::ntap;
-      else error(kTool, kErrKey, cat(at, "kind '", kv["kind"], "' is neither ptap nor ntap"));
+      else error(kTool, 41, cat(at, "kind '", kv["kind"], "' is neither ptap nor ntap"));
       lp.net = kv["net"];
       lp.width = to_int(kv["width"], at, "width");
-      if (lp.width <= 0) error(kTool, kErrNumber, cat(at, "width ", lp.width, " must be positive"));
+      if (lp.width <= 0) error(kTool, 42, cat(at, "width ", lp.width, " must be positive"));
       const std::string& e = kv["encloses"];
       auto comma = e.find(',');
       if (comma == std::string::npos || e.find(',', comma + 1) != std::string::npos)
-        error(kTool, kErrNumber, cat(at, "encloses='", e, "' is not x,y"));
+        error(kTool, 43, cat(at, "encloses='", e, "' is not x,y"));
       lp.px = to_int(e.substr(0, comma), at, "encloses x");
       lp.py = to_int(e.substr(comma + 1), at, "encloses y");
       out.loops.push_back(lp);
     } else {
-      error(kTool, kErrRecord, cat(at, "unknown record '", w[0], "' (cell, loop)"));
+      error(kTool, 44, cat(at, "unknown record '", w[0], "' (cell, loop)"));
     }
   }
-  if (n == 0) error(kTool, kErrHeader, cat(file, ": empty file (expected '", kDeclHeader, ", units nm')"));
-  if (out.cell.empty()) error(kTool, kErrCell, cat(where(file, n), "no 'cell' line"));
+  if (n == 0) error(kTool, 45, cat(file, ": empty file (expected '", kDeclHeader, ", units nm')"));
+  if (out.cell.empty()) error(kTool, 46, cat(where(file, n), "no 'cell' line"));
   return out;
 }
 
 Declarations read_declarations_file(const std::string& path) {
   std::ifstream in(path);
-  if (!in) error(kTool, kErrOpen, cat(path, ": cannot open the declarations"));
+  if (!in) error(kTool, 47, cat(path, ": cannot open the declarations"));
   return read_declarations(in, path);
 }
 
 Coord read_nw_b1(const std::string& rules_json) {
   Coord v = KitRules::load(rules_json).um("NW_b1");  // the same reader as every other stage's
-  if (v <= 0) error(kTool, kErrRules, cat(rules_json, ": drc_rules.NW_b1 is not positive"));
+  if (v <= 0) error(kTool, 13, cat(rules_json, ": drc_rules.NW_b1 is not positive"));
   return v;
 }
 

@@ -14,7 +14,7 @@ using namespace neguard::rings;
 
 static int usage(const char* why) {
   std::fprintf(stderr, "%s %s\nusage: ngrings --layers FILE --decl FILE --rules FILE [--allow-unguarded]\n",
-               format_id("ERROR", kTool, 20).c_str(), why);
+               format_id("ERROR", kTool, 14).c_str(), why);
   return 1;
 }
 

@@ -43,7 +43,7 @@ Tie regions are derived as the kit's LVS derives them (`general_derivations.lvs`
 | RNG-0143 | wells | an NWell's ties reach several nets |
 | RNG-0144 | wells | two NWells of different domains are closer than NW.b1 (Euclidean, exact in integers). An untied well is a domain of its own |
 | RNG-0151 | input | the declarations are for another cell than the export (nothing else is checked) |
-| RNG-0001..0020 | input | bad export, declarations, rules file or arguments; the message names file:line |
+| RNG-0001..0099 | input | bad export, declarations, rules file or arguments; the message names file:line. One id per message, each listed in `messages.txt` |
 
 Connectivity: tie pieces, Metal1 and Metal2 pieces are nodes; a Cont overlapping (with area) a tie piece and a
 Metal1 piece joins them, a Via1 joins Metal1 and Metal2 (Boost.Graph `connected_components`). A label names the
