@@ -4,7 +4,7 @@
 // The input files are read first, then the kit's rule values: --rules, else from $PDK_ROOT (an error starting
 // with "nokit" without a kit). Exit 0: done; 1: an error, printed as one numbered message ("[ERROR TOOL-NNNN]
 // file:line: what"), and nothing written; 2: a bad command line (the usage). Never an abort.
-#include <cstdio>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
@@ -21,8 +21,9 @@ static void write_file(const std::string& path, const std::string& text) {
   if (!f) error("RLZ", 60, path + ": cannot write");
   f << text;
   f.close();
-  if (f.fail()) {  // e.g. a full disk: never leave a truncated file behind
-    std::remove(path.c_str());
+  if (f.fail()) {  // e.g. a full disk: leave no truncated file behind (only a file: never a device such as /dev/full)
+    std::error_code ec;
+    if (std::filesystem::is_regular_file(path, ec)) std::filesystem::remove(path, ec);
     error("RLZ", 66, path + ": writing failed");
   }
 }

@@ -51,8 +51,7 @@ Cell read_cell(const std::string& path) {
       if (c.sites <= 0) error("STK", 42, st.src.at() + "sites must be positive");
       if (c.sites > Limits::sites)
         error("STK", 62, st.src.at() + "cell: sites=" + std::to_string(c.sites) + " is above the maximum " +
-                             std::to_string(Limits::sites) + " (a cell is at most " + std::to_string(Limits::sites) +
-                             " sites wide)");
+                             std::to_string(Limits::sites) + " (the widest cell ngcell places and routes)");
       c.src = st.src;
       have_cell = true;
     } else if (st.keyword == "pin") {

@@ -31,7 +31,8 @@ Template read_template(const std::string& path) {
       t.tracks = f.integer("tracks");
       t.pitch = f.length("pitch");
       if (t.tracks <= 0 || t.pitch <= 0 || t.site_width <= 0)
-        error("STK", 20, st.src.at() + "site: width, tracks and pitch must be positive");
+        error("STK", 20, st.src.at() + "site: width, tracks and pitch must be positive (width=" + um(t.site_width) +
+                             " tracks=" + std::to_string(t.tracks) + " pitch=" + um(t.pitch) + ")");
       // A cell's width and the router's grid grow with these (see sticks/README.md, limits).
       if (t.site_width > Limits::site_width)
         error("STK", 30, st.src.at() + "site: width=" + um(t.site_width) + " is above the maximum " +
@@ -71,14 +72,16 @@ Template read_template(const std::string& path) {
       t.edge_strap_width = f.length("width");
       t.edge_metal_width = f.length("metal_width");
       if (t.edge_strap_width <= 0 || t.edge_metal_width <= 0)
-        error("STK", 35, st.src.at() + "edge_strap: width and metal_width must be positive");
+        error("STK", 35, st.src.at() + "edge_strap: width and metal_width must be positive (width=" +
+                             um(t.edge_strap_width) + " metal_width=" + um(t.edge_metal_width) + ")");
       t.edge_src = st.src;
       have_edge = true;
     } else if (st.keyword == "strap_metal") {
       Fields f(st, {"inset"});
       f.max_args(0);
       t.strap_metal_inset = f.length("inset");
-      if (t.strap_metal_inset < 0) error("STK", 36, st.src.at() + "strap_metal: inset must not be negative");
+      if (t.strap_metal_inset < 0)
+        error("STK", 36, st.src.at() + "strap_metal: inset=" + um(t.strap_metal_inset) + " must not be negative");
       t.metal_src = st.src;
       have_metal = true;
     } else if (st.keyword == "strap_cont") {
@@ -87,7 +90,9 @@ Template read_template(const std::string& path) {
       t.cont_pitch_x = f.length("pitch");
       t.cont_offset_x = f.length("offset");
       // The contacts of a strap are placed from offset in steps of pitch: a pitch of 0 or less never ends.
-      if (t.cont_pitch_x <= 0) error("STK", 33, st.src.at() + "strap_cont: pitch must be positive");
+      if (t.cont_pitch_x <= 0)
+        error("STK", 33, st.src.at() + "strap_cont: pitch=" + um(t.cont_pitch_x) +
+                             " must be positive (the contacts along a strap are pitch apart)");
       if (t.cont_offset_x < 0 || t.cont_offset_x >= t.cont_pitch_x)
         error("STK", 34, st.src.at() + "strap_cont: offset=" + um(t.cont_offset_x) + " must be at least 0 and below pitch=" +
                              um(t.cont_pitch_x));

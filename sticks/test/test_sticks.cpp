@@ -128,20 +128,20 @@ static void test_limits(const std::string& cell, const std::string& tmpl) {
   expect_error([&] { read_template(write("m4.tmpl", sub(tmpl, "tracks=16 pitch=0.42", "tracks=65 pitch=0.42"))); },
                "m4.tmpl:2: site: tracks=65 is above the maximum 64");
   expect_error([&] { read_template(write("m5.tmpl", sub(tmpl, "tracks=16", "tracks=0"))); },
-               "m5.tmpl:2: site: width, tracks and pitch must be positive");
+               "m5.tmpl:2: site: width, tracks and pitch must be positive (width=0.48 tracks=0 pitch=0.42)");
   // strap_cont: pitch above 0, 0 <= offset < pitch (a pitch of 0 or less would place contacts forever)
   ok_tmpl("m6.tmpl", sub(tmpl, "offset=0.24", "offset=0"));
-  for (const char* p : {"pitch=0 ", "pitch=-0.48 "})
-    expect_error([&] { read_template(write("m7.tmpl", sub(tmpl, "pitch=0.48 ", p))); },
-                 "[ERROR STK-0033] " TEST_TMP "/m7.tmpl:11: strap_cont: pitch must be positive");
+  for (std::string p : {"0", "-0.48"})
+    expect_error([&] { read_template(write("m7.tmpl", sub(tmpl, "pitch=0.48 ", "pitch=" + p + " "))); },
+                 "[ERROR STK-0033] " TEST_TMP "/m7.tmpl:11: strap_cont: pitch=" + p + " must be positive");
   expect_error([&] { read_template(write("m8.tmpl", sub(tmpl, "offset=0.24", "offset=0.48"))); },
                "m8.tmpl:11: strap_cont: offset=0.48 must be at least 0 and below pitch=0.48");
   expect_error([&] { read_template(write("m9.tmpl", sub(tmpl, "offset=0.24", "offset=-0.01"))); }, "STK-0034]");
   // edge_strap and strap_metal
   expect_error([&] { read_template(write("m10.tmpl", sub(tmpl, "metal_width=0.16", "metal_width=0"))); },
-               "m10.tmpl:9: edge_strap: width and metal_width must be positive");
+               "m10.tmpl:9: edge_strap: width and metal_width must be positive (width=0.36 metal_width=0)");
   expect_error([&] { read_template(write("m11.tmpl", sub(tmpl, "inset=0.05", "inset=-0.05"))); },
-               "m11.tmpl:10: strap_metal: inset must not be negative");
+               "m11.tmpl:10: strap_metal: inset=-0.05 must not be negative");
   ok_tmpl("m12.tmpl", sub(tmpl, "inset=0.05", "inset=0.175"));
   expect_error([&] { read_template(write("m13.tmpl", sub(tmpl, "inset=0.05", "inset=0.18"))); },
                "m13.tmpl:10: strap_metal: inset=0.18 leaves no Metal1 on a strap 0.36 um wide");
