@@ -24,9 +24,18 @@
    `RLZ-0101`), made static as `<pcell>_<cell>_<device>`, and boxes/labels on the kit's layers (names from the
    kit's sg13g2.lyp).
 
+ngcell exits 0 when done, 1 on an error (one numbered message, `[ERROR TOOL-NNNN] file:line: what`, and no
+output written), 2 on a bad command line (`RLZ-0065` and the usage). The input files are read before the kit's
+rule values, so a reader error needs no kit. Every exception ends in `catch_all()` (`src/catch_all.cpp`): out of
+memory is `RLZ-0062`, any other exception `RLZ-0063`/`RLZ-0064` (a defect: bad input has its own message), never
+an abort. Every RLZ id (C++ and realize.py) is listed once in `messages.txt` (`python -m utl.find_messages`).
+
 `make cells` runs all three for every cell (the folders under cells/, `common/paths.CELLS`); `make figures` renders
 `reports/figures/ng_hv_inv_1.png`. Tests: `test/test_plan.cpp` (ctest `realize`): each of the planner's spacing checks at the kit's value passes
 and one grid step (5 nm) past it fails, as a pair of shapes and as a notch of one net (drc/test_drc_spacing_limits.py
 shows the kit's DRC draws the same line); `make realize-test`: plans are deterministic, bad cells stop with a
 clear error (tests/cases/realize), ngcell without a kit says `nokit`, a wrong PCell model stops realize.py, and
-the GDS holds exactly the plan plus the PCells.
+the GDS holds exactly the plan plus the PCells. `test_ngcell_cli.py`: a bad command line is the usage and exit 2, an
+unwritable output an error. `test/test_realize.cpp` (ctest `realize_errors`): `catch_all()` on each kind of exception, and
+each error of `derive_template()` naming the template statement (file:line) that causes it. The golden cases of
+ngcell's input errors are `sticks/test_ngcell_golden.py`.

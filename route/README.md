@@ -50,6 +50,8 @@ on Metal1, the straps' Activ and contacts still a closed, tied loop). The cells 
 The cost: a cell's Metal2 pins block the block's Metal2 tracks over them; the block router crosses cells on
 Metal4 and runs along them on Metal3.
 
+Every RTE id is listed once in `messages.txt` (written by `python -m utl.find_messages`).
+
 Tests: `test/test_route.cpp` (ctest `route`): straight wire, a climb over a wall, an unroutable net, an off-grid
 terminal, two crossing nets, a rip-up case, a net left out of the order, the anisotropic grid, and the notch fill
 with another net exactly at the space (passes) and 5 nm closer (fails).
