@@ -6,6 +6,7 @@
 #include <map>
 #include <numeric>
 #include <set>
+#include <unordered_map>
 
 #include "neguard/log.hpp"
 #include "neguard/route.hpp"
@@ -39,6 +40,43 @@ struct Dsu {
   explicit Dsu(int n) : p(n) { std::iota(p.begin(), p.end(), 0); }
   int find(int x) { return p[x] == x ? x : p[x] = find(p[x]); }
   void join(int a, int b) { p[find(a)] = find(b); }
+};
+
+// The shapes of every layer in square buckets, so that a spacing test looks only at shapes nearby. Buckets are
+// kept to the routing grid's area (plus a margin): an obstruction far outside it only matters near its edge.
+class ShapeIndex {
+ public:
+  ShapeIndex(const std::vector<Shape>& shapes, const Box& area, Coord reach) : shapes_(shapes), reach_(reach) {
+    lo_x_ = bucket(area.x0 - 2 * kBucket), hi_x_ = bucket(area.x1 + 2 * kBucket);
+    lo_y_ = bucket(area.y0 - 2 * kBucket), hi_y_ = bucket(area.y1 + 2 * kBucket);
+    for (int i = 0; i < static_cast<int>(shapes.size()); ++i) {
+      const Box& b = shapes[i].box;
+      for (long long bx = clampx(bucket(b.x0)); bx <= clampx(bucket(b.x1)); ++bx)
+        for (long long by = clampy(bucket(b.y0)); by <= clampy(bucket(b.y1)); ++by) cells_[key(bx, by)].push_back(i);
+    }
+  }
+  template <typename F>
+  bool all_near(const Box& b, F&& ok) const {  // ok(shape) for every shape within reach of b
+    for (long long bx = clampx(bucket(b.x0 - reach_)); bx <= clampx(bucket(b.x1 + reach_)); ++bx)
+      for (long long by = clampy(bucket(b.y0 - reach_)); by <= clampy(bucket(b.y1 + reach_)); ++by) {
+        auto it = cells_.find(key(bx, by));
+        if (it == cells_.end()) continue;
+        for (int i : it->second)
+          if (!ok(shapes_[i])) return false;
+      }
+    return true;
+  }
+
+ private:
+  static constexpr Coord kBucket = 2000;
+  static long long bucket(Coord v) { return v >= 0 ? v / kBucket : -((-v + kBucket - 1) / kBucket); }
+  long long clampx(long long v) const { return std::min(std::max(v, lo_x_), hi_x_); }
+  long long clampy(long long v) const { return std::min(std::max(v, lo_y_), hi_y_); }
+  static long long key(long long bx, long long by) { return bx * 1000003LL + by; }
+  const std::vector<Shape>& shapes_;
+  Coord reach_;
+  long long lo_x_, hi_x_, lo_y_, hi_y_;
+  std::unordered_map<long long, std::vector<int>> cells_;
 };
 
 }  // namespace
@@ -104,15 +142,23 @@ struct Router::Impl {
   // A box of `net` may go on `layer` if every shape of another net (or of no net) is at least the spacing
   // away. Shapes of the same net are ignored here: a path that comes near one goes on to join it, and the
   // notch it leaves is filled afterwards (fill_notches), under the same check.
-  bool clear(const std::vector<Shape>& shapes, int layer, const Box& b, const std::string& net) const {
-    for (const auto& s : shapes) {
-      if (s.layer != layer) continue;
-      if (!net.empty() && s.net == net) continue;
+  bool clear(const ShapeIndex& idx, int layer, const Box& b, const std::string& net) const {
+    return idx.all_near(b, [&](const Shape& s) {
+      if (s.layer != layer) return true;
+      if (!net.empty() && s.net == net) return true;
       Coord sp = spacing(layer, s.box, b);
-      if (dist2(s.box, b) < sp * sp) return false;
-    }
-    return true;
+      return dist2(s.box, b) >= sp * sp;
+    });
   }
+
+  // The farthest any spacing rule reaches: the index looks no farther.
+  Coord reach() const {
+    Coord r = 0;
+    for (int L = 0; L < kMetals; ++L) r = std::max({r, rules.metal[L].space, rules.metal[L].wide_space});
+    for (int L = 0; L < kMetals - 1; ++L) r = std::max(r, rules.via[L].space);
+    return r;
+  }
+  Box area() const { return Box(grid.x(0), grid.y(0), grid.x(grid.cols - 1), grid.y(grid.rows - 1)); }
 
   // The metal pad of via `via` on its lower or upper layer at (x, y), with the end enclosure along x or y (the
   // rule asks it on two opposite sides, whichever they are).
@@ -168,11 +214,13 @@ std::vector<NetRoute> Router::route(const std::vector<std::string>& nets) {
     }
   }
   // Try the given order; when a net fails, rip everything up and route it first. At most one attempt per
-  // net: a limit by count, so the result never depends on the machine's speed.
+  // net and kMaxRipups in all: a limit by count, so the result never depends on the machine's speed.
   const std::vector<Shape> fixed = shapes_;
   std::vector<std::string> order = nets;
   std::string first_error;
-  for (size_t attempt = 0; attempt <= nets.size(); ++attempt) {
+  im_ = std::make_shared<Impl>(grid_, rules_);
+  const size_t attempts = std::min(nets.size(), static_cast<size_t>(kMaxRipups));
+  for (size_t attempt = 0; attempt <= attempts; ++attempt) {
     shapes_ = fixed;
     std::vector<NetRoute> out;
     size_t k = 0;
@@ -196,7 +244,8 @@ std::vector<NetRoute> Router::route(const std::vector<std::string>& nets) {
 }
 
 NetRoute Router::route_net(const std::string& net) {
-  Impl im(grid_, rules_);
+  Impl& im = *im_;
+  const ShapeIndex idx(shapes_, im.area(), im.reach());
   NetRoute result;
   result.net = net;
 
@@ -220,8 +269,12 @@ NetRoute Router::route_net(const std::string& net) {
       if (t.what.empty() || (!s.what.empty() && t.what.find(s.what) == std::string::npos))
         t.what += (t.what.empty() ? "" : "+") + (s.what.empty() ? layer_name(s.layer) : s.what);
       if (s.layer >= kViaBase || s.layer > rules_.top) continue;
-      for (int r = 0; r < grid_.rows; ++r)
-        for (int c = 0; c < grid_.cols; ++c)
+      // the grid nodes inside the shape (edges included)
+      auto first = [](Coord lo, Coord o, Coord p) { return static_cast<int>(std::max<Coord>(0, (lo - o + p - 1) / p)); };
+      const int c0 = s.box.x0 <= grid_.x0 ? 0 : first(s.box.x0, grid_.x0, grid_.pitch_x);
+      const int r0 = s.box.y0 <= grid_.y0 ? 0 : first(s.box.y0, grid_.y0, grid_.pitch_y);
+      for (int r = r0; r < grid_.rows && grid_.y(r) <= s.box.y1; ++r)
+        for (int c = c0; c < grid_.cols && grid_.x(c) <= s.box.x1; ++c)
           if (s.box.contains(grid_.x(c), grid_.y(r))) t.nodes.push_back(im.id(c, r, s.layer));
     }
     std::sort(t.nodes.begin(), t.nodes.end());
@@ -237,7 +290,7 @@ NetRoute Router::route_net(const std::string& net) {
     const auto& ed = im.edges[e];
     if (!ed.via) {
       int L = im.lay(ed.a);
-      ok[e] = im.clear(shapes_, L, im.node_square(ed.a).united(im.node_square(ed.b)), net);
+      ok[e] = im.clear(idx, L, im.node_square(ed.a).united(im.node_square(ed.b)), net);
     } else {
       int L = im.lay(ed.a), x = static_cast<int>(im.vx(ed.a)), y = static_cast<int>(im.vy(ed.a));
       const ViaRules& vr = rules_.via[L];
@@ -245,10 +298,10 @@ NetRoute Router::route_net(const std::string& net) {
       // each pad fits in at least one orientation (the geometry below picks one that fits)
       auto fits = [&](bool lower) {
         const int ML = lower ? L : L + 1;
-        return im.clear(shapes_, ML, im.pad(L, lower, x, y, true), net) ||
-               im.clear(shapes_, ML, im.pad(L, lower, x, y, false), net);
+        return im.clear(idx, ML, im.pad(L, lower, x, y, true), net) ||
+               im.clear(idx, ML, im.pad(L, lower, x, y, false), net);
       };
-      ok[e] = im.clear(shapes_, kViaBase + L, cut, "") && fits(true) && fits(false);
+      ok[e] = im.clear(idx, kViaBase + L, cut, "") && fits(true) && fits(false);
     }
   }
 
@@ -335,7 +388,7 @@ NetRoute Router::route_net(const std::string& net) {
       cands.push_back(im.pad(L, lower, x, y, d == 2));
       Box chosen = cands.front();
       for (const auto& c : cands)
-        if (im.clear(shapes_, ML, c, net)) {
+        if (im.clear(idx, ML, c, net)) {
           chosen = c;
           break;
         }

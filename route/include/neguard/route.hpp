@@ -9,6 +9,7 @@
 // narrower than the layer's space (a notch) is filled, and the fill must keep the spacing to every other net.
 // A net that cannot be routed is an error naming the net and the group left unconnected.
 #pragma once
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -36,6 +37,9 @@ struct Rules {
   ViaRules via[kMetals - 1];
   int top = kMetals - 1;  // highest metal the router may use (0 = Metal1)
 };
+
+// Rip-up and retry is bounded by count (never by time): at most this many re-orderings of one route() call.
+constexpr int kMaxRipups = 16;
 
 struct Grid {
   Coord x0 = 0, y0 = 0, pitch_x = 0, pitch_y = 0;
@@ -76,6 +80,7 @@ class Router {
 
  private:
   struct Impl;
+  std::shared_ptr<Impl> im_;  // the grid graph, built once per route()
   Grid grid_;
   Rules rules_;
   std::vector<Shape> shapes_;  // fixed shapes, then each routed net's shapes
