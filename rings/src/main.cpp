@@ -60,5 +60,8 @@ int main(int argc, char** argv) {
   } catch (const std::exception& e) {
     std::printf("%s %s\n", format_id("ERROR", kTool, 99).c_str(), e.what());
     return 1;
+  } catch (...) {  // never an abort, whatever is thrown
+    std::printf("%s an exception that is not a std::exception\n", format_id("ERROR", kTool, 98).c_str());
+    return 1;
   }
 }
