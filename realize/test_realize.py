@@ -10,7 +10,6 @@ from common import kit as kitmod, paths
 REPO = paths.REPO
 NGCELL = paths.BUILD / "bin" / "ngcell"
 TMPL = REPO / "template" / "neguard_hv.tmpl"
-CASES = REPO / "tests" / "cases" / "realize"
 
 
 def ngcell(*args, env=None):
@@ -29,20 +28,6 @@ def test_plan_is_deterministic(kit, cell, tmp_path):
         assert r.returncode == 0, r.stderr
         outs.append(out.read_text())
     assert outs[0] == outs[1]
-
-
-@pytest.mark.kit
-@pytest.mark.parametrize("case,needle", [
-    ("inv_metal1_only.sticks", "RTE-0006] net A: cannot join"),
-    ("inv_device_off_edge.sticks", "RLZ-0024]"),
-    ("inv_pmos_too_wide.sticks", "RLZ-0023]"),
-])
-def test_bad_cell_is_a_clear_error(kit, case, needle, tmp_path):
-    r = ngcell("plan", CASES / case, "--template", TMPL, "-o", tmp_path / "p.json")
-    assert r.returncode == 1
-    assert needle in r.stderr, r.stderr
-    assert f"{case}:" in r.stderr, "the error must name the sticks file (and line)"
-    assert not (tmp_path / "p.json").exists(), "no plan may be written for a cell that failed"
 
 
 def test_ngcell_without_kit_says_nokit(tmp_path):

@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <map>
 #include <set>
+#include <stdexcept>
 
 #include "internal.hpp"
 #include "neguard/log.hpp"
@@ -48,11 +49,10 @@ static Coord device_x0(const sticks::Device& d, const std::vector<Placed>& place
   if (!d.share.empty()) {
     for (const auto& o : placed)
       if (o.dev->name == d.share) return o.m.sd_metal.back().x0 - PcellConst::sd_edge;
-    error("RLZ", 40, d.src.at() + d.name + ": share=" + d.share + " names no device placed before it");
+    throw std::logic_error(d.name + ": share=" + d.share + " was not placed before it (the reader checks this)");
   }
   if (d.col < 0) return ceil_grid(tg.device_edge_clearance);
-  const int k_align = d.align == "s" ? 0 : 1;
-  if (k_align > d.ng) error("RLZ", 22, d.src.at() + d.name + ": align=d needs a drain column");
+  const int k_align = d.align == "s" ? 0 : 1;  // a device has ng >= 1, so a drain column always exists
   return d.col * px - (PcellConst::sd_edge + PcellConst::sd_width / 2) - k_align * sd_pitch;
 }
 
@@ -131,10 +131,6 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
         error("RLZ", 25, d.src.at() + d.name + ": its Activ touches " + o.dev->name + "'s; diffusion is shared only with share=");
       if (!shares && a2 < r.um("Act_b") * r.um("Act_b"))
         error("RLZ", 42, d.src.at() + d.name + ": Activ closer than Act.b (" + um(r.um("Act_b")) + " um) to " + o.dev->name);
-      for (const auto& ga : o.m.gates)
-        for (const auto& gb : m.gates)
-          if (dist2(ga, gb) < r.um("Gat_b1") * r.um("Gat_b1"))
-            error("RLZ", 26, d.src.at() + d.name + ": gate closer than Gat.b1 to the gate of " + o.dev->name);
     }
     PlanDevice pd{d.name, d.pcell, nmos ? "sg13_hv_nmos" : "sg13_hv_pmos", um(d.w) + "u", um(d.l) + "u",
                   std::to_string(d.ng), x0, y0, m};
@@ -292,7 +288,7 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
 void check_plan(const Plan& p, const sticks::Cell& cell, const KitRules& r) {
   for (const auto& s : p.shapes)
     if (s.box.x0 % kMfgGrid || s.box.y0 % kMfgGrid || s.box.x1 % kMfgGrid || s.box.y1 % kMfgGrid)
-      error("RLZ", 33, cell.name + ": a " + s.layer + " shape is off the 5 nm grid at " + at(s.box));
+      error("RLZ", 33, cell.src.at() + cell.name + ": a " + s.layer + " shape is off the 5 nm grid at " + at(s.box));
   std::map<std::string, Region> layer;
   std::vector<PlanShape> metals;
   for (const auto& s : p.shapes) {
@@ -322,7 +318,7 @@ void check_plan(const Plan& p, const sticks::Cell& cell, const KitRules& r) {
       const bool m1 = a.layer == "Metal1.drawing";
       Coord sp = m1 ? r.um("M1_b") : r.um("Mn_b");
       if (dist2(a.box, b.box) < sp * sp)
-        error("RLZ", 34, cell.name + ": " + a.layer + " of " + a.net + " and of " + b.net + " are closer than " + um(sp) +
+        error("RLZ", 34, cell.src.at() + cell.name + ": " + a.layer + " of " + a.net + " and of " + b.net + " are closer than " + um(sp) +
                              " um near " + at(a.box));
     }
   for (auto& kv : layer) {
@@ -331,7 +327,7 @@ void check_plan(const Plan& p, const sticks::Cell& cell, const KitRules& r) {
     for (const auto& poly : kv.second.components()) {
       double area = static_cast<double>(gtl::area(poly)) / 1e6;
       if (area + 1e-9 < min_area)
-        error("RLZ", 35, cell.name + ": a " + kv.first + " piece at " + at(bbox_of(poly)) + " has area " +
+        error("RLZ", 35, cell.src.at() + cell.name + ": a " + kv.first + " piece at " + at(bbox_of(poly)) + " has area " +
                              std::to_string(area) + " um2, below the kit minimum " + std::to_string(min_area));
     }
   }
@@ -346,22 +342,27 @@ void check_plan(const Plan& p, const sticks::Cell& cell, const KitRules& r) {
     if (!gaps.empty()) {
       std::string rule = sr.second;
       std::replace(rule.begin(), rule.end(), '_', '.');
-      error("RLZ", 37, cell.name + ": " + sr.first + " space or notch below " + rule + " (" + um(r.um(sr.second)) +
+      error("RLZ", 37, cell.src.at() + cell.name + ": " + sr.first + " space or notch below " + rule + " (" + um(r.um(sr.second)) +
                            " um): " + describe(gaps.front()));
     }
   }
-  // GatPoly that is not a device's gate (pads, risers, bars) keeps Gat.d from Activ.
   const Region activ = layer["Activ"];
+  // Thick-oxide gates over Activ keep Gat.b1 from each other (the stack's gates stand one S/D column apart).
+  auto gate_gaps = narrow_gaps(gates & activ, r.um("Gat_b1"));
+  if (!gate_gaps.empty())
+    error("RLZ", 26, cell.src.at() + cell.name + ": two gates over Activ closer than Gat.b1 (" + um(r.um("Gat_b1")) + " um): " +
+                         describe(gate_gaps.front()));
+  // GatPoly that is not a device's gate (pads, risers, bars) keeps Gat.d from Activ.
   const Region extra = layer["GatPoly"] - gates;
   const Region near_activ = extra & activ.dilated(r.um("Gat_d") - 1);
   if (!near_activ.empty())
-    error("RLZ", 38, cell.name + ": GatPoly at " + at(near_activ.bbox()) + " is closer than Gat.d (" + um(r.um("Gat_d")) +
+    error("RLZ", 38, cell.src.at() + cell.name + ": GatPoly at " + at(near_activ.bbox()) + " is closer than Gat.d (" + um(r.um("Gat_d")) +
                          " um) to Activ");
   // An NMOS gate (over Activ, outside NWell and pSD) keeps pSD.j1 from pSD (thick oxide).
   const Region ngates = ((gates & activ) - layer["NWell"]) - layer["pSD"];
   const Region psd_near = layer["pSD"] & ngates.dilated(r.um("pSD_j1") - 1);
   if (!psd_near.empty())
-    error("RLZ", 39, cell.name + ": pSD at " + at(psd_near.bbox()) + " is closer than pSD.j1 (" + um(r.um("pSD_j1")) +
+    error("RLZ", 39, cell.src.at() + cell.name + ": pSD at " + at(psd_near.bbox()) + " is closer than pSD.j1 (" + um(r.um("pSD_j1")) +
                          " um) to an NMOS gate");
 }
 

@@ -82,6 +82,16 @@ int main() {
     std::string w = failure(p, cell, r);
     CHECK_EQ(w.find("RLZ-0038") != std::string::npos, gap < r.um("Gat_d"));
   }
+  // Two thick-oxide gates over one Activ keep Gat.b1 (RLZ-0026)
+  for (Coord gap : {r.um("Gat_b1"), r.um("Gat_b1") - kMfgGrid}) {
+    Plan p;
+    PlanDevice two = pd;
+    two.expect.activ = Box(0, 0, 2000, 600);
+    two.expect.gates = {Box(340, -180, 790, 780), Box(790 + gap, -180, 1240 + gap, 780)};
+    p.devices = {two};
+    std::string w = failure(p, cell, r);
+    CHECK_EQ(w.find("RLZ-0026") != std::string::npos, gap < r.um("Gat_b1"));
+  }
   // Metal of two nets: spacing kept passes, 5 nm closer fails (RLZ-0034)
   for (Coord gap : {r.um("M1_b"), r.um("M1_b") - kMfgGrid}) {
     Plan p;

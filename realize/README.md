@@ -34,7 +34,7 @@ an abort. Every RLZ id (C++ and realize.py) is listed once in `messages.txt` (`p
 `reports/figures/ng_hv_inv_1.png`. Tests: `test/test_plan.cpp` (ctest `realize`): each of the planner's spacing checks at the kit's value passes
 and one grid step (5 nm) past it fails, as a pair of shapes and as a notch of one net (drc/test_drc_spacing_limits.py
 shows the kit's DRC draws the same line); `make realize-test`: plans are deterministic, bad cells stop with a
-clear error (tests/cases/realize), ngcell without a kit says `nokit`, a wrong PCell model stops realize.py, and
+clear error (the golden cases tests/cases/ngcell, sticks/test_ngcell_golden.py), ngcell without a kit says `nokit`, a wrong PCell model stops realize.py, and
 the GDS holds exactly the plan plus the PCells. `test_ngcell_cli.py`: a bad command line is the usage and exit 2, an
 unwritable output an error. `test/test_realize.cpp` (ctest `realize_errors`): `catch_all()` on each kind of exception, and
 each error of `derive_template()` naming the template statement (file:line) that causes it. The golden cases of
