@@ -1,6 +1,6 @@
 # sticks: the symbolic description of a cell
 
-A cell is written as sticks on the 0.42 um track grid (`cells/<cell>/<cell>.sticks`), inside the row template
+A cell is written as sticks on the grid of site columns (0.48 um) and track rows (0.42 um) (`cells/<cell>/<cell>.sticks`), inside the row template
 (`template/neguard_hv.tmpl`). Both files are lines of `keyword [name ...] key=value ...`; `#` starts a comment;
 lengths are um. Every error names `file:line` and what is wrong (`[ERROR STK-00NN]`).
 
@@ -10,7 +10,7 @@ Cell statements:
 |---|---|
 | `cell NAME template=LIB sites=N` | first line; width N x 0.48 um |
 | `pin NET layer=rail\|Metal1..Metal5` | a pin; `rail` pins are the template's VDD/VSS rails |
-| `device NAME nmosHV\|pmosHV w= l= ng= d= g= s= col= align=d\|s gate_col=` | a device of the kit's SG13_dev PCells: total W, L, fingers, the net on each terminal, the track column of its first drain (align=d) or source (align=s) column, and the column of its gate contact |
+| `device NAME nmosHV\|pmosHV w= l= ng= d= g= s= [col= align=d\|s \| share=DEV] gate_col=` | a device of the kit's SG13_dev PCells: total W, L, fingers, the net on each terminal (the PCell's leftmost source/drain column is `s`, then `d`, `s` ...), where it sits, and the column of its gate contact. Columns are site columns (0.48 um, the block's Metal2 tracks) from the cell's left edge. `col=` puts its first drain (align=d) or source (align=s) column on that column; `share=DEV` overlays its leftmost column on DEV's rightmost one (shared diffusion: a series stack, or parallel devices sharing a drain; DEV is declared above, the same PCell and finger width, and the shared column one net); with neither, its Activ starts at the left tap side's clearance |
 | `loop ptap\|ntap net= around=DEV[,DEV] width=` | a declared closed tap loop around devices (geometry from the template) |
 | `route order=NET,... top=MetalN` | the order the maze router takes the nets, and its top layer |
 
