@@ -1,0 +1,83 @@
+"""Logic values of a static CMOS cell, read at switch level from its hand-written CDL (never from the Liberty,
+whose function the block's netlist must not depend on): an NMOS conducts with its gate at 1, a PMOS with its
+gate at 0, and a net takes the value of the supply it reaches through conducting devices. Multi-stage cells
+(an internal net gating a later stage) settle by iteration.
+
+Used by block/chain.py to prove that every node of the block's netlist follows its input (no node reduces to a
+constant) and that every input pin can change its gate's output.
+"""
+from pathlib import Path
+
+from common import paths, pininfo
+from lvs.devless import cdl_subckts
+
+
+class LogicError(ValueError):
+    pass
+
+
+def _devices(cell: str, cdl: Path):
+    subs = cdl_subckts(Path(cdl).read_text())
+    if cell not in subs:
+        raise LogicError(f"{cdl}: no .SUBCKT {cell}")
+    out = []
+    for line in subs[cell]["devices"]:
+        w = [t for t in line.split() if "=" not in t]
+        if w[0][0] not in "Mm" or len(w) < 6:
+            raise LogicError(f"{cdl}: {cell}: {line.strip()!r} is not a MOS line (M.. d g s b model)")
+        model = w[5].lower()
+        kind = "n" if "nmos" in model else "p" if "pmos" in model else None
+        if kind is None:
+            raise LogicError(f"{cdl}: {cell}: {w[0]}: model {w[5]} is neither nmos nor pmos")
+        out.append((w[0], w[1], w[2], w[3], kind))
+    return out
+
+
+def evaluate(cell: str, values: dict, cdl: Path = None) -> dict:
+    """{output pin: 0 or 1} of `cell` with its input pins at `values`. An output that reaches both supplies
+    (a short) or neither (floating) is an error."""
+    cdl = Path(cdl or paths.cell_source(cell, "cdl"))
+    info = pininfo.read(cell, cdl)
+    if set(values) != set(info["inputs"]):
+        raise LogicError(f"{cell}: values for {sorted(values)}, inputs are {info['inputs']}")
+    devs = _devices(cell, cdl)
+    known = {pininfo.POWER: 1, pininfo.GROUND: 0, **{p: int(bool(v)) for p, v in values.items()}}
+    fixed = set(known)                                  # supplies and inputs are driven from outside
+    for _ in range(len(devs) + 1):
+        # nets joined by conducting devices whose gate value is known; a net's value is the supply it reaches
+        on = [(d, s) for _, d, g, s, k in devs if g in known and known[g] == (1 if k == "n" else 0)]
+        reach = {}
+        for supply in (pininfo.POWER, pininfo.GROUND):
+            seen, todo = {supply}, [supply]
+            while todo:
+                a = todo.pop()
+                for d, s in on:
+                    for x, y in ((d, s), (s, d)):
+                        if x == a and y not in seen and y not in fixed:
+                            seen.add(y)
+                            todo.append(y)
+            for n in seen - fixed:
+                reach.setdefault(n, set()).add(known[supply])
+        shorts = sorted(n for n, v in reach.items() if len(v) > 1)
+        if shorts:
+            raise LogicError(f"{cell} at {values}: nets {shorts} reach both VDD and VSS")
+        new = {**{n: known[n] for n in fixed}, **{n: v.pop() for n, v in reach.items()}}
+        if new == known:
+            break
+        known = new
+    out = {}
+    for o in info["outputs"]:
+        if o not in known:
+            raise LogicError(f"{cell} at {values}: output {o} reaches neither VDD nor VSS")
+        out[o] = known[o]
+    return out
+
+
+def truth_table(cell: str, cdl: Path = None) -> dict:
+    """{(input values in pin order): {output: value}} over every input combination."""
+    ins = pininfo.read(cell, Path(cdl or paths.cell_source(cell, "cdl")))["inputs"]
+    table = {}
+    for k in range(2 ** len(ins)):
+        vals = tuple((k >> (len(ins) - 1 - i)) & 1 for i in range(len(ins)))
+        table[vals] = evaluate(cell, dict(zip(ins, vals)), cdl)
+    return table
