@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Gate 9: the routed block. Places and routes a chain of `ng_hv_inv_1` (with fill) with OpenROAD-flow-scripts
-on the project's own SITE, LEF, Liberty and GDS, then signs it off:
+"""Gate 9: the routed block. Places and routes the chain of block/chain.py (every logic cell of the library, the
+filler cells as fill) with OpenROAD-flow-scripts on the project's own SITE, LEF, Liberty and GDS, then signs it
+off:
 
-  netlist  the routed .odb holds exactly the chain that the structural netlist asked for, plus fill cells,
-           and no cell that is not ours (a kit cell fails)
+  netlist  the routed .odb holds exactly the chain that the structural netlist asked for (every instance, master
+           and pin connection), plus fill cells, and no cell that is not ours (a kit cell fails)
   DRC      the kit's run_drc.py on the merged GDS (--no_density, extra rules on, --mp=1 --density_thr=1);
            its exit code and the .lyrdb item count must agree, and the count must be zero
   LVS      the kit's run_lvs.py --run_mode=deep against a CDL written from the routed .odb (write_cdl
@@ -29,14 +30,14 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from block import chain
 from common import kit, paths, spec
 from lef.lefcheck import parse_lef
 
 HERE = Path(__file__).resolve().parent
 ORFS = HERE / "orfs"
-DESIGN = "ng_chain"
+DESIGN = chain.DESIGN
 VARIANT = "base"
-FILL = "ng_hv_fill_1"
 STA_CORNERS = ("typ", "slow")
 ROWS = 2
 UTILISATION = 0.67          # placement target; the rest of each row is fill
@@ -50,40 +51,49 @@ class FlowError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------------------------ inputs
-def inputs(lib_dir: Path = None) -> dict:
-    """The block's input files. The Liberty files are the committed views (common.paths.liberty); lib_dir
-    replaces their folder (same file names) for development before they exist."""
+def inputs(lib_dir: Path = None, lef: Path = None) -> dict:
+    """The block's input files. The LEF and Liberty files are the committed views (common.paths.LEF,
+    common.paths.liberty); lib_dir replaces the Liberty folder (same file names) and lef the LEF file, for
+    development before the views are promoted."""
     libs = {c: paths.liberty(c) for c in STA_CORNERS}
     if lib_dir:
         libs = {c: Path(lib_dir).resolve() / p.name for c, p in libs.items()}
-    files = {"lef": paths.LEF, "gds": paths.LIB_GDS, "cdl": paths.LIB_CDL, "template": paths.TEMPLATE_JSON,
-             **{f"lib_{c}": p for c, p in libs.items()}}
+    files = {"lef": Path(lef) if lef else paths.LEF, "gds": paths.LIB_GDS, "cdl": paths.LIB_CDL,
+             "template": paths.TEMPLATE_JSON, **{f"lib_{c}": p for c, p in libs.items()}}
     for k, p in files.items():
         if not Path(p).exists():
             raise FlowError(f"block input {k} is missing: {p}")
     return {k: Path(v).resolve() for k, v in files.items()}
 
 
-def floorplan(stages: int, lef: Path, template: Path) -> dict:
-    """Die, core (um) and Metal4 strap pitch/offset for the chain: ROWS rows of whole sites, filled to about
-    UTILISATION. ORFS snaps the core's lower edge to a whole row height, so the bottom margin is one row."""
+def floorplan(masters: list, lef: Path, template: Path) -> dict:
+    """Die, core (um) and Metal4 strap pitch/offset for the block's instances (their masters' LEF SIZE): ROWS rows
+    of whole sites, filled to about UTILISATION. ORFS snaps the core's lower edge to a whole row height, so the
+    bottom margin is one row."""
     tpl = json.loads(Path(template).read_text())
     sw, sh = tpl["site"]["width"], tpl["site"]["height"]
     rails = {r["net"]: r for r in tpl["rails"]}
     rail_w = {r["y1"] - r["y0"] for r in rails.values()}
     if len(rail_w) != 1:
         raise FlowError(f"{template}: rails of different widths {sorted(rail_w)}; followpins need one")
-    inv = parse_lef(lef)["macros"]["ng_hv_inv_1"]["size"]
-    if inv[1] != sh or inv[0] % sw:
-        raise FlowError(f"{lef}: ng_hv_inv_1 SIZE {inv} nm is not whole sites of {sw}x{sh}")
-    sites = math.ceil(stages * (inv[0] // sw) / ROWS / UTILISATION)
+    macros = parse_lef(lef)["macros"]
+    used = 0
+    for m in masters:
+        if m not in macros:
+            raise FlowError(f"{lef}: no MACRO {m} (the block instantiates it)")
+        size = macros[m]["size"]
+        if size[1] != sh or size[0] % sw:
+            raise FlowError(f"{lef}: {m} SIZE {size} nm is not whole sites of {sw}x{sh}")
+        used += size[0] // sw
+    sites = math.ceil(used / ROWS / UTILISATION)
     mx, my = MARGIN_X_SITES * sw, sh
     core = (mx, my, mx + sites * sw, my + ROWS * sh)
     die = (0, 0, core[2] + mx, core[3] + my)
     pitch = (sites * sw // 2) // sw * sw            # two VDD/VSS pairs across the core, on the site grid
     um = lambda v: f"{v / 1000:.3f}"
     return {"die": " ".join(map(um, die)), "core": " ".join(map(um, core)), "rail_width": um(rail_w.pop()),
-            "strap_pitch": um(pitch), "strap_offset": um(pitch // 4 // 5 * 5), "sites_per_row": sites}
+            "strap_pitch": um(pitch), "strap_offset": um(pitch // 4 // 5 * 5), "sites_per_row": sites,
+            "sites_used": used}
 
 
 def check_structural_netlist(path: Path, our_cells: set) -> list:
@@ -123,16 +133,16 @@ def openroad(script: Path, log: Path, cwd: Path, **env) -> list:
 
 def prepare(run: Path, stages: int, files: dict) -> dict:
     """Write the run's own inputs (netlist, SDC, per-corner RC) and return the flow's NG_* environment."""
-    from block import chain, rc, sdc
+    from block import rc, sdc
     (run / f"{DESIGN}.v").write_text(chain.netlist(stages))
     (run / f"{DESIGN}.sdc").write_text(sdc.sdc_text())
     rc.write_all(run)
-    fp = floorplan(stages, files["lef"], files["template"])
+    fp = floorplan([m for m, _ in chain.expected_connections(stages).values()], files["lef"], files["template"])
     return {"NG_RUN": run, "NG_SRC": HERE, "NG_LEF": files["lef"], "NG_GDS": files["gds"],
             "NG_LIB_TYP": files["lib_typ"], "NG_DIE_AREA": fp["die"], "NG_CORE_AREA": fp["core"],
             "NG_VDD_TYP": spec.corner("typ")["vdd"], "NG_RAIL_WIDTH": fp["rail_width"],
             "NG_STRAP_WIDTH": f"{STRAP_WIDTH_UM:.3f}", "NG_STRAP_PITCH": fp["strap_pitch"],
-            "NG_STRAP_OFFSET": fp["strap_offset"]}
+            "NG_STRAP_OFFSET": fp["strap_offset"], "NG_FILL_CELLS": " ".join(chain.fill_cells())}
 
 
 def place_and_route(run: Path, ng_env: dict) -> Path:
@@ -155,22 +165,116 @@ def place_and_route(run: Path, ng_env: dict) -> Path:
 # ------------------------------------------------------------------------------------------------ checks
 def dump_block(odb: Path, run: Path, name="dump") -> dict:
     rows = openroad(ORFS / "dump.tcl", run / f"{name}.log", run, NG_ODB=odb)
-    insts, ports = {}, {}
+    insts, ports, place, aps, tracks = {}, {}, {}, {}, {}
     for key, val in rows:
         t = val.split()
         if key == "inst":
             conns = dict(c.split("=", 1) for c in t[4].split(",")) if len(t) > 4 else {}
             insts[t[0]] = {"master": t[1], "lib": t[2], "type": t[3], "pins": conns}
+        elif key == "place":
+            place[t[0]] = {"orient": t[1], "x": int(t[2]), "y": int(t[3]), "w": int(t[4]), "h": int(t[5])}
+        elif key == "ap":
+            pts = [a.split(":") for a in t[2].split(",")] if len(t) > 2 else []
+            aps[(t[0], t[1])] = [(lay, int(x), int(y)) for lay, x, y in pts]
         elif key == "port":
             ports[t[0]] = {"net": t[1], "io": t[2]}
-    return {"insts": insts, "ports": ports}
+        elif key == "track":
+            tracks[t[0]] = {"dir": t[1], "at": [int(v) for v in t[2].split(",")] if len(t) > 2 else []}
+    return {"insts": insts, "ports": ports, "place": place, "aps": aps, "tracks": tracks}
+
+
+def on_lattice(tracks: dict, layer: str, x: int, y: int) -> bool:
+    """(x, y) lies on a track of `layer` and on a track of a routing layer next to it (the other end of a via or
+    the crossing wire): a node of the block's track lattice."""
+    if layer not in tracks:
+        return False
+    order = list(tracks)
+    own, k = tracks[layer], order.index(layer)
+    along, across = (x, y) if own["dir"] == "VERTICAL" else (y, x)
+    near = [tracks[order[j]] for j in (k - 1, k + 1) if 0 <= j < len(order)]
+    return along in own["at"] and any(across in n["at"] for n in near if n["dir"] != own["dir"])
+
+
+def pin_access_problems(dump: dict) -> list:
+    """Every connected signal pin has an access point the detailed router chose, and each one is a node of the
+    block's track lattice. Off-grid access (half-grid, centre, enclosure-driven points) fails. ODB gives the point
+    relative to the placed instance's lower left (a routed wire ends on it exactly); row heights and cell widths
+    are whole track pitches, so a flipped instance's point lands on the same lattice either way."""
+    probs = []
+    for name, inst in sorted(dump["insts"].items()):
+        for pin, net in sorted(inst["pins"].items()):
+            if pin in ("VDD", "VSS") or net == "-":
+                continue
+            aps = dump["aps"].get((name, pin), [])
+            if not aps:
+                probs.append(f"{name}/{pin} ({net}): no access point")
+            pl = dump["place"][name]
+            for lay, x, y in aps:
+                if not on_lattice(dump["tracks"], lay, pl["x"] + x, pl["y"] + y):
+                    probs.append(f"{name}/{pin}: access point ({pl['x'] + x}, {pl['y'] + y}) on {lay} is off the "
+                                 f"track lattice")
+    return probs
+
+
+def routed_points(def_path: Path) -> dict:
+    """{net: [(layer, x, y)]}: every wire end and via of the signal nets (NETS section) of a routed DEF."""
+    text = Path(def_path).read_text()
+    m = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, re.S | re.M)
+    if not m:
+        raise FlowError(f"{def_path}: no NETS section")
+    out = {}
+    for stmt in m.group(1).split(";"):
+        head = re.match(r"\s*-\s+(\S+)", stmt)
+        if not head:
+            continue
+        pts = out.setdefault(head.group(1), [])
+        for seg in re.split(r"\+ ROUTED|\bNEW\b", stmt)[1:]:
+            toks = seg.replace("(", " ( ").replace(")", " ) ").split()
+            layer, x, y, i = toks[0], None, None, 1
+            while i < len(toks):
+                if toks[i] == "(":
+                    j = toks.index(")", i)
+                    v = toks[i + 1:j]
+                    x = x if v[0] == "*" else int(v[0])
+                    y = y if v[1] == "*" else int(v[1])
+                    pts.append((layer, x, y))
+                    i = j + 1
+                elif toks[i] == "RECT":                  # a patch relative to the last point: no new node
+                    i = toks.index(")", i) + 1
+                else:
+                    i += 1
+    return out
+
+
+def route_lattice_problems(def_path: Path, tracks: dict) -> list:
+    """Every wire end and via of every signal net is a node of the block's track lattice: the detailed router
+    reached each pin on a track (no off-grid access, no off-track jog)."""
+    return [f"net {net}: {lay} point ({x}, {y}) off the track lattice"
+            for net, pts in sorted(routed_points(def_path).items()) for lay, x, y in pts
+            if not on_lattice(tracks, lay, x, y)]
+
+
+def route_log_problems(log: Path) -> dict:
+    """The detailed router's pin access phase (5_2_route.log): its counts, and every warning or error it gave
+    between 'Start pin access' and 'Complete pin access'; a pin with no access point fails."""
+    text = Path(log).read_text(errors="replace")
+    m = re.search(r"Start pin access\.(.*?)Complete pin access\.", text, re.S)
+    if not m:
+        return {"problems": [f"{log}: no pin access phase"]}
+    phase = m.group(1)
+    counts = {k: int(v) for k, v in re.findall(r"#(\w+)\s*=\s*(\d+)", phase)}
+    probs = [f"pin access: {ln.strip()}" for ln in phase.splitlines() if re.search(r"\[(WARNING|ERROR) ", ln)]
+    if counts.get("stdCellPinNoAp", 1):
+        probs.append(f"pin access: {counts.get('stdCellPinNoAp', '?')} cell pins without an access point")
+    return {"counts": counts, "problems": probs}
 
 
 def netlist_problems(dump: dict, stages: int, our_cells: set) -> list:
-    """The routed block against the structural netlist: same instances, masters and connections, fill cells
-    only besides them, every master one of ours."""
-    from block import chain
+    """The routed block against the structural netlist: same instances, masters and connections (every signal
+    pin of every master: a pin the netlist leaves open must be open), fill cells only besides them, every master
+    one of ours."""
     want = chain.expected_connections(stages)
+    fill = set(chain.fill_cells())
     probs = []
     for name, i in sorted(dump["insts"].items()):
         if i["master"] not in our_cells:
@@ -178,17 +282,18 @@ def netlist_problems(dump: dict, stages: int, our_cells: set) -> list:
             continue
         if name in want:
             master, pins = want[name]
-            got = {p: n for p, n in i["pins"].items() if p not in ("VDD", "VSS")}
+            got = {p: n for p, n in i["pins"].items() if p not in ("VDD", "VSS") and (n != "-" or p in pins)}
             if i["master"] != master or got != pins:
                 probs.append(f"instance {name}: {i['master']} {got}, the netlist asked for {master} {pins}")
-        elif i["master"] != FILL:
+        elif i["master"] not in fill:
             probs.append(f"instance {name} ({i['master']}) is not in the structural netlist")
         if i["master"] in our_cells and (i["pins"].get("VDD"), i["pins"].get("VSS")) != ("VDD", "VSS"):
             probs.append(f"instance {name}: supply pins on {i['pins'].get('VDD')}/{i['pins'].get('VSS')}")
     for name in sorted(set(want) - set(dump["insts"])):
         probs.append(f"instance {name} of the structural netlist is missing from the routed block")
-    if sorted(dump["ports"]) != sorted(["din", "dout", "VDD", "VSS"]):
-        probs.append(f"block ports {sorted(dump['ports'])}, expected din dout VDD VSS")
+    ports = sorted([chain.PORT_IN, chain.PORT_OUT, "VDD", "VSS"])
+    if sorted(dump["ports"]) != ports:
+        probs.append(f"block ports {sorted(dump['ports'])}, expected {' '.join(ports)}")
     return probs
 
 
@@ -297,6 +402,18 @@ def rcx_spef(run: Path, odb: Path) -> Path:
     return out
 
 
+def limit_pins(report: Path) -> dict:
+    """{'slew'|'capacitance'|'fanout': the pin (inst/pin or port) with the least slack} from report_check_types."""
+    out, check = {}, None
+    for line in Path(report).read_text().splitlines():
+        m = re.match(r"max (slew|capacitance|fanout)\s*$", line)
+        if m:
+            check = m.group(1)
+        elif check and line.startswith("Pin ") and check not in out:
+            out[check] = line.split()[1]
+    return out
+
+
 def scale_spef(src: Path, dst: Path, r: float, c: float) -> Path:
     """A SPEF with every capacitance (ground and coupling, and each net's total) times c and every resistance
     times r: the corner's rc pair applied to an extraction of the routed block."""
@@ -322,16 +439,20 @@ def sta(run: Path, corner: str, odb: Path, lib: Path, sdc: Path, name: str = Non
     name = name or f"sta_{corner}"
     rows = openroad(ORFS / "sta.tcl", run / f"{name}.log", run, NG_LIB=lib, NG_ODB=odb, NG_SDC=sdc,
                     NG_RC=run / f"setRC_{corner}.tcl", NG_OUT=run / name, NG_SPEF=spef or "")
-    r = {"corner": corner, "parasitics": "rcx" if spef else "setRC", "wire_cap_F": {}, "cells": {}}
+    r = {"corner": corner, "parasitics": "rcx" if spef else "setRC", "wire_cap_F": {}, "net_cap_F": {}, "cells": {}}
     for k, v in rows:
-        if k.startswith("wire_cap_F:"):
-            r["wire_cap_F"][k.split(":", 1)[1]] = float(v)
+        if k.startswith(("wire_cap_F:", "net_cap_F:")):
+            r[k.split(":", 1)[0]][k.split(":", 1)[1]] = float(v)
         elif k.startswith("cell:"):
             r["cells"][k.split(":", 1)[1]] = v
         else:
             r[k] = float(v)
     for c in ("slew", "capacitance", "fanout"):
         r[f"worst_{c}"] = r[f"max_{c}_limit"] - r[f"max_{c}_slack"]
+    r["worst_pin"] = limit_pins(run / f"{name}.limits.rpt")
+    # the largest load any driver sees (pins, wire and the output port's load), in the limits' unit (pF): the
+    # load an SDC max_capacitance must hold, while the worst-slack pin may be one with a tighter Liberty limit
+    r["max_load"] = max(r["net_cap_F"].values()) * 1e12
     probs = []
     corner = f"{corner} ({r['parasitics']})"
     if r["setup_ws"] < 0 or r["setup_violations"]:
@@ -347,9 +468,10 @@ def sta(run: Path, corner: str, odb: Path, lib: Path, sdc: Path, name: str = Non
 
 
 # ------------------------------------------------------------------------------------------------ all
-def run_all(run: Path, stages: int = 8, lib_dir: Path = None) -> dict:
+def run_all(run: Path, stages: int = None, lib_dir: Path = None, lef: Path = None) -> dict:
     kit.kit_root()
-    files = inputs(lib_dir)
+    stages = chain.default_stages() if stages is None else stages
+    files = inputs(lib_dir, lef)
     ours = set(parse_lef(files["lef"])["macros"])
     ng_env = prepare(run, stages, files)
     bad = check_structural_netlist(run / f"{DESIGN}.v", ours)
@@ -358,7 +480,13 @@ def run_all(run: Path, stages: int = 8, lib_dir: Path = None) -> dict:
     res = place_and_route(run, ng_env)
     odb, gds = res / "6_final.odb", res / "6_final.gds"
     s = {"run": str(run), "results": str(res), "stages": stages, "files": {k: str(v) for k, v in files.items()}}
-    s["netlist"] = {"problems": netlist_problems(dump_block(odb, run), stages, ours)}
+    dump = dump_block(odb, run)
+    s["netlist"] = {"problems": netlist_problems(dump, stages, ours)}
+    route_log = run / "orfs" / "logs" / "ihp-sg13g2" / DESIGN / VARIANT / "5_2_route.log"
+    s["pin_access"] = route_log_problems(route_log)
+    s["pin_access"]["problems"] += pin_access_problems(dump) + route_lattice_problems(res / "6_final.def",
+                                                                                     dump["tracks"])
+    s["pin_access"]["access_points"] = sum(len(v) for v in dump["aps"].values())
     s["drc"] = drc(gds, run)
     s["lvs"] = lvs(gds, write_block_cdl(odb, files["cdl"], run), run)
     nominal = rcx_spef(run, odb)
@@ -367,7 +495,7 @@ def run_all(run: Path, stages: int = 8, lib_dir: Path = None) -> dict:
         k = spec.corner(c)
         spef = scale_spef(nominal, run / f"rcx_{c}.spef", k["r"], k["c"])
         s[f"sta_{c}_rcx"] = sta(run, c, odb, files[f"lib_{c}"], run / f"{DESIGN}.sdc", f"sta_{c}_rcx", spef)
-    s["problems"] = [p for k in ("netlist", "drc", "lvs", *(f"sta_{c}{m}" for c in STA_CORNERS
+    s["problems"] = [p for k in ("netlist", "pin_access", "drc", "lvs", *(f"sta_{c}{m}" for c in STA_CORNERS
                                                              for m in ("", "_rcx")))
                      for p in s[k]["problems"]]
     (run / "summary.json").write_text(json.dumps(s, indent=1, default=str))
@@ -377,8 +505,9 @@ def run_all(run: Path, stages: int = 8, lib_dir: Path = None) -> dict:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", help="run folder, emptied first (default build/run/block-flow)")
-    ap.add_argument("--stages", type=int, default=8)
+    ap.add_argument("--stages", type=int, default=None, help="chain stages (default: block/chain.py's)")
     ap.add_argument("--lib-dir", help="folder with the corner Liberty files, instead of views/lib (development)")
+    ap.add_argument("--lef", help="the library LEF, instead of views/lef (development, e.g. build/lib's)")
     a = ap.parse_args(argv)
     if a.run:
         # a fresh folder: ORFS would skip every step whose results an earlier run left there
@@ -388,8 +517,8 @@ def main(argv=None) -> int:
     else:
         run = paths.run_dir("block-flow")
     try:
-        s = run_all(run.resolve(), a.stages, a.lib_dir)
-    except (FlowError, kit.NoKit) as e:
+        s = run_all(run.resolve(), a.stages, a.lib_dir, a.lef)
+    except (FlowError, chain.ChainError, kit.NoKit) as e:
         print(f"block: {e}", file=sys.stderr)
         return 1
     for c in (f"{c}{m}" for c in STA_CORNERS for m in ("", "_rcx")):

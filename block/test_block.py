@@ -1,5 +1,5 @@
-"""Gate 9 (block): the inverter chain placed and routed by OpenROAD on the project's own cells, signed off with
-the kit's DRC and LVS and with OpenSTA at typ and slow.
+"""Gate 9 (block): the chain of every logic cell of the library (block/chain.py) placed and routed by OpenROAD on
+the project's own cells, signed off with the kit's DRC and LVS and with OpenSTA at typ and slow.
 
 The flow runs once per session (about a minute on 2 cores); the limit and damage cases re-run only the step
 they probe (STA, DRC, LVS or the netlist check) on copies in the same run folder.
@@ -11,11 +11,12 @@ import klayout.db as kdb
 import pytest
 
 from block import chain, flow
-from common import kit as kitmod, layers, paths, spec
+from common import kit as kitmod, layers, paths, pininfo, spec
 from lef.lefcheck import parse_lef
 
 pytestmark = [pytest.mark.kit, pytest.mark.slow]
-STAGES = 8
+STAGES = chain.default_stages()
+LOGIC = chain.logic_cells()
 
 
 @pytest.fixture(scope="module")
@@ -49,7 +50,16 @@ def sta_with(s, corner, name, edit):
                     sdc_variant(s, name, edit), name)
 
 
-def pin_max_cap(s, corner, cell="ng_hv_inv_1", pin="Y") -> float:
+def cell_pin(s, corner, check) -> tuple:
+    """(master, pin) of the instance pin with the least slack of a limit check at a corner (an instance pin,
+    not a port: the test names a Liberty pin)."""
+    where = s[f"sta_{corner}"]["worst_pin"][check]
+    assert "/" in where, f"the worst {check} pin is {where}, not an instance pin"
+    inst, pin = where.split("/")
+    return s["sta_typ"]["cells"][inst], pin
+
+
+def pin_max_cap(s, corner, cell, pin) -> float:
     """The output pin's max_capacitance (pF) in the corner's Liberty the block was timed with."""
     from char import liberty
     lib = liberty.parse(s["files"][f"lib_{corner}"])
@@ -57,16 +67,25 @@ def pin_max_cap(s, corner, cell="ng_hv_inv_1", pin="Y") -> float:
     return float(v)
 
 
-def lib_with_pin_max_cap(s, corner, name, value, cell="ng_hv_inv_1") -> Path:
-    """A copy of the corner's Liberty with `cell`'s output pin max_capacitance set to value (pF)."""
+def lib_with_pin_max_cap(s, corner, name, value, cell, pin) -> Path:
+    """A copy of the corner's Liberty with `cell`'s pin `pin` max_capacitance set to value (pF)."""
     src = Path(s["files"][f"lib_{corner}"])
     text = src.read_text()
-    at = text.index(f"cell ({cell})")
+    at = text.index(f"pin ({pin})", text.index(f"cell ({cell})"))
     new, n = re.subn(r"(\n\s*max_capacitance : )[^;]*;", rf"\g<1>{value:.6f};", text[at:], count=1)
-    assert n == 1, f"no max_capacitance in {cell}"
+    assert n == 1, f"no max_capacitance in {cell} pin {pin}"
     p = s["run_path"] / f"{name}_{src.name}"
     p.write_text(text[:at] + new)
     return p
+
+
+def kit_twin(cell: str) -> str:
+    """The kit's cell of the same function and drive (ng_hv_nand2_1 -> sg13g2_nand2_1): the kit cell a damaged
+    block puts in its place. It must be a MACRO of the kit's LEF."""
+    twin = "sg13g2_" + cell.removeprefix("ng_hv_")
+    macros = re.findall(r"^MACRO (\S+)\s*$", kitmod.stdcell("lef", "sg13g2_stdcell.lef").read_text(), flags=re.M)
+    assert twin in macros, f"{twin} is not a MACRO of the kit's sg13g2_stdcell.lef"
+    return twin
 
 
 def set_value(cmd, value):
@@ -82,7 +101,7 @@ def set_value(cmd, value):
 
 
 # ------------------------------------------------------------------------------------------------ the gate
-def test_chain_has_at_least_eight_inverters(block):
+def test_chain_has_at_least_eight_stages(block):
     assert block["stages"] >= chain.MIN_STAGES == 8
     with pytest.raises(ValueError, match="at least 8"):
         chain.netlist(7)
@@ -90,12 +109,42 @@ def test_chain_has_at_least_eight_inverters(block):
 
 def test_routed_block_is_the_structural_netlist_with_fill(block):
     assert block["netlist"]["problems"] == []
-    cells = block["sta_typ"]["cells"]
-    assert sorted(n for n, m in cells.items() if m == "ng_hv_inv_1") == sorted(f"u{i}" for i in range(1, 9))
-    # fill cells are physical only (not in the timing netlist): count them in the .odb
+    want = chain.expected_connections(STAGES)
+    fill = set(chain.fill_cells())
+    assert {i: m for i, m in block["sta_typ"]["cells"].items() if m not in fill} == {i: m for i, (m, _) in
+                                                                                     want.items()}
+    # every logic cell of the library is in the block, every filler is its fill
     d = flow.dump_block(odb(block), block["run_path"], "dump_fill")
-    assert sum(i["master"] == flow.FILL for i in d["insts"].values()) > 0
+    masters = {i["master"] for i in d["insts"].values()}
+    assert LOGIC and set(LOGIC) == {m for m, _ in want.values()} <= masters
+    assert masters - set(LOGIC) == set(chain.fill_cells()) != set()
+    assert set(LOGIC) | set(chain.fill_cells()) == set(paths.CELLS)
     assert {i["lib"] for i in d["insts"].values()} == {paths.LIBRARY}
+
+
+def test_every_input_pin_is_driven_and_every_node_follows_din(block):
+    """In the routed block, every input pin of every instance is on a net driven by din or by a cell output,
+    and the chain's own check (switch-level values from the cells' CDL) finds no constant node."""
+    d = flow.dump_block(odb(block), block["run_path"], "dump_inputs")
+    drivers = {chain.PORT_IN}
+    for name, i in d["insts"].items():
+        if i["master"] in LOGIC:
+            drivers |= {i["pins"][o] for o in pininfo.read(i["master"])["outputs"] if i["pins"].get(o, "-") != "-"}
+    for name, i in d["insts"].items():
+        for q in pininfo.read(i["master"])["inputs"]:
+            assert i["pins"].get(q, "-") in drivers, f"{name}/{q} on {i['pins'].get(q)}"
+    assert chain.check(chain.plan(STAGES)) == []
+
+
+def test_pins_are_reached_on_the_track_lattice(block):
+    """The detailed router's pin access phase gave no warning and found access points for every pin; each pin's
+    chosen access point and every wire end and via of every signal net lie on the block's track lattice
+    (Metal2 tracks 0.48 um, Metal1/Metal3 0.42 um)."""
+    a = block["pin_access"]
+    assert a["problems"] == [], a["problems"]
+    assert a["counts"]["stdCellPinNoAp"] == 0 and a["counts"]["stdCellPinCnt"] > 0
+    pins = sum(len(pininfo.read(m)["inputs"]) + 1 for m, _ in chain.expected_connections(STAGES).values())
+    assert a["access_points"] >= pins
 
 
 def test_merged_gds_is_drc_clean(block):
@@ -114,19 +163,21 @@ def test_timing_and_limits_met(block, corner):
     assert t["setup_ws"] >= 0 and t["hold_ws"] >= 0
     lim = spec.load()["blocks"]["limits"]
     assert t["max_slew_limit"] == pytest.approx(lim["max_transition"], rel=1e-6)
-    # every driver but the input port is an ng_hv_inv_1 Y: STA takes the tighter of the SDC's design limit and
-    # the pin's own max_capacitance (the load it drives within default_max_transition), and the worst-slack pin
-    # is one of those
-    assert t["max_capacitance_limit"] == pytest.approx(min(lim["max_capacitance"], pin_max_cap(block, corner)),
-                                                       rel=1e-6)
+    # STA takes the tighter of the SDC's design limit and the pin's own max_capacitance (the load it drives
+    # within default_max_transition); the worst-slack pin is a cell output of the block
+    cell, pin = cell_pin(block, corner, "capacitance")
+    assert pin in pininfo.read(cell)["outputs"]
+    assert t["max_capacitance_limit"] == pytest.approx(min(lim["max_capacitance"],
+                                                           pin_max_cap(block, corner, cell, pin)), rel=1e-6)
     assert t["max_fanout_limit"] == pytest.approx(lim["max_fanout"], rel=1e-6)
 
 
 @pytest.mark.parametrize("corner", flow.STA_CORNERS)
 def test_fanout_is_counted(block, corner):
-    """Each driver of the chain has one load: a Liberty without fanout_load would make every fanout 0 and the
-    max_fanout check blind."""
-    assert block[f"sta_{corner}"]["worst_fanout"] == pytest.approx(1.0)
+    """The worst fanout is the largest load count of the netlist (a chain node that also feeds a later gate's
+    other input): a Liberty without fanout_load would make every fanout 0 and the max_fanout check blind."""
+    most = max(chain.fanout(STAGES).values())
+    assert most > 1 and block[f"sta_{corner}"]["worst_fanout"] == pytest.approx(most)
 
 
 def test_slow_corner_uses_its_rc_pair(block):
@@ -168,7 +219,10 @@ def test_clock_period_just_too_short_at_slow_fails_and_just_long_enough_passes(b
                                             ("capacitance", "set_max_capacitance", 0.0001),
                                             ("fanout", "set_max_fanout", 1.0)])
 def test_limit_just_below_the_worst_value_fails_and_at_or_above_passes(block, check, cmd, step):
-    worst = block["sta_slow"][f"worst_{check}"]
+    # the SDC limit applies to every driver: for capacitance the value it must hold is the largest load (the
+    # worst-slack pin may be another, with a tighter Liberty limit); slew and fanout have one limit for all pins
+    worst = block["sta_slow"]["max_load" if check == "capacitance" else f"worst_{check}"]
+    assert worst >= block["sta_slow"][f"worst_{check}"] - 1e-9
     inside = worst if check == "fanout" else worst + step    # fanout is a count: the limit equal to it passes
     past = sta_with(block, "slow", f"sta_{check}_past", set_value(cmd, worst - step))
     ok = sta_with(block, "slow", f"sta_{check}_inside", set_value(cmd, inside))
@@ -178,14 +232,16 @@ def test_limit_just_below_the_worst_value_fails_and_at_or_above_passes(block, ch
 
 @pytest.mark.damage
 def test_pin_max_capacitance_just_below_the_worst_load_fails_and_above_passes(block):
-    """STA reads the cell pin's own limit, not only the SDC's: a Liberty copy whose ng_hv_inv_1.Y
-    max_capacitance is 0.1 fF below the worst driven load fails, 0.1 fF above passes (SDC unchanged)."""
+    """STA reads the cell pin's own limit, not only the SDC's: a Liberty copy whose max_capacitance on the output
+    pin with the least capacitance slack (a pin of a cell the block uses) is 0.1 fF below the load it drives
+    fails, 0.1 fF above passes (SDC unchanged)."""
     worst = block["sta_slow"]["worst_capacitance"]
+    cell, pin = cell_pin(block, "slow", "capacitance")
     sdc = block["run_path"] / f"{flow.DESIGN}.sdc"          # the spec's SDC, its design limit unchanged
     runs, written = {}, {}
     for name, value in (("past", worst - 0.0001), ("inside", worst + 0.0001)):
-        lib = lib_with_pin_max_cap(block, "slow", f"pin_maxcap_{name}", value)
-        written[name] = pin_max_cap({"files": {"lib_slow": lib}}, "slow")
+        lib = lib_with_pin_max_cap(block, "slow", f"pin_maxcap_{name}", value, cell, pin)
+        written[name] = pin_max_cap({"files": {"lib_slow": lib}}, "slow", cell, pin)
         runs[name] = flow.sta(block["run_path"], "slow", odb(block), lib, sdc, f"sta_pin_maxcap_{name}")
     assert any("max capacitance violations" in p for p in runs["past"]["problems"]), runs["past"]["problems"]
     assert runs["past"]["max_capacitance_limit"] == pytest.approx(written["past"], rel=1e-6)
@@ -194,31 +250,82 @@ def test_pin_max_capacitance_just_below_the_worst_load_fails_and_above_passes(bl
 
 # ------------------------------------------------------------------------------------------------ damage
 @pytest.mark.damage
-def test_kit_cell_in_the_routed_block_fails(block, kit):
-    """A copy of the routed .odb with one sg13g2_inv_1 added: the netlist check must name it."""
+@pytest.mark.parametrize("cell", LOGIC)
+def test_kit_cell_in_the_routed_block_fails(block, kit, cell):
+    """A copy of the routed .odb with one kit cell (the twin of one of ours) added: the netlist check names it."""
     run = block["run_path"]
-    bad = run / "with_kit_cell.odb"
-    tcl = run / "add_kit_cell.tcl"
+    twin = kit_twin(cell)
+    bad = run / f"with_kit_cell_{twin}.odb"
+    tcl = run / f"add_kit_cell_{twin}.tcl"
     kit_lef = kitmod.stdcell("lef", "sg13g2_stdcell.lef")
     tcl.write_text(f"read_db {{{odb(block)}}}\nread_lef {{{kit_lef}}}\n"
-                   "set m [[ord::get_db] findMaster sg13g2_inv_1]\n"
+                   f"set m [[ord::get_db] findMaster {twin}]\n"
                    "odb::dbInst_create [ord::get_db_block] $m kit_u0\n"
                    f"write_db {{{bad}}}\n")
-    flow.openroad(tcl, run / "add_kit_cell.log", run)
+    flow.openroad(tcl, run / f"add_kit_cell_{twin}.log", run)
     ours = set(parse_lef(Path(block["files"]["lef"]))["macros"])
-    probs = flow.netlist_problems(flow.dump_block(bad, run, "dump_kit"), STAGES, ours)
-    assert any("kit_u0 is a sg13g2_inv_1" in p for p in probs), probs
+    probs = flow.netlist_problems(flow.dump_block(bad, run, f"dump_kit_{twin}"), STAGES, ours)
+    assert any(f"kit_u0 is a {twin}" in p for p in probs), probs
 
 
 @pytest.mark.damage
-def test_kit_cell_in_the_structural_netlist_fails(block):
+@pytest.mark.parametrize("cell", LOGIC)
+def test_kit_cell_in_the_structural_netlist_fails(block, cell):
+    """The structural netlist with the first instance of `cell` turned into its kit twin: one problem, naming it."""
     run = block["run_path"]
-    bad = run / "ng_chain_kit.v"
-    bad.write_text(chain.netlist(STAGES).replace("ng_hv_inv_1 u4 ", "sg13g2_inv_1 u4 "))
+    twin = kit_twin(cell)
+    inst = next(i for i, (m, _) in chain.expected_connections(STAGES).items() if m == cell)
+    bad = run / f"ng_chain_{twin}.v"
+    text, n = re.subn(rf"^(\s*){cell} {inst} ", rf"\g<1>{twin} {inst} ", chain.netlist(STAGES), flags=re.M)
+    assert n == 1
+    bad.write_text(text)
     ours = set(parse_lef(Path(block["files"]["lef"]))["macros"])
     probs = flow.check_structural_netlist(bad, ours)
-    assert len(probs) == 1 and "sg13g2_inv_1" in probs[0]
+    assert len(probs) == 1 and twin in probs[0]
     assert flow.check_structural_netlist(run / f"{flow.DESIGN}.v", ours) == []
+
+
+@pytest.mark.damage
+def test_a_pin_access_point_off_the_lattice_fails_and_one_track_over_passes(block):
+    """The lattice check on the routed block's own access points: one moved by a whole Metal2 track pitch stays
+    on the lattice (passes), one moved 5 nm (the kit's grid step) off it fails, naming the pin."""
+    d = flow.dump_block(odb(block), block["run_path"], "dump_ap")
+    assert flow.pin_access_problems(d) == []
+    key = sorted(d["aps"])[0]
+    lay, x, y = d["aps"][key][0]
+    pitch = d["tracks"][lay]["at"][1] - d["tracks"][lay]["at"][0]
+    step = round(kit_rule("grid") * 1000)
+    for dx, bad in ((pitch, False), (step, True)):
+        d["aps"][key] = [(lay, x + dx, y)]
+        probs = flow.pin_access_problems(d)
+        assert bool(probs) == bad and all(f"{key[0]}/{key[1]}" in p for p in probs), (dx, probs)
+
+
+@pytest.mark.damage
+def test_a_routed_point_off_the_lattice_fails_and_a_pin_access_warning_fails(block):
+    """A copy of the routed DEF with one via moved 5 nm off its track fails the route lattice check (the same via
+    moved a whole track pitch passes); a copy of the router's log with a warning in its pin access phase fails."""
+    res, run = Path(block["results"]), block["run_path"]
+    d = flow.dump_block(odb(block), run, "dump_def")
+    text = (res / "6_final.def").read_text()
+    nets = text[text.index("\nNETS "):]
+    m = re.search(r"NEW (Metal\d) \( (\d+) (\d+) \) (Via\w+)", nets)
+    assert m, "no via in the routed signal nets"
+    pitch = d["tracks"][m.group(1)]["at"][1] - d["tracks"][m.group(1)]["at"][0]
+    step = round(kit_rule("grid") * 1000)
+    for dx, bad in ((0, False), (pitch if d["tracks"][m.group(1)]["dir"] == "VERTICAL" else 0, False), (step, True)):
+        moved = f"NEW {m.group(1)} ( {int(m.group(2)) + dx} {m.group(3)} ) {m.group(4)}"
+        p = run / f"moved_{dx}.def"
+        p.write_text(text.replace(m.group(0), moved, 1))
+        probs = flow.route_lattice_problems(p, d["tracks"])
+        assert bool(probs) == bad and (not bad or str(int(m.group(2)) + dx) in probs[0]), (dx, probs)
+    log = run / "orfs" / "logs" / "ihp-sg13g2" / flow.DESIGN / flow.VARIANT / "5_2_route.log"
+    assert flow.route_log_problems(log)["problems"] == []
+    bad = run / "5_2_route_warned.log"
+    bad.write_text(log.read_text().replace("[INFO DRT-0166] Complete pin access.",
+                                           "[WARNING DRT-0073] No access point for u1/A.\n"
+                                           "[INFO DRT-0166] Complete pin access.", 1))
+    assert any("DRT-0073" in p for p in flow.route_log_problems(bad)["problems"])
 
 
 def kit_rule(name: str) -> float:
@@ -269,15 +376,25 @@ def test_drc_of_the_merged_gds_at_and_one_step_below_the_metal2_space(block):
 
 
 @pytest.mark.damage
-def test_lvs_catches_a_wrong_connection(block):
-    """The block's CDL with u4's input and output swapped: the .lvsdb must show the mismatch."""
+@pytest.mark.parametrize("cell", LOGIC)
+def test_lvs_catches_a_wrong_connection(block, cell):
+    """The block's CDL with the first `cell` instance's first input and its output swapped (positions from the
+    cell's CDL port order, which write_cdl follows): the .lvsdb must show the mismatch."""
     run = block["run_path"]
     good = run / "lvs" / f"{flow.DESIGN}.cdl"
-    bad = run / "lvs" / "swapped.cdl"
-    text, n = re.subn(r"^(Xu4) (\S+) (\S+) ", r"\1 \3 \2 ", good.read_text(), flags=re.M)
+    bad = run / "lvs" / f"swapped_{cell}.cdl"
+    inst = next(i for i, (m, _) in chain.expected_connections(STAGES).items() if m == cell)
+    info = pininfo.read(cell)
+    a, y = info["ports"].index(info["inputs"][0]) + 1, info["ports"].index(info["outputs"][0]) + 1
+    lines, n = good.read_text().splitlines(), 0
+    for k, line in enumerate(lines):
+        w = line.split()
+        if w and w[0] == f"X{inst}" and w[-1] == cell:
+            w[a], w[y] = w[y], w[a]
+            lines[k], n = " ".join(w), n + 1
     assert n == 1
-    bad.write_text(text)
-    r = flow.lvs(gds(block), bad, run, name="lvs_damaged")
+    bad.write_text("\n".join(lines) + "\n")
+    r = flow.lvs(gds(block), bad, run, name=f"lvs_damaged_{cell}")
     assert r["problems"], r
 
 

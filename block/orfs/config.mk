@@ -1,4 +1,4 @@
-# OpenROAD-flow-scripts design config of the neguard block: the inverter chain on the project's own SITE, LEF,
+# OpenROAD-flow-scripts design config of the neguard block: the chain of block/chain.py on the project's own SITE, LEF,
 # Liberty and GDS, with no kit cell. block/flow.py sets the NG_* variables (all inputs of one run folder).
 export DESIGN_NAME     = ng_chain
 export PLATFORM        = ihp-sg13g2
@@ -11,7 +11,7 @@ export SDC_FILE            := $(NG_RUN)/ng_chain.sdc
 export SC_LEF      := $(NG_LEF)
 export LIB_FILES   := $(NG_LIB_TYP)
 export GDS_FILES   := $(NG_GDS)
-export FILL_CELLS  := ng_hv_fill_1
+export FILL_CELLS  := $(NG_FILL_CELLS)
 override export PLACE_SITE = neguard_hv_site
 # No tie, buffer or clock-gate cell exists in the library: the steps that would use one are switched off below,
 # and the kit names the platform sets here can never be instantiated (their LEF is not read).

@@ -1,6 +1,7 @@
 # Power grid of the neguard block. Metal1 followpins lie on the cells' rails (rail width from the template JSON,
 # NG_RAIL_WIDTH); Metal4 straps tie every rail of a net together through via stacks (Metal1 rails alone leave
-# each rail its own net in LVS). No Metal2 strap: the cells' A/Y pins are on Metal2.
+# each rail its own net in LVS). No Metal2 strap: the cells' signal pins are on Metal2, and the cells use
+# Metal1..Metal3 inside; Metal4 is free for the straps.
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect

@@ -33,6 +33,7 @@ foreach check { slew capacitance fanout } {
 foreach net [get_nets *] {
   set name [get_full_name $net]
   ng wire_cap_F:$name [$net wire_capacitance [sta::cmd_scene] max]
+  ng net_cap_F:$name [$net capacitance [sta::cmd_scene] max]
 }
 foreach inst [get_cells *] {
   ng cell:[get_full_name $inst] [get_property [get_lib_cells -of_objects $inst] name]
