@@ -1,1 +1,1 @@
-"""Gate 9: the routed inverter chain (OpenROAD-flow-scripts, kit DRC and LVS, OpenSTA)."""
+"""Gate 9: the routed block, a chain of every logic cell (OpenROAD-flow-scripts, kit DRC and LVS, OpenSTA)."""

@@ -1,31 +1,73 @@
-# block/ — gate 9 (`block`): the routed inverter chain
+# block/ — gate 9 (`block`): the routed chain of every logic cell
 
-A chain of 8 `ng_hv_inv_1` (`din` -> `dout`) with `ng_hv_fill_1` fill, placed and routed by
-OpenROAD-flow-scripts (`$FLOW_HOME`) on the project's own SITE, LEF (`views/lef`), Liberty (`views/lib`), GDS and
-CDL (`build/lib`), with no kit cell in it, then signed off with the kit's DRC and LVS and with OpenSTA.
+A combinational chain (`din` -> `dout`) through every logic cell of the library, with the library's filler as
+fill, placed and routed by OpenROAD-flow-scripts (`$FLOW_HOME`) on the project's own SITE, LEF (`views/lef`),
+Liberty (`views/lib`), GDS and CDL (`build/lib`), with no kit cell in it, then signed off with the kit's DRC and
+LVS and with OpenSTA.
+
+## The netlist (`chain.py`)
+
+Nothing names a cell: the cells are `common/paths.CELLS`, their pins come from each cell's CDL
+(`common/pininfo`). A logic cell has inputs and outputs; a filler has neither and is placed as fill
+(FILL_CELLS), never instantiated. The chain starts with the one-input cells, then takes every logic cell in turn
+until it has at least 8 stages (`MIN_STAGES`) and every logic cell; with today's library:
+
+```
+u1 inv (din)      u2 inv (n1)       u3 nand2 (n2, din)   u4 nor2 (n3, n1)
+u5 inv (n4)       u6 nand2 (n5, n3) u7 nor2 (n6, n4)     u8 inv (n7) -> dout
+```
+
+Each stage's first input is the previous stage's output; each further input hangs on an earlier chain node,
+the nearest ones for which the stage's output follows `din` (never a constant) and every input can change the
+output (a nand2 fed `x` and `not x` would be a constant 1: refused). Distinct nodes are preferred; where no choice
+lets every input act (an AOI21 with one primary input behind it cannot), the one that lets the most inputs act.
+The values come from the cells' own CDL at switch level (`logic.py`: an NMOS conducts at 1, a PMOS at 0; also
+multi-stage cells), never from the Liberty. `chain.check` proves, independently of how the chain was built, that
+every input pin is driven by `din` or an earlier output, no net has two drivers, every output is used and every
+net toggles with `din`. `test_chain.py` (no kit) runs it on the library and on a made-up library with a nand3,
+an aoi21 and a two-stage and2, and shows the check refusing a floating input, a constant node, an input driven
+from later in the chain and a dangling output.
+
+The chain is kept short on purpose: its depth is what the virtual clock's budget (period - input/output delay -
+uncertainty = 2.8 ns from the spec) must carry at the slow corner. A library with many more logic cells makes
+it longer; the gate then fails on setup slack, never silently.
 
 | file | what it does |
 |---|---|
-| `chain.py` | the structural Verilog netlist (SYNTH_NETLIST_FILES: no Yosys) |
+| `chain.py` | the structural Verilog netlist (SYNTH_NETLIST_FILES: no Yosys), its expected connections and fanout |
+| `logic.py` | switch-level values of a cell from its hand-written CDL |
 | `sdc.py` | the SDC from the spec: virtual clock (the chain has no register), period, uncertainty, IO delays, input transition, load, max transition/capacitance/fanout, derates (`make block-sdc`) |
 | `rc.py` | `setRC_<corner>.tcl`: the platform's setRC.tcl with R x r and C x c of the corner's rc pair, exact decimals (`make block-rc`) |
 | `flow.py` | runs it all into one run folder and writes `summary.json` (`make block-flow`) |
 | `orfs/config.mk` | the ORFS design config (the installed ihp-sg13g2 platform, with its cell files replaced by ours) |
-| `orfs/pdn.tcl` | Metal1 followpins on the rails + Metal4 straps with via stacks that tie all rails of a net (no Metal2: the A/Y pins are on Metal2) |
+| `orfs/pdn.tcl` | Metal1 followpins on the rails + Metal4 straps with via stacks that tie all rails of a net (no Metal2: the signal pins are on Metal2; the cells use Metal1..Metal3 inside) |
 | `orfs/make_tracks.tcl` | `make_tracks` as the tech LEF says (the platform's script swaps the pitches) |
 | `orfs/tapcell.tcl` | no tap cells: the cells ring themselves with tap loops |
 | `orfs/pre_floorplan.tcl` | connects VDD/VSS, then sets every instance and signal net dont_touch |
 | `orfs/pre_resize.tcl`, `orfs/pre_cts.tcl` | replace repair_design (stops with RSZ-0022: no buffer in the library) and CTS (no clock net) by a report |
-| `orfs/sta.tcl`, `orfs/rcx.tcl`, `orfs/dump.tcl` | STA at one corner, OpenRCX extraction, list of the routed block's instances |
+| `orfs/sta.tcl`, `orfs/rcx.tcl`, `orfs/dump.tcl` | STA at one corner, OpenRCX extraction, list of the routed block's instances, pins, access points and tracks |
 
 Also set to keep the netlist as written: DONT_BUFFER_PORTS, GPL_TIMING_DRIVEN=0, SKIP_REPAIR_TIE_FANOUT,
 SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, SKIP_LAST_GASP, RECOVER_POWER=0, REMOVE_ABC_BUFFERS=1 (it finds no
 buffer and every instance is dont_touch). The gate checks the result, not the settings: the routed .odb must hold
 exactly the chain's instances and connections plus fill.
 
-## What the gate checks (`make block`, about 1.5-2 minutes on 2 cores)
+The floorplan is sized from the LEF SIZE of every instance's master: two rows of whole sites filled to about
+67 %, six sites of margin left and right and one row below and above.
 
-- netlist: routed .odb = structural netlist + fill cells; every master is a MACRO of our LEF (a kit cell fails).
+## What the gate checks (`make block`, about 1.5-2 minutes on 2 cores: 96 s for the 43 tests, measured)
+
+- netlist: routed .odb = structural netlist (every instance, master and signal pin connection) + fill cells;
+  every logic cell of the library is in it and the fill is the library's fillers; every master is a MACRO of our
+  LEF (a kit cell fails); every input pin is on a net driven by `din` or a cell output.
+- pin access: the signal pins are on Metal2 at site columns (0.48 um) and span track rows (0.42 um), so every
+  pin is reached on the block's track lattice (Metal2 tracks 0.48 um, Metal1/Metal3 0.42 um, offset 0). The
+  detailed router's pin access phase (`5_2_route.log`, between "Start pin access" and "Complete pin access")
+  must give no warning or error and report `#stdCellPinNoAp = 0`; the access point it chose for every connected
+  pin, and every wire end and via of every signal net in `6_final.def`, must be a lattice node (on a track of
+  its layer and of a layer next to it). Seen with today's cells: 124 access points generated for 20 pins (97
+  planar, 98 via), none missing, every chosen one and every routed point on the lattice; the router reaches
+  neighbouring pins with short Metal2 jogs on Metal1/Metal3 track rows.
 - DRC: the kit's `run_drc.py --no_density --mp=1 --density_thr=1` (extra rules on) on the merged GDS: zero items,
   and the exit code agrees with the .lyrdb item count.
 - LVS: `write_cdl -include_fillers -masters build/lib/neguard_hv.cdl` from the routed .odb, the cells' CDL appended,
@@ -40,20 +82,29 @@ exactly the chain's instances and connections plus fill.
   The wire capacitance of every net at slow must be c_slow/c_typ times typ (both models), and each driver's
   fanout must count as 1 (a Liberty without fanout_load would blind the fanout check). The max capacitance
   limit STA reports is the tighter of the SDC's design limit and the cell pin's own Liberty `max_capacitance`
-  (for `ng_hv_inv_1` Y, the load it drives within `default_max_transition`, below the design limit): the test
-  expects exactly that.
+  (the load it drives within `default_max_transition`, below the design limit) of the pin with the least slack,
+  a cell output of the block (its cell and pin are read from the report): the test expects exactly that.
+  Every driver's fanout counts: the worst is the largest load count of the netlist (2: a node that also feeds a
+  later gate's second input), a Liberty without fanout_load would make it 0.
 
 Limit cases (marked `damage`; STA re-runs on the routed block): the clock period set 1 ps below the shortest
-period the measured slow slack allows fails, 1 ps above passes; max transition 1 ps and max capacitance 0.1 fF
-below the measured worst value fail, above pass; max fanout one below the measured fanout fails, equal passes;
-a Liberty copy with the inverter's Y `max_capacitance` 0.1 fF below the worst driven load fails, 0.1 fF above
-passes (SDC unchanged: STA reads the pin's limit).
+period the measured slow slack allows fails, 1 ps above passes; max transition 1 ps below the measured worst
+slew fails, above passes; the SDC's max capacitance 0.1 fF below the largest load any driver sees (pins, wire
+and the output port's load) fails, above passes; max fanout one below the measured fanout fails, equal passes;
+a Liberty copy with `max_capacitance` 0.1 fF below the load of the pin with the least capacitance slack, set on
+that pin of its cell, fails, 0.1 fF above passes (SDC unchanged: STA reads the pin's limit).
 The derates are shown to act: without them the slow slack grows by (late-1) x the data path delay.
-Damage: a kit cell (`sg13g2_inv_1`) added to a copy of the routed .odb, or instantiated in the structural
-netlist, fails; in a copy of the merged GDS, two Metal2 pairs in the empty die margin, one spaced exactly at the kit's Mn_b
-(read from its rule deck defaults) and one 5 nm closer: the DRC flags the second (M2.b) and only it;
-the block CDL with one inverter's input and output swapped is caught by the LVS.
+Pin access: an access point of the routed block moved by one Metal2 pitch stays on the lattice, moved by 5 nm
+(the kit's grid) fails, naming the pin; in a copy of the routed DEF one via moved by a track pitch passes, by
+5 nm fails; a copy of the router's log with a warning in its pin access phase fails.
+Damage: for every logic cell, its kit twin (`ng_hv_nand2_1` -> `sg13g2_nand2_1`, a MACRO of the kit's LEF) added
+to a copy of the routed .odb, or put in place of the cell's first instance in the structural netlist, fails; in
+a copy of the merged GDS, two Metal2 pairs in the empty die margin, one spaced exactly at the kit's Mn_b (read
+from its rule deck defaults) and one 5 nm closer: the DRC flags the second (M2.b) and only it; for every logic
+cell, the block CDL with its first instance's first input and output swapped (positions from the cell's CDL
+port order) is caught by the LVS.
 
-`python block/flow.py [--run DIR] [--stages N] [--lib-dir DIR]` runs the sign-off alone (`--lib-dir` only for
-development with Liberty files from elsewhere). Everything it writes stays in the run folder
+`python block/flow.py [--run DIR] [--stages N] [--lib-dir DIR] [--lef FILE]` runs the sign-off alone (`--lib-dir`
+and `--lef` only for development with views that are not committed yet, e.g. `--lef build/lib/neguard_hv.lef`;
+the gate always reads `views/`). Everything it writes stays in the run folder
 (`build/run/block-flow/` for `make block-flow`, `build/run/block/` for the gate): ORFS work tree, merged GDS, DRC/LVS runs, SPEF per corner and model, STA reports.
