@@ -2,8 +2,11 @@
 #   make lib    build every cell from source and all of its views (GDS, LEF, Liberty, Verilog, CDL)
 #   make test   run every sign-off gate (each fails on a miss) and print the not-yet-met list (GAPS.md)
 # Each gate is also a target of its own: see `make help`.
+# `make lib` is incremental: every view is a file with its true prerequisites, so a second run with nothing
+# changed runs no recipe (`make -q lib` exits 0), and a changed source rebuilds only what reads it.
 include env.mk
 include core.mk
+.DEFAULT_GOAL := all
 
 .PHONY: all help deps venv core lib test gates clean
 all: lib
@@ -18,8 +21,8 @@ help:
 STAGES := realize abut drc lvs rings pex char lef xor block spec nokit
 include $(foreach s,$(STAGES),$(wildcard $(s)/stage.mk))
 
-venv: $(VENV)/.done
-$(VENV)/.done: .ci/requirements.txt
+venv: $(VENV_DONE)
+$(VENV_DONE): .ci/requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r .ci/requirements.txt
 	@touch $@
@@ -28,6 +31,8 @@ deps:
 	bash .ci/install-deps
 	$(MAKE) venv
 
+# LIB_TARGETS are files (each stage adds the views it builds), never phony targets: a phony prerequisite
+# would make every run rebuild.
 lib: $(LIB_TARGETS)
 
 # Stages add what their tests read beyond the library (e.g. the abutment array) to TEST_PREREQS.

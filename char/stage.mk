@@ -5,18 +5,42 @@
 #   make liberty-promote   copy build/lib/*.lib to views/lib (a developer who means to change the view)
 #   make verilog-promote   views/verilog/neguard_hv.v from the committed typ Liberty
 #   make lib-check         gate 6        make indep   gate 7        make reports   reports/*.md
+# The Liberty of each corner and the Verilog are files with their true prerequisites (make lib is incremental):
+#   Liberty <- every cell's pex netlist, the library GDS (areas) and CDL (pins), the cell list, the spec, the
+#              characteriser's Python, the kit's thick-oxide models
+#   Verilog <- the typ Liberty and its writer
 .PHONY: liberty verilog liberty-promote verilog-promote lib-check indep reports
 CHAR_CORNERS := typ slow
-LIB_TARGETS += liberty verilog
+# The spec names each corner's file (voltage, temperature; common.paths.liberty) and says where it lives
+# (common.spec.spec_path): asked once per make run.
+CHAR_INFO := $(shell cd $(REPO) && PYTHONPATH=$(REPO) $(or $(wildcard $(PY)),python3) -c 'from common import paths, spec; print(spec.spec_path(), *(paths.liberty(c).name for c in "$(CHAR_CORNERS)".split()))' 2>/dev/null)
+SPEC_FILE := $(firstword $(CHAR_INFO))
+LIBERTY   := $(addprefix $(BUILD)/lib/,$(wordlist 2,$(words $(CHAR_INFO)),$(CHAR_INFO)))
+ifneq ($(words $(LIBERTY)),$(words $(CHAR_CORNERS)))
+LIBERTY   := $(BUILD)/lib/liberty-names-unknown
+$(LIBERTY):
+	@echo "char: cannot name the Liberty files: python could not read the spec through common/spec.py" >&2; exit 1
+endif
+LIBERTY_TYP := $(firstword $(filter $(BUILD)/lib/$(LIBRARY)_typ_%,$(LIBERTY)) $(LIBERTY))
+VERILOG_BUILD := $(BUILD)/lib/$(LIBRARY).v
+CHAR_PY := $(addprefix $(REPO)/char/,write_liberty.py characterise.py cells.py netlist.py) \
+           $(addprefix $(REPO)/common/,paths.py spec.py kit.py ngspice.py pininfo.py layers.py)
+LIB_TARGETS += $(LIBERTY) $(VERILOG_BUILD)
 GATES += lib-check indep
 
-liberty: venv cells pex
+liberty: $(LIBERTY)
 	$(NEED_KIT)
-	@for c in $(CHAR_CORNERS); do $(PY) -m char.write_liberty --corner $$c || exit 1; done
+# stem: <corner>_<v>V_<t>C; the corner is its first word.
+$(BUILD)/lib/$(LIBRARY)_%.lib: $(PEX_NETLISTS) $(LIB_GDS) $(LIB_CDL) $(CELL_LIST) $(SPEC_FILE) $(CHAR_PY) \
+                               $(KIT_HV_MODELS) | $(VENV_DONE)
+	$(NEED_KIT)
+	$(PY) -m char.write_liberty --corner $(firstword $(subst _, ,$*))
+# One corner after the other: each characterisation already runs two ngspice processes (common/ngspice.py).
+$(foreach pair,$(join $(wordlist 2,$(words $(LIBERTY)),$(LIBERTY)),$(addprefix :|,$(LIBERTY))),$(eval $(subst :|,: | ,$(pair))))
 
-verilog: liberty
-	$(PY) -m char.write_verilog --lib $$($(PY) -c 'from char import write_liberty as w; print(w.build_path("typ"))') \
-	  --out $(BUILD)/lib/$(LIBRARY).v
+verilog: $(VERILOG_BUILD)
+$(VERILOG_BUILD): $(LIBERTY_TYP) $(REPO)/char/write_verilog.py $(REPO)/char/liberty.py | $(VENV_DONE)
+	$(PY) -m char.write_verilog --lib $(LIBERTY_TYP) --out $@
 
 liberty-promote: liberty
 	@for c in $(CHAR_CORNERS); do \

@@ -2,12 +2,19 @@
 # and gate 4 (`sim`): ngspice at the spec's typ and slow corners against the Verilog model, every vector.
 #   make pex   build/pex/<cell>/<cell>.pex.spice for every cell
 #   make sim   the gate (pytest pex/)
+# Each cell's netlist is a file of its own, rebuilt from the library GDS, the extraction's Python and the kit's
+# Magic set-up (make lib is incremental; see realize/test_incremental.py).
 .PHONY: pex sim
-LIB_TARGETS += pex
+PEX_NETLISTS := $(foreach c,$(CELLS),$(BUILD)/pex/$(c)/$(c).pex.spice)
+PEX_PY := $(REPO)/pex/extract.py $(REPO)/pex/netlist.py $(addprefix $(REPO)/common/,kit.py paths.py spec.py)
+LIB_TARGETS += $(PEX_NETLISTS)
 GATES += sim
-pex: venv cells
+pex: $(PEX_NETLISTS)
 	$(NEED_KIT)
-	$(PY) -m pex.extract $(CELLS)
+# stem: <cell>/<cell>
+$(PEX_NETLISTS): $(BUILD)/pex/%.pex.spice: $(LIB_GDS) $(PEX_PY) $(KIT_MAGICRC) | $(VENV_DONE)
+	$(NEED_KIT)
+	$(PY) -m pex.extract $(notdir $*)
 
 sim: venv pex
 	$(NEED_KIT)

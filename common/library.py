@@ -1,0 +1,86 @@
+"""What the gates derive about each library cell from its own sources, so that no gate lists cells or their
+sizes by hand: the sticks header (`cell NAME template=T sites=N`), the devices of the hand-written CDL, and which
+cell a damage case takes ("the first logic cell", "the first filler") when it needs one to damage.
+
+The cells themselves are `common.paths.CELLS` (the folders under cells/); pin directions are
+`common.pininfo.read(cell)` (the CDL's *.PININFO)."""
+import re
+
+from . import paths, pininfo
+
+
+class LibraryError(ValueError):
+    pass
+
+
+def sticks_header(cell: str) -> dict:
+    """{'cell', 'template', 'sites', 'line'} from the `cell` statement of cells/<cell>/<cell>.sticks."""
+    path = paths.cell_source(cell, "sticks")
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        w = line.split("#", 1)[0].split()
+        if w and w[0] == "cell":
+            kv = dict(t.split("=", 1) for t in w[2:] if "=" in t)
+            if len(w) < 2 or w[1] != cell:
+                raise LibraryError(f"{path}:{n}: the cell statement names {w[1:2]}, expected {cell}")
+            if "template" not in kv or not re.fullmatch(r"[1-9]\d*", kv.get("sites", "")):
+                raise LibraryError(f"{path}:{n}: the cell statement needs template=NAME and sites=N (N >= 1)")
+            return {"cell": cell, "template": kv["template"], "sites": int(kv["sites"]), "line": n}
+    raise LibraryError(f"{path}: no `cell {cell} template=... sites=...` statement")
+
+
+def sites(cell: str) -> int:
+    """The cell's width in sites, as its sticks declare it."""
+    return sticks_header(cell)["sites"]
+
+
+def devices(cell: str) -> list:
+    """[(name, [nets...], model, {param: value})] of the transistors (M lines) in the cell's hand-written CDL."""
+    path = paths.cell_source(cell, "cdl")
+    out, inside = [], False
+    for line in path.read_text().splitlines():
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].upper() == ".SUBCKT":
+            inside = len(w) > 1 and w[1] == cell
+        elif w[0].upper().startswith(".ENDS"):
+            inside = False
+        elif inside and w[0][0] in "mM":
+            params = dict(t.split("=", 1) for t in w[1:] if "=" in t)
+            nets = [t for t in w[1:] if "=" not in t]
+            out.append((w[0], nets[:4], nets[4] if len(nets) > 4 else "", params))
+    return out
+
+
+def is_filler(cell: str) -> bool:
+    """A cell whose CDL holds no device (wells, straps and rails only)."""
+    return not devices(cell)
+
+
+def logic_cells() -> list:
+    """Library cells with devices, inputs and outputs, in paths.CELLS order."""
+    out = []
+    for c in paths.CELLS:
+        pins = pininfo.read(c)
+        if devices(c) and pins["inputs"] and pins["outputs"]:
+            out.append(c)
+    return out
+
+
+def fillers() -> list:
+    return [c for c in paths.CELLS if is_filler(c)]
+
+
+def first_logic_cell() -> str:
+    """The cell a damage case takes when it needs a real cell with devices, an input and an output."""
+    cells = logic_cells()
+    if not cells:
+        raise LibraryError(f"the library ({', '.join(paths.CELLS)}) has no cell with devices, inputs and outputs")
+    return cells[0]
+
+
+def first_filler() -> str:
+    cells = fillers()
+    if not cells:
+        raise LibraryError(f"the library ({', '.join(paths.CELLS)}) has no device-less cell (filler)")
+    return cells[0]
