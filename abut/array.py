@@ -54,6 +54,44 @@ def read_rows(path: Path):
     return rows
 
 
+def coverage_problems(rows, cells) -> list:
+    """Why `rows` (read_rows) do not exercise every cell of `cells` at its edges, one message per miss, each
+    starting with the cell's name. Every cell must be placed, with a cell on both sides, in an upright row and
+    in a mirrored row; next to itself somewhere; and, when the library has another cell, next to a different
+    cell on its left and on its right somewhere. Names in the rows that are not library cells are misses too."""
+    problems = []
+    inner = {c: set() for c in cells}          # 'upright' / 'mirrored': placed with neighbours on both sides
+    left, right, self_abutted, placed = {c: set() for c in cells}, {c: set() for c in cells}, set(), set()
+    for r, (lineno, names) in enumerate(rows):
+        for i, name in enumerate(names):
+            if name not in inner:
+                problems.append(f"{name}: line {lineno} places it, but it is not a library cell")
+                continue
+            placed.add(name)
+            if 0 < i < len(names) - 1:
+                inner[name].add("mirrored" if r % 2 else "upright")
+            if i > 0:
+                left[name].add(names[i - 1])
+            if i < len(names) - 1:
+                right[name].add(names[i + 1])
+                if names[i + 1] == name:
+                    self_abutted.add(name)
+    for c in cells:
+        if c not in placed:
+            problems.append(f"{c}: not in the rows")
+            continue
+        for kind, article in (("upright", "an"), ("mirrored", "a")):
+            if kind not in inner[c]:
+                problems.append(f"{c}: never placed with a cell on both sides in {article} {kind} row")
+        if c not in self_abutted:
+            problems.append(f"{c}: never placed next to itself")
+        if len(cells) > 1:
+            for side, seen in (("left", left[c]), ("right", right[c])):
+                if not seen - {c}:
+                    problems.append(f"{c}: never has a different cell on its {side}")
+    return problems
+
+
 def template():
     """Site and rails from the template JSON written by `ngcell template --json` (nm integers)."""
     p = paths.TEMPLATE_JSON

@@ -25,28 +25,19 @@ def arr(kit, built):
     return {"places": places, "ly": ly, "lib": lib, "rd": rd, "tpl": array.template()}
 
 
-def test_rows_hold_the_issue_minimum(arr):
-    """At least inv, fill, inv, inv in a row, and a second (mirrored) row."""
-    rows = {}
-    for p in arr["places"]:
-        rows.setdefault(p.row, []).append(p.cell)
-    assert len(rows) >= 2
-    want = ["ng_hv_inv_1", "ng_hv_fill_1", "ng_hv_inv_1", "ng_hv_inv_1"]
-    for r, cells in rows.items():
-        assert any(cells[i:i + 4] == want for i in range(len(cells))), f"row {r}: {cells}"
-
-
-def test_cells_are_copies_not_redraws(arr):
-    """Every cell in the array equals the library cell of that name, shape for shape on every layer."""
+@pytest.mark.parametrize("cell", paths.CELLS)
+def test_cell_is_placed_as_a_copy_not_a_redraw(arr, cell):
+    """The cell is in the array (abut/test_rows.py says where it must be), and equal to the library cell of that
+    name, shape for shape on every layer."""
     ly, lib = arr["ly"], arr["lib"]
-    for name in {p.cell for p in arr["places"]}:
-        a, b = ly.cell(name), lib.cell(name)
-        for li in lib.layer_indexes():
-            info = lib.get_info(li)
-            la = ly.find_layer(info)
-            ra = db.Region(a.begin_shapes_rec(la)) if la is not None else db.Region()
-            rb = db.Region(b.begin_shapes_rec(li))
-            assert (ra ^ rb).is_empty(), f"{name} differs from the library on {info}"
+    assert cell in {p.cell for p in arr["places"]}, f"{cell} is not placed in the array"
+    a, b = ly.cell(cell), lib.cell(cell)
+    for li in lib.layer_indexes():
+        info = lib.get_info(li)
+        la = ly.find_layer(info)
+        ra = db.Region(a.begin_shapes_rec(la)) if la is not None else db.Region()
+        rb = db.Region(b.begin_shapes_rec(li))
+        assert (ra ^ rb).is_empty(), f"{cell} differs from the library on {info}"
 
 
 def test_edge_to_edge_on_the_site_grid(arr):
@@ -87,11 +78,14 @@ def test_second_row_is_mirrored_and_shares_vdd(arr):
 
 
 def test_rail_labels(arr):
+    """One supply label per rail: VSS at y = 0, then VDD and VSS alternating at every row edge."""
     ly, tpl = arr["ly"], arr["tpl"]
     top = ly.cell(array.TOP)
     txt = ly.find_layer(*layers.gds("Metal1.text"))
     got = sorted((s.text.y, s.text_string) for s in top.shapes(txt).each() if s.is_text())
-    assert got == [(0, "VSS"), (tpl["height"], "VDD"), (2 * tpl["height"], "VSS")]
+    nrows = 1 + max(p.row for p in arr["places"])
+    assert nrows >= 2
+    assert got == [(k * tpl["height"], "VSS" if k % 2 == 0 else "VDD") for k in range(nrows + 1)]
 
 
 def test_schematic_has_one_instance_per_placement(arr):
@@ -103,8 +97,8 @@ def test_schematic_has_one_instance_per_placement(arr):
 
 def test_bad_row_names_file_and_line(kit, built, tmp_path):
     rows = tmp_path / "bad.rows"
-    rows.write_text("# comment\nng_hv_inv_1 ng_hv_nand9_1\n")
-    with pytest.raises(array.ArrayError, match=r"bad.rows:2: cell 'ng_hv_nand9_1' is not in the library"):
+    rows.write_text(f"# comment\n{paths.CELLS[0]} no_such_cell_1\n")
+    with pytest.raises(array.ArrayError, match=r"bad.rows:2: cell 'no_such_cell_1' is not in the library"):
         array.build(rows, out_gds=tmp_path / "x.gds", out_cdl=tmp_path / "x.cdl")
 
 
@@ -119,12 +113,12 @@ def test_cell_off_the_site_grid_is_an_error(kit, built, tmp_path):
     """A cell whose width is not a whole number of sites cannot be placed."""
     ly = db.Layout()
     ly.read(str(paths.LIB_GDS))
-    c = ly.create_cell("ng_hv_odd_1")
+    c = ly.create_cell("probe_odd_1")
     tpl = array.template()
     c.shapes(ly.layer(*layers.gds("prBoundary.boundary"))).insert(db.Box(0, 0, tpl["site_w"] + 5, tpl["height"]))
     lib = tmp_path / "odd.gds"
     ly.write(str(lib))
     rows = tmp_path / "odd.rows"
-    rows.write_text("ng_hv_odd_1\n")
-    with pytest.raises(array.ArrayError, match=r"odd.rows:1: cell ng_hv_odd_1 width .* not a whole number"):
+    rows.write_text("probe_odd_1\n")
+    with pytest.raises(array.ArrayError, match=r"odd.rows:1: cell probe_odd_1 width .* not a whole number"):
         array.build(rows, lib_gds=lib, out_gds=tmp_path / "x.gds", out_cdl=tmp_path / "x.cdl")
