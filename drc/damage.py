@@ -1,4 +1,5 @@
-"""Damaged and limit copies of the real inverter for the DRC gate's own tests, built with klayout.db.
+"""Damaged and limit copies of a real library cell (the first logic cell, common.library.first_logic_cell) for
+the DRC gate's own tests, built with klayout.db.
 
 Each case is ONE flat cell (the library cell flattened, then changed), so that deep-mode DRC reports its
 markers in that cell and one run_drc.py run on a GDS holding all cases still attributes every marker.

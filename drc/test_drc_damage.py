@@ -1,4 +1,5 @@
-"""The DRC gate's own checks: damaged copies of the real inverter must be caught, limit cases must pass.
+"""The DRC gate's own checks: damaged copies of a real cell (the library's first logic cell,
+common.library.first_logic_cell) must be caught, limit cases must pass.
 
 Cases (drc/damage.py), all in ONE run_drc.py run, each in its own flat cell:
   Metal1 space exactly M1.b passes; one grid step (5 nm) below fails with M1.b (the issue's "spacing cut").
@@ -9,7 +10,7 @@ Cases (drc/damage.py), all in ONE run_drc.py run, each in its own flat cell:
 import klayout.db as db
 import pytest
 
-from common import paths
+from common import library, paths
 from drc import damage, rules, run
 
 pytestmark = [pytest.mark.kit, pytest.mark.damage, pytest.mark.slow]
@@ -20,7 +21,7 @@ def cases(kit, built):
     rd = paths.run_dir("drc", "damage")
     ly = db.Layout()
     ly.read(str(paths.LIB_GDS))
-    top, cases = damage.build(ly, ly.cell("ng_hv_inv_1"))
+    top, cases = damage.build(ly, ly.cell(library.first_logic_cell()))
     gds = rd / "drc_cases.gds"
     opt = db.SaveLayoutOptions()
     opt.select_cell(top.cell_index())

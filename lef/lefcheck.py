@@ -40,7 +40,8 @@ def _dbu(tok: str, path, n, dbu_per_um: int) -> int:
 
 
 def parse_lef(path: Path, dbu_per_um: int = 1000) -> dict:
-    """{'macros': {name: {'size': (w, h), 'pins': {pin: [(layer, Box, line)]}, 'obs': [(layer, Box, line)]}}}.
+    """{'macros': {name: {'size': (w, h), 'class': 'CORE', 'pins': {pin: [(layer, Box, line)]},
+    'pin_attrs': {pin: {'DIRECTION': 'INPUT', 'USE': 'SIGNAL'}}, 'obs': [(layer, Box, line)]}}}.
     A small reader for the statements this library uses; anything else inside a MACRO is skipped."""
     macros, mac, pin, in_port, in_obs, layer = {}, None, None, False, False, None
     for n, raw in enumerate(Path(path).read_text().splitlines(), 1):
@@ -53,7 +54,7 @@ def parse_lef(path: Path, dbu_per_um: int = 1000) -> dict:
                 mac = tok[1]
                 if mac in macros:
                     raise LefParseError(f"{path}:{n}: MACRO {mac} defined twice")
-                macros[mac] = {"size": None, "pins": {}, "obs": [], "line": n}
+                macros[mac] = {"size": None, "class": None, "pins": {}, "pin_attrs": {}, "obs": [], "line": n}
             continue
         m = macros[mac]
         if k == "END" and len(tok) > 1 and tok[1] == mac and pin is None:
@@ -62,9 +63,14 @@ def parse_lef(path: Path, dbu_per_um: int = 1000) -> dict:
             if len(tok) < 4 or tok[2] != "BY":
                 raise LefParseError(f"{path}:{n}: SIZE needs 'SIZE w BY h ;'")
             m["size"] = (_dbu(tok[1], path, n, dbu_per_um), _dbu(tok[3], path, n, dbu_per_um))
+        elif k == "CLASS" and pin is None and not in_obs:
+            m["class"] = " ".join(tok[1:tok.index(";")] if ";" in tok else tok[1:])
         elif k == "PIN":
             pin = tok[1]
             m["pins"].setdefault(pin, [])
+            m["pin_attrs"].setdefault(pin, {})
+        elif k in ("DIRECTION", "USE") and pin is not None and not in_port and len(tok) > 1:
+            m["pin_attrs"][pin][k] = tok[1]
         elif k == "PORT":
             in_port, layer = True, None
         elif k == "OBS":

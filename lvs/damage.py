@@ -36,7 +36,7 @@ def nfet_gate_poly(ly, c) -> db.Region:
 
 
 def remove_nfet_gate_contacts(ly, c) -> int:
-    """Removes every Cont on the NFET's gate poly: the only contact of MN1's gate. Returns how many."""
+    """Removes every Cont on the NFET gate poly (the inverter's MN1 has one). Returns how many."""
     gate = nfet_gate_poly(ly, c)
     li = _li(ly, "Cont")
     doomed = [s for s in c.shapes(li).each() if gate.interacting(db.Region(s.polygon)).count()]
@@ -55,12 +55,17 @@ def _label_point(ly, c, net, text_layers):
     return None
 
 
-def cut_wire(ly, c, net="Y", layer="Metal2", via="Via1", width=100) -> db.Box:
-    """Cuts the `net` wire on `layer` between its lowest and highest via (the two drains), away from its
-    label, with a band `width` dbu tall. Returns the band."""
-    at = _label_point(ly, c, net, [f"{layer}.text", f"{layer}.pin"])
-    if at is None:
-        raise ValueError(f"{c.name}: no {layer} label {net!r}")
+def cut_wire(ly, c, net="Y", layers_=("Metal2", "Metal3"), width=100) -> db.Box:
+    """Cuts the `net` wire between its lowest and highest via to the layer below (the two drains), away from
+    its label, with a band `width` dbu tall, on the first of `layers_` that carries the net's label. Returns
+    the band."""
+    for layer in layers_:
+        at = _label_point(ly, c, net, [f"{layer}.text", f"{layer}.pin"])
+        if at is not None:
+            break
+    else:
+        raise ValueError(f"{c.name}: no label {net!r} on {', '.join(layers_)}")
+    via = f"Via{int(layer[-1]) - 1}"
     metal = _region(ly, c, layer)
     wire = metal.interacting(db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1)))
     vias = sorted((v for v in _region(ly, c, via).interacting(wire).each()), key=lambda p: p.bbox().center().y)
@@ -92,11 +97,17 @@ def remove_label(ly, c, net: str) -> int:
     return n
 
 
-def with_w(cdl: str, device: str, delta_um: float) -> str:
-    """The CDL text with device `device`'s W changed by delta_um (e.g. one grid step)."""
+def with_w(cdl: str, cell: str, device: str, delta_um: float) -> str:
+    """The CDL text with device `device` of .SUBCKT `cell` W changed by delta_um (e.g. one grid step). Other
+    cells may hold a device of the same name: only the one inside `cell` changes."""
+    start = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s", cdl, re.I | re.M)
+    if not start:
+        raise ValueError(f"no .SUBCKT {cell} in the CDL")
+    end = re.compile(r"^\.ENDS\b", re.I | re.M).search(cdl, start.end())
+    stop = end.start() if end else len(cdl)
     pat = re.compile(rf"^({re.escape(device)}\s.*?\bW=)([0-9.]+)u", re.I | re.M)
-    m = pat.search(cdl)
+    m = pat.search(cdl, start.end(), stop)
     if not m:
-        raise ValueError(f"no device {device} with W=...u in the CDL")
+        raise ValueError(f"no device {device} with W=...u in .SUBCKT {cell}")
     w = round(float(m.group(2)) + delta_um, 6)
     return cdl[:m.start(2)] + f"{w:g}" + cdl[m.end(2):]

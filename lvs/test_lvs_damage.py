@@ -1,11 +1,13 @@
 """The LVS gate's own checks: each damaged copy must be judged a mismatch; the undamaged copies a match.
 
-Layout damage on a flat copy of the real inverter (lvs/damage.py):
-  gate_cont   the only contact of MN1's gate removed (A no longer reaches the NFET)
+The cells are derived, never named: LOGIC is the library's first logic cell (common.library.first_logic_cell,
+today the inverter), its first input, first output and first NMOS from its CDL; FILL the first device-less cell.
+Layout damage on a flat copy of LOGIC (lvs/damage.py):
+  gate_cont   every contact on the NFET gate poly removed (the input no longer reaches the NFET)
   y_cut       the output wire cut between the two drains
-  no_label_a  the A pin label removed (the case where the kit's cross-reference still says "Match")
+  no_label_a  the first input's pin label removed (the case where the kit's cross-reference still says "Match")
 Schematic damage on a copy of the library CDL, against the real layout:
-  w_plus / w_minus   MN1's W one grid step (5 nm) wider / narrower (the exact W is the gate itself)
+  w_plus / w_minus   the first NMOS's W one grid step (5 nm) wider / narrower (the exact W is the gate itself)
 Array damage on a copy of the library:
   fill_short  the filler shorts VDD to VSS: the array's LVS and the lone-filler check must both see it
 """
@@ -15,17 +17,20 @@ import klayout.db as db
 import pytest
 
 from abut import array
-from common import paths
+from common import library, paths, pininfo
 from drc import rules
 from lvs import damage, devless, run
 
 pytestmark = [pytest.mark.kit, pytest.mark.damage, pytest.mark.slow]
-INV = "ng_hv_inv_1"
-FILL = "ng_hv_fill_1"
+LOGIC = library.first_logic_cell()
+FILL = library.first_filler()
+PINS = pininfo.read(LOGIC)
+IN, OUT = PINS["inputs"][0], PINS["outputs"][0]
+NMOS = next(d[0] for d in library.devices(LOGIC) if "nmos" in d[2])
 
 
 def _flat(lib, rd, name, hurt=None):
-    ly, c = damage.flat_copy(lib.cell(INV))
+    ly, c = damage.flat_copy(lib.cell(LOGIC))
     if hurt:
         hurt(ly, c)
     gds = rd / f"{name}.gds"
@@ -50,16 +55,16 @@ def results(kit, built):
     cdl = paths.LIB_CDL.read_text()
     step = rules.value("grid")
     jobs = {
-        "flat_baseline": (_flat(lib, rd, "flat_baseline"), paths.LIB_CDL, INV, False),
-        "gate_cont": (_flat(lib, rd, "gate_cont", damage.remove_nfet_gate_contacts), paths.LIB_CDL, INV, False),
-        "y_cut": (_flat(lib, rd, "y_cut", damage.cut_wire), paths.LIB_CDL, INV, False),
-        "no_label_a": (_flat(lib, rd, "no_label_a", lambda ly, c: damage.remove_label(ly, c, "A")),
-                       paths.LIB_CDL, INV, False),
+        "flat_baseline": (_flat(lib, rd, "flat_baseline"), paths.LIB_CDL, LOGIC, False),
+        "gate_cont": (_flat(lib, rd, "gate_cont", damage.remove_nfet_gate_contacts), paths.LIB_CDL, LOGIC, False),
+        "y_cut": (_flat(lib, rd, "y_cut", lambda ly, c: damage.cut_wire(ly, c, OUT)), paths.LIB_CDL, LOGIC, False),
+        "no_label_a": (_flat(lib, rd, "no_label_a", lambda ly, c: damage.remove_label(ly, c, IN)),
+                       paths.LIB_CDL, LOGIC, False),
     }
     for name, d in (("w_plus", step), ("w_minus", -step)):
         p = rd / f"{name}.cdl"
-        p.write_text(damage.with_w(cdl, "MN1", d))
-        jobs[name] = (paths.LIB_GDS, p, INV, False)
+        p.write_text(damage.with_w(cdl, LOGIC, NMOS, d))
+        jobs[name] = (paths.LIB_GDS, p, LOGIC, False)
     # the filler shorted, in a copy of the library, placed in the array
     bad = db.Layout()
     bad.read(str(paths.LIB_GDS))
@@ -91,12 +96,12 @@ def test_missing_pin_is_caught_beyond_the_cross_reference(results):
     """With the A label gone the kit's cross-reference may still pair the circuit as Match: our port check
     must be what names it."""
     probs = "\n".join(results["no_label_a"].problems)
-    assert "top ports differ" in probs and "'A'" in probs
+    assert "top ports differ" in probs and f"'{IN}'" in probs
 
 
 def test_lone_filler_check_sees_the_short(results):
     bad = results["_bad_lib"]
-    probs = devless.check(bad, bad.cell(FILL), ["VDD", "VSS"])
+    probs = devless.check(bad, bad.cell(FILL), pininfo.read(FILL)["ports"])
     assert any("short" in p for p in probs), probs
 
 
@@ -104,5 +109,5 @@ def test_lone_filler_check_sees_a_missing_label(kit, built):
     ly = db.Layout()
     ly.read(str(paths.LIB_GDS))
     damage.remove_label(ly, ly.cell(FILL), "VDD")
-    probs = devless.check(ly, ly.cell(FILL), ["VDD", "VSS"])
+    probs = devless.check(ly, ly.cell(FILL), pininfo.read(FILL)["ports"])
     assert any("port VDD has no labelled net" in p for p in probs), probs

@@ -192,3 +192,18 @@ def test_kit_make_targets_fail_with_nokit(env):
         if res.returncode == 0 or "nokit" not in text:
             bad.append(f"make {t}: exit {res.returncode}: {text.strip()[-300:]}")
     assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("cell", paths.CELLS)
+def test_each_cells_build_steps_fail_with_nokit(env, cell):
+    """The files `make lib` builds for one cell (its plan and ring declarations, its extracted netlist) are
+    make targets of their own: without the kit each stops with `nokit`, even when it is up to date (the kit's
+    files are its prerequisites), and nothing is written."""
+    for target in (paths.cell_build(cell, "plan.json"), paths.cell_build(cell, "rings"),
+                   paths.BUILD / "pex" / cell / f"{cell}.pex.spice"):
+        before = target.stat().st_mtime_ns if target.exists() else None
+        res = subprocess.run(["make", "--no-print-directory", str(target), f"PDK_ROOT={env['PDK_ROOT']}"],
+                             cwd=paths.REPO, env=env, capture_output=True, text=True)
+        text = res.stdout + res.stderr
+        assert res.returncode != 0 and "nokit" in text, f"make {target}: exit {res.returncode}: {text[-300:]}"
+        assert (target.stat().st_mtime_ns if target.exists() else None) == before, f"make {target} wrote it"

@@ -1,6 +1,7 @@
-"""Renders a cell of a GDS to a PNG with the kit's layer colours (klayout -zz; no window needed).
+"""Renders one cell of a GDS to a PNG with the kit's layer colours (klayout -zz; no window needed). `make figures`
+runs it once per library cell (reports/figures/<cell>.png).
 
-klayout -zz -r realize/render.py -rd gds=build/lib/neguard_hv.gds -rd cell=ng_hv_inv_1 -rd out=X.png
+klayout -zz -r realize/render.py -rd gds=build/lib/neguard_hv.gds -rd cell=CELL -rd out=X.png [-rd width=900]
 """
 import os
 import sys
@@ -21,6 +22,9 @@ view.load_layout(gds, False)
 view.load_layer_props(str(kit.lyp()))
 view.max_hier()
 cv = view.active_cellview()
+if cv.layout().cell(cell) is None:
+    sys.stderr.write(f"[ERROR RLZ-0111] {gds} has no cell {cell}\n")
+    sys.exit(1)
 cv.cell = cv.layout().cell(cell)
 # Hide the layers that only clutter a picture of a standard cell.
 hidden = {"HeatTrans", "TEXT", "Substrate"}

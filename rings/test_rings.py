@@ -1,20 +1,25 @@
-"""Gate 3 (rings): the ring and well checks on the built library and on the abutment array, and the damaged
-copies each check must catch. The checks themselves are unit-tested on synthetic layouts in
-rings/test/test_rings.cpp (ctest)."""
+"""Gate 3 (rings): the ring and well checks on every cell of the built library and on the abutment array, and
+the damaged copies each check must catch. The checks themselves are unit-tested on synthetic layouts in
+rings/test/test_rings.cpp (ctest).
+
+The cells are derived, never named: every cell of common.paths.CELLS is checked; the damaged copies are made of
+the first logic cell (common.library.first_logic_cell, today the inverter)."""
 from dataclasses import replace
 
 import pytest
 
-from common import paths, spec
+from abut import array
+from common import library, paths, spec
 
 from . import damage, declarations, run
 
-INV, FILL = "ng_hv_inv_1", "ng_hv_fill_1"
-ARRAY_GDS = paths.BUILD / "array" / "neguard_hv_array.gds"
-ARRAY_TOP = "ng_hv_array"
+LOGIC = library.first_logic_cell()
+ARRAY_GDS, ARRAY_TOP = array.OUT_GDS, array.TOP
 pytestmark = pytest.mark.kit
 # Problem ids of ngrings (rings/include/neguard/rings.hpp).
 OPEN, NARROW, NO_CONT, UNGUARDED, UNTIED, WELL_SPACING = 101, 111, 121, 131, 141, 144
+# The tie loop a device needs (RNG-0131): NMOS a ptap loop, PMOS an ntap loop.
+LOOP_KIND = {"nmos": "ptap", "pmos": "ntap"}
 
 
 @pytest.fixture(scope="module")
@@ -32,11 +37,25 @@ def sizes(kit):
             "nw_b1": run.nm(run.rule_um("NW_b1"))}
 
 
-def inv_decl():
-    p = declarations.find_rings(INV)
+def decl_of(cell):
+    p = declarations.find_rings(cell)
     if p is None:
-        pytest.fail(f"{paths.cell_build(INV, 'rings')} is missing: run `make lib`", pytrace=False)
+        pytest.fail(f"{paths.cell_build(cell, 'rings')} is missing: run `make lib`", pytrace=False)
     return declarations.read(p)
+
+
+def logic_decl():
+    return decl_of(LOGIC)
+
+
+def needed_kinds(cell) -> set:
+    """The loop kinds the cell's devices need, from its hand-written CDL (model sg13_hv_nmos / sg13_hv_pmos)."""
+    kinds = set()
+    for name, nets, model, params in library.devices(cell):
+        kind = next((k for m, k in LOOP_KIND.items() if m in model), None)
+        assert kind, f"{cell}: device {name} model {model!r} is neither an nmos nor a pmos"
+        kinds.add(kind)
+    return kinds
 
 
 def assert_clean(r):
@@ -46,31 +65,30 @@ def assert_clean(r):
 
 # ---- the real cells and the array -----------------------------------------------------------------------
 
-def test_inv_clean(exe):
-    d = inv_decl()
+@pytest.mark.parametrize("cell", paths.CELLS)
+def test_cell_clean(exe, cell):
+    """Each cell: a loop of each kind its devices need is declared, all of them pass, and its one well is tied to
+    VDD (a filler has no devices and no loops, but its well must still be tied)."""
+    d = decl_of(cell)
     kinds = {lp.kind for lp in d.loops}
-    assert kinds == {"ptap", "ntap"}, f"{INV} must declare a ptap and an ntap loop, declares {sorted(kinds)}"
-    r = run.check(paths.LIB_GDS, INV, paths.run_dir("rings", "inv"))
+    assert needed_kinds(cell) <= kinds, f"{cell} needs {sorted(needed_kinds(cell))} loops, declares {sorted(kinds)}"
+    r = run.check(paths.LIB_GDS, cell, paths.run_dir("rings", "cell", cell))
     assert_clean(r)
-    assert r.loops == len(d.loops) and r.wells == 1, r.output
-
-
-def test_fill_clean(exe):
-    """No devices and no loops, but its well must still be tied to one net (a clean well check)."""
-    r = run.check(paths.LIB_GDS, FILL, paths.run_dir("rings", "fill"))
-    assert_clean(r)
-    assert r.wells == 1 and "domain VDD" in r.output, r.output
+    assert r.loops == len(d.loops) and r.wells == 1 and "domain VDD" in r.output, r.output
 
 
 def test_array_clean(exe):
+    """The array: every loop of every placed cell, checked in place (the expansion names each instance)."""
     if not ARRAY_GDS.exists():
         pytest.fail(f"{ARRAY_GDS} is missing: run `make array`", pytrace=False)
     r = run.check(ARRAY_GDS, ARRAY_TOP, paths.run_dir("rings", "array"))
     assert_clean(r)
-    assert r.loops >= 2 * len(inv_decl().loops), f"expected the loops of several inverters:\n{r.output}"
+    placed = [name for _, names in array.read_rows(array.ROWS) for name in names]
+    want = sum(len(decl_of(c).loops) for c in placed)
+    assert r.loops == want, f"expected the {want} loops of the {len(placed)} placed cells:\n{r.output}"
 
 
-# ---- damaged copies of the inverter ---------------------------------------------------------------------
+# ---- damaged copies of the first logic cell ---------------------------------------------------------------------
 
 def write(ly, rd, name="cell.gds"):
     p = rd / name
@@ -81,12 +99,12 @@ def write(ly, rd, name="cell.gds"):
 @pytest.mark.damage
 @pytest.mark.parametrize("kind", ["ptap", "ntap"])
 def test_one_track_gap_fails(exe, sizes, kind):
-    lp = next(lp for lp in inv_decl().loops if lp.kind == kind)
+    lp = next(lp for lp in logic_decl().loops if lp.kind == kind)
     rd = paths.run_dir("rings", f"gap-{kind}")
-    ly, c = damage.flat_copy(paths.LIB_GDS, INV)
+    ly, c = damage.flat_copy(paths.LIB_GDS, LOGIC)
     box = damage.band_above(ly, c, lp, sizes["track"])
     damage.cut(ly, c, "Activ", box)
-    r = run.check(write(ly, rd), INV, rd)
+    r = run.check(write(ly, rd), LOGIC, rd)
     assert r.rc == 1 and OPEN in r.ids(), r.output
     msg = r.messages(OPEN)[0]
     b = box
@@ -98,23 +116,23 @@ def test_one_track_gap_fails(exe, sizes, kind):
 @pytest.mark.damage
 def test_loop_one_grid_narrower_fails(exe, sizes):
     """A notch one grid step deep along one track of the band: narrower than declared there."""
-    lp = next(lp for lp in inv_decl().loops if lp.kind == "ptap")
+    lp = next(lp for lp in logic_decl().loops if lp.kind == "ptap")
     g = sizes["grid"]
     rd = paths.run_dir("rings", "narrow")
-    ly, c = damage.flat_copy(paths.LIB_GDS, INV)
+    ly, c = damage.flat_copy(paths.LIB_GDS, LOGIC)
     band = damage.band_above(ly, c, lp, sizes["track"])
     assert band.height() == lp.width, f"the band above {lp.name} is {band.height()} nm, declared {lp.width}"
     damage.cut(ly, c, "Activ", damage.kdb.Box(band.left, band.top - g, band.right, band.top))
-    r = run.check(write(ly, rd), INV, rd)
+    r = run.check(write(ly, rd), LOGIC, rd)
     assert r.ids() == [NARROW], r.output
     assert f"narrowest {(lp.width - g) / 1000:g} um" in r.messages(NARROW)[0], r.output
     # The same notched loop declared exactly as wide as it now is passes.
-    d = declarations.read(declarations.find_rings(INV))
+    d = declarations.read(declarations.find_rings(LOGIC))
     d.loops = [replace(x, width=lp.width - g) if x.name == lp.name else x for x in d.loops]
     exact = rd / "exact"
     exact.mkdir()
     (exact / "exact.rings").write_text(d.text())
-    assert_clean(run.check(rd / "cell.gds", INV, exact, decl=exact / "exact.rings"))
+    assert_clean(run.check(rd / "cell.gds", LOGIC, exact, decl=exact / "exact.rings"))
 
 
 @pytest.mark.damage
@@ -122,11 +140,11 @@ def test_loop_one_grid_narrower_fails(exe, sizes):
 def test_declared_width_limit(exe, sizes, extra):
     """The real cell: declared width passes, one grid step more fails."""
     rd = paths.run_dir("rings", f"declared-{extra}")
-    d = inv_decl()
+    d = logic_decl()
     d.loops = [replace(x, width=x.width + extra * sizes["grid"]) for x in d.loops]
     p = rd / "decl.rings"
     p.write_text(d.text())
-    r = run.check(paths.LIB_GDS, INV, rd, decl=p)
+    r = run.check(paths.LIB_GDS, LOGIC, rd, decl=p)
     if extra:
         assert r.rc == 1 and r.ids() == [NARROW] * len(d.loops), r.output
     else:
@@ -136,25 +154,25 @@ def test_declared_width_limit(exe, sizes, extra):
 @pytest.mark.damage
 @pytest.mark.parametrize("kind", ["ptap", "ntap"])
 def test_loop_without_cont_fails(exe, kind):
-    lp = next(lp for lp in inv_decl().loops if lp.kind == kind)
+    lp = next(lp for lp in logic_decl().loops if lp.kind == kind)
     rd = paths.run_dir("rings", f"nocont-{kind}")
-    ly, c = damage.flat_copy(paths.LIB_GDS, INV)
+    ly, c = damage.flat_copy(paths.LIB_GDS, LOGIC)
     n = damage.remove_touching(ly, c, "Cont", damage.tie_region(ly, c, kind))
     assert n > 0
-    r = run.check(write(ly, rd), INV, rd)
+    r = run.check(write(ly, rd), LOGIC, rd)
     assert r.rc == 1 and NO_CONT in r.ids() and lp.name in r.messages(NO_CONT)[0], r.output
     # Without its contacts the N+ loop no longer ties the well either.
     assert set(r.ids()) == ({NO_CONT, UNTIED} if kind == "ntap" else {NO_CONT}), r.output
 
 
-def two_inverters(rd, spacing: int, net2: str):
-    """Two inverters side by side, their NWells `spacing` apart; the second's VDD labels renamed to net2 (a
-    cell of its own with its own .rings)."""
-    ly, a = damage.flat_copy(paths.LIB_GDS, INV)
-    other = f"{INV}_{net2.lower()}"
-    src_ly, b = damage.flat_copy(paths.LIB_GDS, INV, other)
+def two_cells(rd, spacing: int, net2: str):
+    """Two copies of the logic cell side by side, their NWells `spacing` apart; the second's VDD labels renamed
+    to net2 (a cell of its own with its own .rings)."""
+    ly, a = damage.flat_copy(paths.LIB_GDS, LOGIC)
+    other = f"{LOGIC}_{net2.lower()}"
+    src_ly, b = damage.flat_copy(paths.LIB_GDS, LOGIC, other)
     renamed = sum(damage.relabel(src_ly, b, purpose, "VDD", net2) for purpose in ("Metal1.text", "Metal1.pin"))
-    assert renamed > 0, f"{INV} carries no VDD label on Metal1 to rename"
+    assert renamed > 0, f"{LOGIC} carries no VDD label on Metal1 to rename"
     b_cell = ly.create_cell(other)
     b_cell.copy_tree(b)
     nw = damage.region(ly, a, "NWell").bbox()
@@ -162,7 +180,7 @@ def two_inverters(rd, spacing: int, net2: str):
     top.insert(damage.kdb.CellInstArray(a.cell_index(), damage.kdb.Trans(0, 0)))
     dx = nw.width() + spacing
     top.insert(damage.kdb.CellInstArray(b_cell.cell_index(), damage.kdb.Trans(dx, 0)))
-    d = inv_decl()
+    d = logic_decl()
     d.cell = other
     d.loops = [replace(x, net=net2) if x.net == "VDD" else x for x in d.loops]
     (rd / f"{other}.rings").write_text(d.text())
@@ -175,8 +193,8 @@ def test_wells_of_different_nets_at_nw_b1(exe, sizes, delta):
     """NW.b1 (read from the kit) between a VDD well and a VDD2 well: one grid step closer fails, exact passes."""
     rd = paths.run_dir("rings", f"wells{delta}")
     spacing = sizes["nw_b1"] + delta * sizes["grid"]
-    r = run.check(two_inverters(rd, spacing, "VDD2"), "two_wells", rd, dirs=[rd])
-    assert r.wells == 2 and r.loops == 2 * len(inv_decl().loops), r.output
+    r = run.check(two_cells(rd, spacing, "VDD2"), "two_wells", rd, dirs=[rd])
+    assert r.wells == 2 and r.loops == 2 * len(logic_decl().loops), r.output
     if delta:
         assert r.rc == 1 and r.ids() == [WELL_SPACING], r.output
         assert f"{spacing / 1000:.3f} um apart" in r.messages(WELL_SPACING)[0], r.output
@@ -188,5 +206,5 @@ def test_wells_of_different_nets_at_nw_b1(exe, sizes, delta):
 def test_wells_of_one_net_closer_than_nw_b1_pass(exe, sizes):
     """Control: the same spacing between two wells of the same net is not an NW.b1 case."""
     rd = paths.run_dir("rings", "wells-same")
-    r = run.check(two_inverters(rd, sizes["nw_b1"] - sizes["grid"], "VDD"), "two_wells", rd, dirs=[rd])
+    r = run.check(two_cells(rd, sizes["nw_b1"] - sizes["grid"], "VDD"), "two_wells", rd, dirs=[rd])
     assert_clean(r)

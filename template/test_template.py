@@ -53,3 +53,39 @@ def test_page_matches_derived_template(kit):
     assert t["site"]["height"] == t["site"]["tracks"] * t["site"]["track_pitch"], "row height is not whole tracks"
     wrong = {k: (f.get(k), v) for k, v in expect.items() if f.get(k) != v}
     assert not wrong, f"template/README.md disagrees with the derived template (page, derived): {wrong}"
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("cell", paths.CELLS)
+def test_cell_fits_the_template(kit, built, cell):
+    """Each cell is drawn on the template its sticks name: prBoundary [0, sites x site width] x [0, row height],
+    each rail's Metal1 across the whole cell, one NWell exactly the template's band (with its overhang beyond
+    both cell edges), one ThickGateOx exactly the template's overhang around the cell."""
+    import klayout.db as db
+    from common import layers, library
+    t = json.loads(paths.TEMPLATE_JSON.read_text())
+    head = library.sticks_header(cell)
+    assert head["template"] == t["library"], f"{cell} names template {head['template']}, not {t['library']}"
+    w, h = head["sites"] * t["site"]["width"], t["site"]["height"]
+    ly = db.Layout()
+    ly.read(str(paths.LIB_GDS))
+    c = ly.cell(cell)
+    assert c is not None, f"{paths.LIB_GDS} has no cell {cell}"
+
+    def region(name):
+        li = ly.find_layer(*layers.gds(name))
+        return db.Region(c.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+
+    def exactly(name, box):
+        r = region(name)
+        assert r.count() == 1 and r.is_box() and r.bbox() == box, f"{cell}: {name} is {list(r.each())}, the " \
+                                                                    f"template says {box}"
+
+    exactly("prBoundary.boundary", db.Box(0, 0, w, h))
+    for rail in t["rails"]:
+        gap = db.Region(db.Box(0, rail["y0"], w, rail["y1"])) - region(rail["layer"])
+        assert gap.is_empty(), f"{cell}: the {rail['net']} rail is not drawn across the cell: {gap}"
+    nw, xo = t["nwell"], t["nwell"]["x_overhang"]
+    exactly("NWell", db.Box(-xo, nw["y0"], w + xo, nw["y1"]))
+    o = t["thickgateox"]["overhang"]
+    exactly("ThickGateOx", db.Box(-o, -o, w + o, h + o))

@@ -19,9 +19,13 @@ def kit_cells(kit):
     return cells
 
 
-def test_no_cell_equals_a_kit_cell(built, kit_cells):
-    mine = xor.ours()
-    assert [c.name for c in mine] == paths.CELLS
+def test_every_cell_is_compared(kit, built):
+    assert [c.name for c in xor.ours()] == paths.CELLS
+
+
+@pytest.mark.parametrize("cell", paths.CELLS)
+def test_no_cell_equals_a_kit_cell(built, kit_cells, cell):
+    mine = xor.ours(cells=[cell])
     same = xor.equal_pairs(mine, kit_cells)
     assert not same, f"equal to a kit cell: {same}"
 
