@@ -17,7 +17,16 @@ make test         # every sign-off gate; prints GAPS.md and ends with `N passed,
 `make lib` writes into `build/` (never committed): the cells' GDS (`build/lib/neguard_hv.gds`), their CDL
 (`build/lib/neguard_hv.cdl`, the hand-written schematics), the template's numbers, RC-extracted netlists, and
 freshly characterised LEF, Liberty (typ and slow) and Verilog. The committed views in `views/` are what a user
-takes; the gates compare the rebuilt ones with them. `make test` rebuilds everything from source first.
+takes; the gates compare the rebuilt ones with them. `make lib` is incremental: each file is rebuilt only when one
+of its sources (a cell's sticks or CDL, the template, the C++ or Python that writes it, the cell list, the spec,
+the kit) is newer, so a second run does nothing (`make -q lib` exits 0; realize/README.md lists each file's
+prerequisites). `make test` rebuilds whatever is stale first, then runs every gate.
+
+The library is the folders under `cells/` (`cells/<cell>/<cell>.sticks` and its hand-written `<cell>.cdl`, whose
+`*.PININFO` gives the pin directions); every gate runs one test per cell of that list. To add a cell, add its
+folder and put it in the abutment array's rows (`abut/neguard_hv_array.rows`; `abut/test_rows.py` names a cell
+that is missing), then `make lib`, `make lef-promote` and the Liberty/Verilog promotes (char/README.md) once its
+views are meant.
 `.ci/run` is what CI runs: it installs what is missing (apt packages, the venv) and calls `make test`.
 
 Needs: the machine's EDA tools (klayout, magic, ngspice, openroad, sta, yosys, iverilog), the kit at

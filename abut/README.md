@@ -11,7 +11,9 @@ schematic (read after the library CDL).
 | | |
 |---|---|
 | build | `make array` -> `build/array/neguard_hv_array.{gds,cdl}` (about 1 s) |
-| tests | `abut/test_array.py`, run by `make drc` (copies equal the library cells, no gap or overlap, site grid, row 1 mirrored sharing VDD, labels; bad rows name file:line) |
+| tests | `abut/test_rows.py` (no kit): one test per cell of `common.paths.CELLS`, the rows must place it with a cell on both sides in an upright and in a mirrored row, next to itself, and next to a different cell on each side; a miss names the cell (`array.coverage_problems`, with its own just-inside and just-past cases). `abut/test_array.py`, run by `make drc`: each cell placed as a copy equal to the library cell, no gap or overlap, site grid, row 1 mirrored sharing VDD, one label per rail; bad rows name file:line |
 | users | the drc and lvs gates build their own array from the library in their run folders (`assemble()`), so they never read a stale copy |
 
-To add a cell to the array: add its name to a row.
+The rows are listed by hand. To add a cell to the library, add it to both rows between other cells and next to
+itself; `abut/test_rows.py` names a cell that is missing or only at a row's end. `make array` rebuilds only when
+the library, template, rows or `abut/array.py` changed.

@@ -6,6 +6,10 @@
 - `spec.py`: the sign-off spec (../shared/spec/neguard.yaml, or the committed fixture on a clean clone);
   `corner('slow')` gives the mos/res corner, vdd, temp and the paired RC factors.
 - `layers.py`: the kit's layer names ('Activ.drawing', 'Metal1.pin', ...) to GDS numbers, from its sg13g2.lyp.
-- `paths.py`: build/ and views/ locations, the cell list in build order, `run_dir()` (one fresh folder per worker).
+- `paths.py`: build/ and views/ locations, the cell list (`CELLS`: the folders under cells/, sorted), `run_dir()`
+  (one fresh folder per worker).
+- `pininfo.py`: each cell's pins and their directions, from its CDL's `*.PININFO`.
+- `library.py`: what gates derive about a cell instead of listing it: its sticks header (`sites(cell)`), its CDL's
+  devices, `is_filler(cell)`, and the cell a damage case takes (`first_logic_cell()`, `first_filler()`).
 - `ngspice.py`: every ngspice run: one thread (`set num_threads=1` in the kit's .spiceinit beside the deck), at
   most two at once, a folder of its own, errors that name the folder; raw-file and `.meas` readers.

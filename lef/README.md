@@ -25,12 +25,21 @@ Output is deterministic (sorted, 3 decimals, no date or path) so the gate can co
 
 `make lef-check` (under a second): the LEF regenerated from `build/lib` equals `views/lef/neguard_hv.lef`, and
 in both files every PIN RECT lies on the GDS pin shape carrying that pin's label, on the same layer, and on
-drawn metal; every labelled GDS pin has a LEF PIN; SIZE equals the prBoundary; OBS lies on drawn metal.
+drawn metal; every labelled GDS pin has a LEF PIN; SIZE equals the prBoundary; OBS lies on drawn metal; the LEF
+holds exactly the cells of `common.paths.CELLS`. For each cell (one test per cell, both files) its MACRO says what
+the cell's sources say, never a hand list: its pins and their DIRECTION from the CDL's `*.PININFO` (I: INPUT,
+O: OUTPUT, B: INOUT; VDD USE POWER, VSS GROUND), SIZE = sticks `sites` x the template's site width BY its row
+height, CLASS CORE SPACER exactly for a cell without devices. (The writer derives DIRECTION from the devices
+instead, so the two sources check each other.)
 
-Limit and damage cases (copies of the committed LEF in `build/run/lef/`): each pin of both cells moved one
-manufacturing grid step (5 nm) in each direction fails; a pin narrowed and moved until one edge lies exactly on
-its shape's edge passes, one grid step further fails; a pin moved off its shape, put on another net's shape, or
-on the wrong layer fails; SIZE 5 nm off fails; a one-digit change of the committed copy is a difference.
+Limit and damage cases (copies of the regenerated LEF in `build/run/lef/`, which the gate requires to equal the
+committed one, so they test the check even while a new cell waits for `make lef-promote`): every pin of every cell
+moved one manufacturing grid step (5 nm) in each direction fails; on the first logic cell
+(`common.library.first_logic_cell()`) and its first input and output: a pin narrowed and moved until one edge
+lies exactly on its shape's edge passes, one grid step further fails; a pin moved off its shape, put on another
+net's shape, or on the next routing layer fails; SIZE as drawn passes, 5 nm wider fails; a one-digit change of a
+RECT is a difference.
 
-`make lef` regenerates into `build/lib/`; `make lef-promote` copies it to `views/lef/` when a change is meant
-(then commit it).
+`make lef` regenerates `build/lib/neguard_hv.lef` when the GDS, template JSON, CDL, cell list or the writer's
+Python changed (nothing otherwise); `make lef-promote` copies it to `views/lef/` when a change is meant (then
+commit it).

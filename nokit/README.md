@@ -9,6 +9,9 @@ With `PDK_ROOT` pointing at an empty folder (a run folder), `nokit/test_nokit.py
 - runs every kit-dependent make target and requires exit != 0 with `nokit` in the output: `cells`, `lib`, and
   every phony target whose own recipe starts with `$(NEED_KIT)`, found in make's database (`make -pq`), so a
   new stage's target is checked without being listed here;
+- for each cell of `common.paths.CELLS` (one test per cell), makes the files `make lib` builds for it alone (its
+  plan, ring declarations and pex netlist): each must stop with `nokit` and write nothing, even when it is up to
+  date, because the kit's files (rule values, layer table, magicrc, HV models) are their prerequisites (env.mk);
 - checks itself (damage): probe tests written to a run folder, one good, one marked `kit` without the fixture,
   one reaching the kit in its body, one using the fixture without the mark; each dodge must be named.
 

@@ -18,7 +18,7 @@ file, and prints each problem with an `RNG-NNNN` id. It exits 0 only when every 
 ## Running
 
     make core        # builds build/bin/ngrings (and the ctest test_rings)
-    make rings       # the gate: pytest rings/ (needs `make lib` and `make array` first)
+    make rings       # the gate: pytest rings/ (builds ngrings, the library and the array first when stale)
     python -m rings.run build/lib/neguard_hv.gds ng_hv_inv_1     # one cell by hand, into build/run/rings/
     ngrings --layers X.layers --decl X.rings --rules $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 
@@ -92,13 +92,16 @@ The library's cells (`common.paths.CELLS`) must have a `.rings` file wherever th
 
 ## The gate's cases (`test_rings.py`; built from the real cell in build/run/rings/)
 
+Every cell of `common.paths.CELLS` is checked (one test per cell); the damaged copies are made of the first logic
+cell (`common.library.first_logic_cell()`, today the inverter).
+
 | case | expected |
 |---|---|
-| `ng_hv_inv_1`, `ng_hv_fill_1` from build/lib/neguard_hv.gds | pass; the fill has no loops but one VDD well |
-| `ng_hv_array` from build/array/neguard_hv_array.gds | pass |
+| each cell from build/lib/neguard_hv.gds (`test_cell_clean[<cell>]`) | pass; it declares a loop of each kind its CDL's devices need (nmos: ptap, pmos: ntap), every declared loop is checked, and its one well is tied to VDD (a filler has no loops but its well) |
+| `ng_hv_array` from build/array/neguard_hv_array.gds | pass; exactly the loops of every cell placed by the rows |
 | one track (spec `track_pitch`) of Activ cut through the band above the declared point, each loop | RNG-0101 naming the loop and the cut |
 | a notch one grid step deep along one track of the ptap band | RNG-0111, narrowest = width - grid; the same notched loop declared at width - grid passes |
 | the real cell declared one grid step wider than drawn / exactly as drawn | RNG-0111 on each loop / pass |
 | every Cont on a loop removed (ptap; ntap) | RNG-0121 (ntap also RNG-0141: the well is untied) |
-| two inverters, VDD and VDD2 wells, NW.b1 - grid / NW.b1 apart | RNG-0144 / pass |
+| two copies of the logic cell, VDD and VDD2 wells, NW.b1 - grid / NW.b1 apart | RNG-0144 / pass |
 | the same with both wells on VDD at NW.b1 - grid | pass (NW.b1 is for different nets) |

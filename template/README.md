@@ -3,7 +3,11 @@
 The row every thick-oxide (3.3 V, sg13_hv) cell of `neguard_hv` sits in. Source: `neguard_hv.tmpl` (the choices);
 `ngcell template` derives the other edges from the kit's own rule values (its DRC deck's JSON) and writes them to
 `build/template/neguard_hv.json`. `template/test_template.py` checks every figure below against that file, so this
-page cannot drift. No DigiBnd is drawn: the full thick-oxide well rules (NW.c1/d1/e1/f1 = 0.62 um) apply.
+page cannot drift, and checks every cell of the library (one test per cell, `test_cell_fits_the_template`) against
+it: the template its sticks name, its prBoundary (sticks `sites` x site width by the row height), each rail's
+Metal1 across the cell, one NWell exactly the band below (with its overhang beyond both edges) and one ThickGateOx
+exactly the overhang around the cell. No DigiBnd is drawn: the full thick-oxide well rules (NW.c1/d1/e1/f1 =
+0.62 um) apply.
 
 ![ng_hv_inv_1 in its row](../reports/figures/ng_hv_inv_1.png)
 
