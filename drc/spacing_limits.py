@@ -61,15 +61,18 @@ def kinds(layer: str):
     return ("notch",) if layer == "NWell" else ("pair", "notch")
 
 
+def names():
+    """(case name, layer, category, kind, below) of every case; needs no kit (the tests parametrise on it)."""
+    return [(f"space_{layer}_{kind}_{'below' if below else 'at'}", layer, cat, kind, below)
+            for layer, key, cat in SPACE_RULES for kind in kinds(layer) for below in (False, True)]
+
+
 def cases():
+    """Every case with its gap from the kit's rule values."""
     step = rules.dbu("grid")
-    out = []
-    for layer, key, cat in SPACE_RULES:
-        for kind in kinds(layer):
-            for below in (False, True):
-                gap = rules.dbu(key) - (step if below else 0)
-                out.append(Case(f"space_{layer}_{kind}_{'below' if below else 'at'}", layer, cat, kind, gap, below))
-    return out
+    key = {layer: k for layer, k, _ in SPACE_RULES}
+    return [Case(n, layer, cat, kind, rules.dbu(key[layer]) - (step if below else 0), below)
+            for n, layer, cat, kind, below in names()]
 
 
 def build(ly: db.Layout, src: db.Cell, top_name="ng_spacing_cases", apart=20000):

@@ -29,19 +29,20 @@ def result(kit, built):
     return cs, run.run_drc(gds, top.name, rd / "run")
 
 
-CASES = spacing_limits.cases()
+NAMES = spacing_limits.names()
 
 
-@pytest.mark.parametrize("case", [c for c in CASES if not c.below], ids=lambda c: c.name)
-def test_at_the_rule_passes(result, case):
+@pytest.mark.parametrize("name,rule", [(n, c) for n, _, c, _, below in NAMES if not below])
+def test_at_the_rule_passes(result, name, rule):
     _, res = result
-    got = res.report.by_rule(case.name)
-    assert case.rule not in got, f"{case.name}: {case.rule} fired at exactly the kit's value: {dict(got)}"
-    assert not got, f"{case.name}: markers at the rule's value: {dict(got)}"
+    got = res.report.by_rule(name)
+    assert rule not in got, f"{name}: {rule} fired at exactly the kit's value: {dict(got)}"
+    assert not got, f"{name}: markers at the rule's value: {dict(got)}"
 
 
-@pytest.mark.parametrize("case", [c for c in CASES if c.below], ids=lambda c: c.name)
-def test_one_step_below_fails(result, case):
-    _, res = result
-    got = res.report.by_rule(case.name)
-    assert set(got) == {case.rule}, f"{case.name}: wanted only {case.rule}, got {dict(got)}"
+@pytest.mark.parametrize("name,rule", [(n, c) for n, _, c, _, below in NAMES if below])
+def test_one_step_below_fails(result, name, rule):
+    cs, res = result
+    assert name in {c.name for c in cs}
+    got = res.report.by_rule(name)
+    assert set(got) == {rule}, f"{name}: wanted only {rule}, got {dict(got)}"

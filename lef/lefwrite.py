@@ -5,7 +5,7 @@ hand-written CDL.
 What comes from where:
   SITE            template JSON (site name, width, height)
   MACRO SIZE      the cell's prBoundary in the GDS (must sit at the origin, a whole number of sites wide)
-  PIN shapes      the x/2 pin shapes drawn in the cell itself (not in its device PCells) on each routing
+  PIN shapes      the x/2 pin rectangles drawn in the cell itself (not in its device PCells), as drawn, on each routing
                   layer, named by the x/25 label that lies on them
   USE             a rail net (template JSON) is POWER if its rail lies inside the NWell band, else GROUND
   DIRECTION       from the CDL: a signal pin on a drain/source is OUTPUT, on gates only INPUT, on both INOUT
@@ -146,6 +146,22 @@ def _rects(region: kdb.Region, where: str):
     return sorted(out, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
+def _pin_rects(cell: kdb.Cell, li_pin: int, poly: kdb.Polygon, where: str):
+    """The pin rectangles as the cell draws them (the planner's straight runs, which may overlap where they meet,
+    each over two or more access points of the block), not cut into slabs: a slab of an L-shaped pin can hold a
+    single access point. A drawn shape that is no rectangle is cut into convex parts."""
+    inside = kdb.Region(poly)
+    out = []
+    for sh in cell.shapes(li_pin).each():
+        if sh.is_text() or not (kdb.Region(sh.polygon) & inside).area():
+            continue
+        if sh.is_box():
+            out.append(sh.box)
+        else:
+            out += _rects(kdb.Region(sh.polygon), where)
+    return out
+
+
 def cell_view(layout: kdb.Layout, cell: kdb.Cell, gds_name: str) -> dict:
     """Boundary, pins {name: {layer: [Box]}} and obstructions {layer: [Box]} of one cell."""
     where = f"{gds_name}: cell {cell.name}"
@@ -173,7 +189,7 @@ def cell_view(layout: kdb.Layout, cell: kdb.Cell, gds_name: str) -> dict:
             if len(names) > 1:
                 raise LefError(f"{where}: {lname}.pin shape {poly.bbox()} carries labels {names}")
             pins.setdefault(names[0], {}).setdefault(lname, []).extend(
-                _rects(kdb.Region(poly), f"{where} {lname}.pin"))
+                _pin_rects(cell, li_pin, poly, f"{where} {lname}.pin"))
         for i, (s, p) in enumerate(labels):
             if i not in used:
                 raise LefError(f"{where}: label {s!r} at {p} on {lname}.text lies on no {lname}.pin shape")

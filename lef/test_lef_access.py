@@ -7,9 +7,6 @@ import pytest
 from common import paths
 from lef import access
 
-pytestmark = pytest.mark.kit
-
-
 @pytest.fixture(scope="module")
 def tracks(kit):
     t = access.tech_tracks()
@@ -17,11 +14,13 @@ def tracks(kit):
     return t
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("cell", paths.CELLS)
 def test_committed_pins_hold_two_access_points(tracks, cell):
     assert not access.problems(paths.LEF, cells={cell}, tracks=tracks)
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("cell", paths.CELLS)
 def test_regenerated_pins_hold_two_access_points(tracks, cell):
     lef = paths.BUILD / "lib" / f"{paths.LIBRARY}.lef"
@@ -30,6 +29,7 @@ def test_regenerated_pins_hold_two_access_points(tracks, cell):
     assert not access.problems(lef, cells={cell}, tracks=tracks)
 
 
+@pytest.mark.kit
 def test_lattice_is_the_block_tracks(tracks):
     """The block's Metal2 tracks are 0.48 um apart and its Metal1/Metal3 0.42 um, offset 0 (the brief)."""
     assert access.lattice(tracks) == (480, 0, 420, 0)
@@ -43,6 +43,7 @@ def _lef_with(tmp_path, rect):
     return lef
 
 
+@pytest.mark.kit
 @pytest.mark.damage
 def test_limit_exactly_two_points_passes_one_less_fails(tracks, tmp_path):
     # a Metal2 wire on column 2 (x 0.96) from row 4 (1.68) to row 5 (2.10): two points with a 0.095 margin
@@ -53,6 +54,7 @@ def test_limit_exactly_two_points_passes_one_less_fails(tracks, tmp_path):
     assert access.problems(short, tracks=tracks, margin=m), "a pin with one access point passed"
 
 
+@pytest.mark.kit
 @pytest.mark.damage
 def test_pin_off_the_metal2_tracks_fails(tracks, tmp_path):
     # the same wire on the old 0.42 um column grid (x 1.26): no Metal2 track inside it

@@ -8,6 +8,7 @@
 #include <map>
 #include <set>
 #include <stdexcept>
+#include <tuple>
 
 #include "internal.hpp"
 #include "neguard/log.hpp"
@@ -234,13 +235,34 @@ Plan plan_cell(const sticks::Cell& cell, const TemplateGeom& tg, const KitRules&
   for (const auto& pin : cell.pins) {
     if (pin.layer == "rail") continue;
     const int L = pin.layer.back() - '1';
-    Region wires;
+    // Straight runs: the router's wire pieces joined along one track (a vertical run on one column, a
+    // horizontal one on one row). Runs of one net may overlap where they meet; each holds two or more nodes.
+    std::vector<Box> runs;
     for (const auto& nr : p.routes)
       if (nr.net == pin.net)
         for (const auto& s : nr.shapes)
-          if (s.layer == L && s.what == route::kWire) wires.add(s.box);
+          if (s.layer == L && s.what == route::kWire) runs.push_back(s.box);
+    for (bool merged = true; merged;) {
+      merged = false;
+      for (size_t i = 0; i < runs.size() && !merged; ++i)
+        for (size_t j = i + 1; j < runs.size() && !merged; ++j) {
+          const Box &a = runs[i], &b = runs[j];
+          const bool vertical = a.x0 == b.x0 && a.x1 == b.x1 && a.height() > a.width() && b.height() > b.width() &&
+                                a.y0 <= b.y1 && b.y0 <= a.y1;
+          const bool horizontal = a.y0 == b.y0 && a.y1 == b.y1 && a.width() > a.height() && b.width() > b.height() &&
+                                  a.x0 <= b.x1 && b.x0 <= a.x1;
+          if (vertical || horizontal) {
+            runs[i] = a.united(b);
+            runs.erase(runs.begin() + static_cast<long>(j));
+            merged = true;
+          }
+        }
+    }
+    std::sort(runs.begin(), runs.end(), [](const Box& a, const Box& b) {
+      return std::tie(a.x0, a.y0, a.x1, a.y1) < std::tie(b.x0, b.y0, b.x1, b.y1);
+    });
     std::vector<Box> pins;
-    for (const auto& b : wires.boxes()) {
+    for (const auto& b : runs) {
       int nodes = 0;
       for (int c = 0; c < grid.cols; ++c)
         for (int row = 0; row < grid.rows; ++row) nodes += b.contains(grid.x(c), grid.y(row));
