@@ -4,8 +4,13 @@ A latch-up and substrate-isolation test chip for IHP SG13G2, with its own thick-
 library, `neguard_hv`. The kit's flow does not see latch-up; neguard draws tap loops, well spacings and bias
 paths on purpose, checks them on purpose, and breaks them on purpose to show that the checks catch it.
 
-This stage of the project carries the whole chain on the smallest real content: the row template, one inverter
-(`ng_hv_inv_1`) and a filler (`ng_hv_fill_1`), from sticks through every sign-off gate.
+The library is the folders under `cells/`: each holds a cell's sticks (`<cell>.sticks`) and its hand-written CDL
+(`<cell>.cdl`, pin directions in its `*.PININFO` line), and nothing else lists the cells. Today: the inverter
+`ng_hv_inv_1`, the 2-input `ng_hv_nand2_1` and `ng_hv_nor2_1` (series stacks in shared diffusion) and the filler
+`ng_hv_fill_1`, each from sticks through every sign-off gate, and a routed block that uses every cell. Adding a
+cell means adding its folder; every gate runs one parametrised test over the folders.
+
+A picture of every cell is in `reports/figures/<cell>.png` (`make figures`).
 
 ## On a fresh machine
 
