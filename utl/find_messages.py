@@ -88,16 +88,21 @@ def _strip_comments(src: str) -> str:
     return "".join(out)
 
 
+def _after_literal(text: str, i: int) -> int:
+    """The index just past the string or character literal that opens at text[i]."""
+    j = i + 1
+    while j < len(text) and text[j] != text[i]:
+        j += 2 if text[j] == "\\" else 1
+    return j + 1
+
+
 def _split_top(text: str, sep: str):
     """Splits at `sep` outside brackets and literals."""
     parts, depth, i, start = [], 0, 0, 0
     while i < len(text):
         c = text[i]
         if c in "\"'":
-            j = i + 1
-            while j < len(text) and text[j] != c:
-                j += 2 if text[j] == "\\" else 1
-            i = j + 1
+            i = _after_literal(text, i)
             continue
         if c in "([{":
             depth += 1
@@ -119,10 +124,7 @@ def _call_args(src: str, open_paren: int):
     while i < len(src):
         c = src[i]
         if c in "\"'":
-            j = i + 1
-            while j < len(src) and src[j] != c:
-                j += 2 if src[j] == "\\" else 1
-            i = j + 1
+            i = _after_literal(src, i)
             continue
         if c == "(":
             depth += 1
