@@ -6,53 +6,14 @@ import pytest
 from block import chain, logic
 from common import paths, pininfo
 
-# A made-up library in the kit's CDL conventions: a filler, an inverter, a 3-input NAND, an AOI21 and a 2-input
-# NOR (switch-level values only; sizes are arbitrary).
-FAKE = """\
-.SUBCKT x_fill VDD VSS
-*.PININFO VDD:B VSS:B
-.ENDS x_fill
-.SUBCKT x_inv A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
-MN1 Y A VSS VSS sg13_hv_nmos W=0.6u L=0.45u
-MP1 Y A VDD VDD sg13_hv_pmos W=1.2u L=0.45u
-.ENDS x_inv
-.SUBCKT x_nand3 A B C Y VDD VSS
-*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
-MN1 Y A n1 VSS sg13_hv_nmos W=0.8u L=0.45u
-MN2 n1 B n2 VSS sg13_hv_nmos W=0.8u L=0.45u
-MN3 n2 C VSS VSS sg13_hv_nmos W=0.8u L=0.45u
-MP1 Y A VDD VDD sg13_hv_pmos W=1.2u L=0.45u
-MP2 Y B VDD VDD sg13_hv_pmos W=1.2u L=0.45u
-MP3 Y C VDD VDD sg13_hv_pmos W=1.2u L=0.45u
-.ENDS x_nand3
-.SUBCKT x_aoi21 A1 A2 B Y VDD VSS
-*.PININFO A1:I A2:I B:I Y:O VDD:B VSS:B
-MN1 Y A1 n1 VSS sg13_hv_nmos W=0.8u L=0.45u
-MN2 n1 A2 VSS VSS sg13_hv_nmos W=0.8u L=0.45u
-MN3 Y B VSS VSS sg13_hv_nmos W=0.6u L=0.45u
-MP1 p1 A1 VDD VDD sg13_hv_pmos W=1.2u L=0.45u
-MP2 p1 A2 VDD VDD sg13_hv_pmos W=1.2u L=0.45u
-MP3 Y B p1 VDD sg13_hv_pmos W=1.2u L=0.45u
-.ENDS x_aoi21
-.SUBCKT x_and2 A B Y VDD VSS
-*.PININFO A:I B:I Y:O VDD:B VSS:B
-MN1 x A n1 VSS sg13_hv_nmos W=0.8u L=0.45u
-MN2 n1 B VSS VSS sg13_hv_nmos W=0.8u L=0.45u
-MP1 x A VDD VDD sg13_hv_pmos W=1.2u L=0.45u
-MP2 x B VDD VDD sg13_hv_pmos W=1.2u L=0.45u
-MN3 Y x VSS VSS sg13_hv_nmos W=0.6u L=0.45u
-MP3 Y x VDD VDD sg13_hv_pmos W=1.2u L=0.45u
-.ENDS x_and2
-"""
+# A made-up library in the kit's CDL conventions (tests/cases/block/fake_library.cdl).
+FAKE = paths.REPO / "tests" / "cases" / "block" / "fake_library.cdl"
 FAKE_CELLS = ["x_fill", "x_inv", "x_nand3", "x_aoi21", "x_and2"]
 
 
 @pytest.fixture
-def fake(tmp_path):
-    p = tmp_path / "fake.cdl"
-    p.write_text(FAKE)
-    return p
+def fake():
+    return FAKE
 
 
 def test_switch_level_values_of_the_library_cells():

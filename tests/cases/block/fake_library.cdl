@@ -1,0 +1,37 @@
+* A made-up library in the kit's CDL conventions for block/test_chain.py: a filler, an inverter, a 3-input
+* NAND, an AOI21 and a 2-input AND of two stages (switch-level values only; sizes are arbitrary).
+.SUBCKT x_fill VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS x_fill
+.SUBCKT x_inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_hv_nmos W=0.6u L=0.45u
+MP1 Y A VDD VDD sg13_hv_pmos W=1.2u L=0.45u
+.ENDS x_inv
+.SUBCKT x_nand3 A B C Y VDD VSS
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+MN1 Y A n1 VSS sg13_hv_nmos W=0.8u L=0.45u
+MN2 n1 B n2 VSS sg13_hv_nmos W=0.8u L=0.45u
+MN3 n2 C VSS VSS sg13_hv_nmos W=0.8u L=0.45u
+MP1 Y A VDD VDD sg13_hv_pmos W=1.2u L=0.45u
+MP2 Y B VDD VDD sg13_hv_pmos W=1.2u L=0.45u
+MP3 Y C VDD VDD sg13_hv_pmos W=1.2u L=0.45u
+.ENDS x_nand3
+.SUBCKT x_aoi21 A1 A2 B Y VDD VSS
+*.PININFO A1:I A2:I B:I Y:O VDD:B VSS:B
+MN1 Y A1 n1 VSS sg13_hv_nmos W=0.8u L=0.45u
+MN2 n1 A2 VSS VSS sg13_hv_nmos W=0.8u L=0.45u
+MN3 Y B VSS VSS sg13_hv_nmos W=0.6u L=0.45u
+MP1 p1 A1 VDD VDD sg13_hv_pmos W=1.2u L=0.45u
+MP2 p1 A2 VDD VDD sg13_hv_pmos W=1.2u L=0.45u
+MP3 Y B p1 VDD sg13_hv_pmos W=1.2u L=0.45u
+.ENDS x_aoi21
+.SUBCKT x_and2 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN1 x A n1 VSS sg13_hv_nmos W=0.8u L=0.45u
+MN2 n1 B VSS VSS sg13_hv_nmos W=0.8u L=0.45u
+MP1 x A VDD VDD sg13_hv_pmos W=1.2u L=0.45u
+MP2 x B VDD VDD sg13_hv_pmos W=1.2u L=0.45u
+MN3 Y x VSS VSS sg13_hv_nmos W=0.6u L=0.45u
+MP3 Y x VDD VDD sg13_hv_pmos W=1.2u L=0.45u
+.ENDS x_and2
