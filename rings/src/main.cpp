@@ -14,7 +14,7 @@ using namespace neguard::rings;
 
 static int usage(const char* why) {
   std::fprintf(stderr, "%s %s\nusage: ngrings --layers FILE --decl FILE --rules FILE [--allow-unguarded]\n",
-               format_id("ERROR", kTool, 20).c_str(), why);
+               format_id("ERROR", kTool, 14).c_str(), why);
   return 1;
 }
 
@@ -59,6 +59,9 @@ int main(int argc, char** argv) {
     return 1;
   } catch (const std::exception& e) {
     std::printf("%s %s\n", format_id("ERROR", kTool, 99).c_str(), e.what());
+    return 1;
+  } catch (...) {  // never an abort, whatever is thrown
+    std::printf("%s an exception that is not a std::exception\n", format_id("ERROR", kTool, 98).c_str());
     return 1;
   }
 }

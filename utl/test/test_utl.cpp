@@ -14,6 +14,17 @@ int main() {
   CHECK_THROWS(parse_um("0.0001"));
   CHECK_THROWS(parse_um("abc"));
   CHECK_THROWS(parse_um("1.2u"));
+  // Too large for a whole number of nm in a double: out_of_range (never an overflowed llround).
+  for (const char* huge : {"1e300", "-1e300", "9007199254741"}) {
+    bool out_of_range = false;
+    try {
+      parse_um(huge);
+    } catch (const std::out_of_range&) {
+      out_of_range = true;
+    }
+    CHECK(out_of_range);
+  }
+  CHECK_EQ(parse_um("9007199254740"), Coord(9007199254740000));
   CHECK_EQ(um(420), std::string("0.42"));
   CHECK_EQ(um(-180), std::string("-0.18"));
   CHECK_EQ(dist2(Box(0, 0, 10, 10), Box(13, 14, 20, 20)), 9 + 16);
@@ -40,6 +51,8 @@ int main() {
     CHECK(narrow_gaps(Region({Box(0, 0, 1000, 1000), Box(1000 + d_ok, 1000 + d_ok, 2000, 2000)}), s).empty());
     CHECK_EQ(narrow_gaps(Region({Box(0, 0, 1000, 1000), Box(1000 + d_bad, 1000 + d_bad, 2000, 2000)}), s).size(), size_t(1));
   }
+  // two pieces offset diagonally with overlapping-free projections: Chebyshev 165 nm but Euclidean 207 nm passes
+  CHECK(narrow_gaps(Region({Box(0, 0, 690, 1410), Box(855, 1535, 1065, 1825)}), 180).empty());
   // the notch fill closes a gap below the space and leaves one at it alone
   CHECK_EQ(notch_fill(Region({Box(0, 0, 100, 100), Box(280, 0, 400, 100)}), 180).size(), size_t(0));
   auto fill = notch_fill(Region({Box(0, 0, 100, 100), Box(275, 0, 400, 100)}), 180);
