@@ -312,6 +312,78 @@ def test_filler_leakage(meas, cell):
     assert any(cell in p for p in probs), probs
 
 
+# ---- gate 7's tolerances at their limits, on every arc and entry kind ----------------------------------------
+def _largest_point(m, kind):
+    """The grid point of an arc where |independent value| is largest (there the relative tolerance is the
+    larger one)."""
+    return max(m["points"], key=lambda ij: abs(m["points"][ij][kind]))
+
+
+LIMITS = [(+1.1, False), (+0.9, True), (-1.1, False), (-0.9, True)]
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("kind", TABLES)
+@pytest.mark.parametrize("past,ok", LIMITS)
+@pytest.mark.parametrize("cell,inp,out", ARCS)
+def test_table_tolerance_limits(meas, kind, past, ok, cell, inp, out):
+    """One figure set to the independent value +-1.1 x the tolerance fails (that figure alone), +-0.9 x passes."""
+    m = meas["typ", cell]["arcs"][(inp, out)]
+    i, j = _largest_point(m, kind)
+    ref = m["points"][(i, j)][kind]
+    rel, ab = checks.TOL7[checks.KIND[kind]]
+    assert rel * abs(ref) > ab, "the chosen figure must be large enough that the relative tolerance is the larger"
+    want = ref * (1 + past * rel)
+    lib = L.parse(paths.liberty("typ"))
+    grp = L.arc(lib, cell, out, inp) if kind in checks.TIME_TABLES else L.internal_power(lib, cell, out, inp)
+    cur = L.table(grp.group(kind), lib).values[i][j]
+    probs = judged(meas, "typ", cell, f"limit-{kind}-{inp}{out}-{past}",
+                   lambda s: damage.scale_value(s, cell, kind, i, j, want / cur, related=inp))
+    if ok:
+        assert not probs, probs
+    else:
+        assert len(probs) == 1 and f"{inp}->{out} {kind}[{i}][{j}]" in probs[0], probs
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("past,ok", [(+1.1, False), (+0.9, True)])
+@pytest.mark.parametrize("cell,pin", INPUT_PINS)
+def test_capacitance_tolerance_limits(meas, past, ok, cell, pin):
+    """The pin capacitance at the larger independent figure +1.1 x its 2 % fails, +0.9 x passes (below it the
+    pin would claim less than its larger rise/fall, a fault of its own)."""
+    ref = _cin_ref(meas, "typ", cell, pin)
+    big = max(ref["rise_capacitance"], ref["fall_capacitance"])
+    want = big * (1 + past * checks.TOL7["capacitance"][0])
+    probs = judged(meas, "typ", cell, f"limit-cap-{pin}-{past}",
+                   lambda s: damage.set_pin_attr(s, cell, pin, "capacitance", f"{want:.6g}"))
+    if ok:
+        assert not probs, probs
+    else:
+        assert len(probs) == 1 and f"{cell}.{pin} capacitance" in probs[0], probs
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("past,ok", LIMITS)
+@pytest.mark.parametrize("cell", LOGIC)
+def test_leakage_tolerance_limits(meas, past, ok, cell):
+    """Each state's leakage at the independent figure +-1.1 x its 5 % fails, +-0.9 x passes."""
+    m = meas["typ", cell]
+    ins = m["inputs"]
+    rel, ab = checks.TOL7["leakage"]
+    lib = L.parse(paths.liberty("typ"))
+    for g in lib.cell(cell).groups("leakage_power"):
+        w = g.attr("when")
+        ref = m["dc"]["leakage"][L.when_state(w, ins)]
+        assert rel * abs(ref) > ab, (w, ref)
+        want = ref * (1 + past * rel)
+        probs = judged(meas, "typ", cell, f"limit-leak-{w}-{past}",
+                       lambda s: damage.scale_leakage_state(s, cell, w, want / float(g.attr("value"))))
+        if ok:
+            assert not probs, (w, probs)
+        else:
+            assert len(probs) == 1 and "leakage_power when" in probs[0], (w, probs)
+
+
 # ---- arcs of multi-input cells: the related_pin must name the input the tables were measured on -------------
 def _pairs(cell):
     ins = cellinfo.CELLS[cell]["inputs"]
