@@ -2,12 +2,16 @@
 
 | command | what it does | time (2 cores) |
 |---|---|---|
-| `make liberty` | ngspice characterisation of every cell at the spec's `typ` and `slow` corners → `build/lib/neguard_hv_{typ_3p30V_25C,slow_3p00V_125C}.lib` | ~30 s |
+| `make liberty` | ngspice characterisation of every cell, every arc, at the spec's `typ` and `slow` corners → `build/lib/neguard_hv_{typ_3p30V_25C,slow_3p00V_125C}.lib` | ~3 min |
 | `make verilog` | `build/lib/neguard_hv.v` from the typ Liberty | < 1 s |
 | `make liberty-promote` / `make verilog-promote` | copy the regenerated Liberty to `views/lib/`; write `views/verilog/` from the committed typ Liberty (only when a developer means to change the views) | |
-| `make lib-check` | gate 6 (`test_lib_check.py`, `test_verilog.py`, `test_char_units.py`) | ~45 s incl. `make liberty` |
-| `make indep` | gate 7 (`test_indep.py`, `test_report.py`) | ~2 min |
-| `make reports` | regenerates `reports/ng_hv_inv_1_vs_sg13g2_inv_1.md` | ~10 s |
+| `make lib-check` | gate 6 (`test_lib_check.py`, `test_verilog.py`, `test_char_units.py`) | ~1 min (+ `make liberty` when stale) |
+| `make indep` | gate 7 (`test_indep.py`, `test_report.py`) | ~14 min (5 arcs × 49 points × 2 corners) |
+| `make reports` | regenerates `reports/neguard_hv_vs_sg13g2_stdcell.md` | ~15 s |
+
+At integration (new layouts, new extraction): `make lib` and then `make liberty-promote verilog-promote reports`
+(named together they run in that order, also with `-j`) rewrite `views/lib/`, `views/verilog/` and the report;
+commit the three.
 
 Every ngspice run: one thread (`set num_threads=1` in a `.spiceinit` beside the deck, the kit's own file
 otherwise), `PDK=ihp-sg13g2`, at most two processes at once (`common/ngspice.py`), its own folder under
@@ -20,41 +24,77 @@ otherwise), `PDK=ihp-sg13g2`, at most two processes at once (`common/ngspice.py`
   `rc_corners`) or `"cdl"` (hand CDL, bring-up only). Port order is read from each netlist's `.subckt` header.
   `dc_view()` shorts the parasitic R for the DC (leakage) runs: Magic's milliohm resistors make ngspice's
   supply current noisy at 1e-13 A, above the cell's leakage at 25 C.
-- `cells.py` — pin directions per cell (everything else is measured).
-- `characterise.py` — the characteriser. One deck per input transition, one copy of the cell per output load,
-  each copy with its own input and supply sources; waveforms read from the raw file and measured in Python.
-  Table indices, the input-capacitance point (`REF_POINT`) and every definition are in its docstring.
+- `cells.py` — pin directions per cell, from each CDL's `*.PININFO` (everything else is measured).
+- `logic.py` — from the measured DC truth table to the Liberty `function`, the `when` strings and each arc's
+  side-input state and timing sense (definitions below).
+- `characterise.py` — the characteriser. DC first: one `.op` with one copy per input state (all 2^n). Then one
+  deck per arc and input transition, one copy of the cell per output load, each copy with its own input,
+  side-input and supply sources; waveforms read from the raw file and measured in Python. Table indices, the
+  input-capacitance point (`REF_POINT`) and every definition are in its docstring.
 - `write_liberty.py` — the Liberty writer (units, thresholds and defaults from the spec; area from the
-  cell's prBoundary in `build/lib/neguard_hv.gds`). `python -m char.write_liberty --corner typ`.
+  cell's prBoundary in `build/lib/neguard_hv.gds`). `python -m char.write_liberty --corner typ`;
+  `--source cdl` characterises the hand CDLs (bring-up only: a cell without a layout gets `area : 0` and a
+  bring-up comment, and `test_char_units.py` refuses such a file as the committed view).
 - `write_verilog.py` — the Verilog model from the Liberty file: one module per cell, ports without VDD/VSS
-  (as the kit's `sg13g2_stdcell.v`), `specify` delays = `cell_rise`/`cell_fall` at table point
-  `index_1[2], index_2[2]` (0.15 ns, 15 fF). Icarus honours them only with `iverilog -gspecify`; without it the
-  model is functional (zero delay). The filler is `module ng_hv_fill_1 ();`.
+  (as the kit's `sg13g2_stdcell.v`), the output from the Liberty `function` (`not`/`buf` for one literal, else
+  `assign Y = ~(A & B);`), one `specify` path per Liberty arc with its timing sense as the path polarity
+  (`(A -=> Y)` negative_unate, `+=>` positive_unate) and delays = that arc's `cell_rise`/`cell_fall` at table
+  point `index_1[2], index_2[2]` (0.15 ns, 15 fF). Icarus honours them only with `iverilog -gspecify`; without
+  it the model is functional (zero delay). The filler is `module ng_hv_fill_1 ();`.
 - `indep.py` — gate 7's independent benches, written apart from the characteriser: pulse train, `.meas` in the
-  deck, input capacitance by charge integration, rc factors as ngspice parameters, leakage from a `.dc` sweep,
-  FO4 from a ring oscillator. Also runs the kit's `sg13g2_inv_1` (schematic spice, `cornerMOSlv.lib mos_tt`).
-- `liberty.py` — a small Liberty reader (ours and the kit's) and bilinear interpolation.
+  deck, input capacitance by charge integration, rc factors as ngspice parameters, truth table and leakage from
+  two-point `.dc` sweeps of the first input (one deck per level combination of the others), each arc's side
+  inputs found by its own code (`arc_states`) from that table, FO4 from a ring oscillator. The level time of the
+  pulse train doubles (at most 3 times, by count) until the supply current before each edge has stopped moving
+  (a 0.3 pF load on the nor2's series PMOS at the slow corner still draws 15 nA 43 ns after its edge). Also
+  runs the kit's cells (`kit_cell`: schematic spice, pins from the kit CDL's `*.PININFO`, `cornerMOSlv.lib
+  mos_tt`).
+- `liberty.py` — a small Liberty reader (ours and the kit's), bilinear interpolation, and an evaluator of
+  Liberty boolean expressions (`eval_bool`, `when_state`): gates read `function` and `when` by their meaning.
 - `checks.py` — the judging functions of gates 6 and 7 (used by the tests, also on damaged copies).
 - `damage.py` — plants faults in copies of our Liberty files (tests only).
-- `report.py` — the comparison report (figures, FO4 chain bench, markdown).
+- `report.py` — the comparison report of every cell against its nearest kit cell (figures, FO4 chain bench,
+  markdown).
 
 ## Definitions (Liberty)
 
+- **Arc**: one input to one output. Every arc is characterised, each with its own timing group, internal_power
+  group (`related_pin` the input) and tables.
+- **Side inputs** of an arc: the cell's other inputs. They are held at the arc's **sensitising state**: a
+  level combination for which the arc's input toggles the output, read from the measured DC truth table. If
+  several, the FIRST in binary order (side inputs in pin order, the first the most significant bit, 0 before
+  1): nand2 A→Y with B = 1, B→Y with A = 1; nor2 A→Y with B = 0, B→Y with A = 0. The same rule in
+  `logic.arc_state` (characteriser) and `indep.arc_states` (gate 7, written apart; a unit test runs both on
+  every 2- and 3-input function).
+- `timing_sense`: positive_unate when the output follows the input in every sensitising state, negative_unate
+  when it opposes it in every one; re-checked on every transient. A non-unate arc (an XOR) stops the
+  characterisation (no such cell yet; Liberty would need one timing group per sense).
+- `function`: from the truth table: the shorter of the minimal sum of products and the negation of its
+  complement's (fewest literals, then fewest `!`), `*` for and, `+` for or, as the kit writes `!(A*B)`,
+  `!(A+B)`; one negated literal is `!A`.
+- `leakage_power` groups: every one of the 2^n input states, in binary order, `when` in the kit's style:
+  literals in pin order joined by `&`, `!` for 0 (`"!A&!B"`, `"!A&B"`, `"A&!B"`, `"A&B"`; an inverter `"!A"`,
+  `"A"`).
 - Delays 50 %→50 %, transitions 20–80 % (spec), linear input ramp whose 20–80 % time is the table index.
 - Indices: input transition 0.02 … 3.0 ns (the spec's `default_max_transition`), load 0.001 … 0.3 pF
   (`default_max_capacitance`), 7×7 (spec `table_size`).
 - `rise_power` / `fall_power` (pJ): energy from VDD over the output edge, minus C_load·VDD² on a rising output
   (STA adds the 0.5·C·V² per transition itself). It can be negative on a falling output at fast inputs: the
   input's charge on the PMOS gate returns through VDD; the two edges sum to the true energy per cycle.
-- `rise_capacitance` / `fall_capacitance`: charge into A during the input ramp / VDD, at `REF_POINT`
-  (0.15 ns, 15 fF); `capacitance` is the larger of the two.
+- `rise_capacitance` / `fall_capacitance` of each input pin: charge into it during the input ramp / VDD, at
+  `REF_POINT` (0.15 ns, 15 fF), on its arc to the cell's first output with the side inputs at that arc's
+  sensitising state; `capacitance` is the larger of the two.
+- Internal power: from VDD only; the side inputs' sources hold a rail and their charge (gate coupling) belongs
+  to the cells that drive them.
 - Output pin `max_capacitance` (`characterise.max_output_load`): the largest load at which the worse of
-  `rise_transition`/`fall_transition` stays within the spec's `default_max_transition` at every input transition
+  `rise_transition`/`fall_transition` of EVERY arc into the pin stays within the spec's `default_max_transition` at every input transition
   of the index (the largest one is the worst here), read from the tables with linear interpolation in the load
   axis as STA reads them (first crossing from the small-load side), rounded DOWN to the 6 significant digits the
-  writer prints, never above `default_max_capacitance` (which stays the library default). Committed:
-  `ng_hv_inv_1` Y 0.269806 pF (typ), 0.168692 pF (slow), both set by the 3 ns input and the rising output.
-- `leakage_power` per input state: static power from the supply and the input (gate leakage);
+  writer prints, never above `default_max_capacitance` (which stays the library default). Committed (pF, typ / slow):
+  `ng_hv_inv_1` Y 0.3 (the library default: within 3 ns up to the index's last load) / 0.187853;
+  `ng_hv_nand2_1` Y 0.3 / 0.185002; `ng_hv_nor2_1` Y 0.156431 / 0.0951624; each limited value is set by the
+  3 ns input and the rising output of the B arc (the inverter's: its A arc).
+- `leakage_power` per input state: static power from the supply and the inputs (gate leakage);
   `cell_leakage_power` is the maximum over the states. The filler has no devices: 0.
 
 ## Gate 6 (lib-check) and its tolerances
@@ -62,36 +102,81 @@ otherwise), `PDK=ihp-sg13g2`, at most two processes at once (`common/ngspice.py`
 - Every figure of `build/lib` within 1 % of `views/lib`, or 0.5 ps for figures of the delay/transition tables
   (spec `tolerances.liberty_regen`); strings and the group structure equal.
 - OpenSTA (`sta`) reads each corner file, committed and regenerated, without a warning or error.
-- Off-grid re-simulation: the A→Y arc at the midpoint of `index_1[3..4]` and `index_2[3..4]` by `indep.py`,
-  all four timing tables within 5 % or 2 ps (the larger; spec `tolerances.arc_resim`) of the bilinear value.
+- Off-grid re-simulation: EVERY arc of every cell (one test per cell; the bench finds the arcs and their side
+  inputs from its own DC sweeps) at the midpoint of `index_1[3..4]` and `index_2[3..4]` by `indep.py`, all four
+  timing tables within 5 % or 2 ps (the larger; spec `tolerances.arc_resim`) of the bilinear value.
 - Limit cases: one figure 1.1 % off fails / 0.9 % passes (both signs; a delay figure, and capacitance,
   leakage and the output pin's `max_capacitance`, which have no absolute allowance); 0.6 ps off a 20 ps figure fails / 0.4 ps passes; re-sim judge at
   5.1 % fails / 4.9 % passes and 2.1 ps / 1.9 ps on a 20 ps figure; the whole gate on a damaged copy in a run
-  folder (1.1 % fails, 0.9 % passes); a delay halved is caught by the comparison and by the re-simulation (and by
-  gate 7 in `test_indep.py`). The Verilog model: the committed file is the generator's output on the committed
-  Liberty, and run in Icarus it gives the Liberty's function and delays (a 2 ps change or a `buf` is caught).
+  folder (1.1 % fails, 0.9 % passes); a delay of each arc of each cell halved is caught by the comparison and by
+  that arc's re-simulation only (and by gate 7 in `test_indep.py`). The comparison names each arc by its
+  related_pin, and a relabelled related_pin is a string difference. The Verilog model (`test_verilog.py`, one
+  test per cell): the committed file is the generator's output on the committed Liberty; run in Icarus, every
+  input state gives the Liberty function's value and every arc (side inputs at a state the test finds from the
+  Liberty function) moves the output the way its timing_sense says after the arc's delays (1 ps print); each
+  specify path's polarity is its arc's sense. Damage per cell: one path 2 ps slower, two arcs' delays swapped,
+  a polarity flipped, the function wrong in one input state (a `buf` for the inverter).
 
 ## Gate 7 (indep) and its tolerances
 
-At **every** grid point (49 per corner, both corners) the independent bench is compared with the committed
-Liberty: delays and transitions 3 % or 1 ps, internal energy 5 % or 1 fJ, capacitances 2 %, leakage 5 %
-(`checks.TOL7`; the two benches agree within ~0.5 %). Rise/fall order is asserted wherever the bench tells the
-two apart by more than twice the tolerance (≥ 10 points per pair, checked). The output pin's `max_capacitance`:
-the bench (`indep.arc`) at the stated load and the largest input transition of the index gives a worse output
-transition within 3 % (`TOL7` transition) of `default_max_transition` and not above it, and above it at 1.1× the
-stated load (`checks.check_max_capacitance`; a pin at the library default only has to be not above it; above the
-default fails). Also: function and timing_sense
-(DC and transient), `nom_voltage`/`nom_temperature` equal the spec corner, the filler has no devices and no
-leakage. Damage, each on a copy: ×2 and ×0.5 of every table and of each capacitance/leakage figure, each
-rise/fall pair swapped, timing_sense swapped, the slow file with typ tables or header, leakage min-for-max,
-capacitance min-for-max, a wrong function, `max_capacitance` doubled / set to the default 0.3 pF / halved (each
-caught by that check alone), and its judge just inside and just past each limit (3.0 ns +0.1 ps fails; 2.9 %
-below passes, 3.1 % fails; at 1.1× equal to the limit fails, 0.1 ps above passes; above the default fails).
+One test per cell of `common/paths.CELLS` and corner. For EVERY arc, at **every** grid point (49 per arc and
+corner) the independent bench, with the side inputs at the state its own truth table gives, is compared with
+the committed Liberty: delays and transitions 3 % or 1 ps, internal energy 5 % or 1 fJ, capacitances 2 %,
+leakage 5 % (`checks.TOL7`; the two benches agree within ~0.5 %). The arcs of each output are exactly the
+inputs the measured truth table sensitises, each named once in the timing groups and once in the
+internal_power groups. `function` is evaluated in every input state against the measured truth table; each
+`leakage_power` `when` is read as the one state it selects (all 2^n present, none twice). Rise/fall order is
+asserted wherever the bench tells the two apart by more than twice the tolerance (≥ 10 points per pair and arc,
+checked). Every input pin's capacitances are compared on its arc to the first output. The output pin's
+`max_capacitance`: the bench (`indep.arc`) on every arc into the pin at the stated load and the largest input
+transition of the index gives a worse output transition within 3 % (`TOL7` transition) of
+`default_max_transition` and not above it, and above it at 1.1× the stated load (`checks.check_max_capacitance`;
+a pin at the library default only has to be not above it; above the default fails). Also: timing_sense (DC and
+transient), `nom_voltage`/`nom_temperature` equal the spec corner, the filler has no devices, no leakage and
+no logic pins.
 
-The report (`test_report.py`): the committed file equals a regeneration (1 %), and each figure agrees with an
-independent source: our figures with `indep.py` on our netlist (5 % where the report interpolates our tables at
-the kit's index values, 2 % capacitance, 5 % leakage), the kit's Liberty figures with `indep.py` on the kit's
-schematic netlist (15 %: IHP characterised the extracted layout, the kit ships only the schematic; they measured
-2–10 % apart; rise/fall order asserted; capacitance 4 %, which separates the larger from the smaller of the kit's
-rise/fall), FO4 from a ring oscillator (3 %), area from the LEF views, row height from our LEF SITE and the kit's
-GDS. Damage: ×2 on every row and column, rise/fall swapped, min for max (leakage, capacitance), a 2 % hand edit.
+**A related_pin naming the wrong input.** The two arcs of a 2-input cell differ: for the nand2, the B arc
+switches the internal node between the series NMOS (A's does not), so B's rise_power is 10–22 % above A's at
+every point (typ and slow), its cell_rise up to 28 % slower, and pin B's rise capacitance 6 % above A's; the
+nor2 likewise with its series PMOS (B's rise_power 15–20 % below A's at every point, pin B's fall capacitance
+9 % below A's). `test_arcs_are_told_apart` asserts, at both corners, that every pair of arcs into
+one output differs by more than TWICE the tolerance at ≥ 10 points of the timing tables and ≥ 10 points of the
+power tables, and that the two pins' capacitances differ by more than twice 2 %. So an arc labelled with the
+other input fails on the figures, never only on the structure: the label swap (`related_pin` A↔B in the timing
+groups, and in the internal_power groups) leaves the structure intact and is caught by the tables of both arcs;
+an arc labelled B where A is meant is caught by the arc set (two B arcs, no A) and by the figures.
+
+Damage (gate 11), each on a copy, for every arc of every cell: ×2 and ×0.5 of every table, one delay halved,
+each rise/fall pair swapped, timing_sense swapped, the slow file with typ tables (min for max); per pin ×2/×0.5 of
+each capacitance figure, the smaller capacitance as the pin's (min for max), rise/fall capacitance swapped
+(caught wherever the bench tells them more than twice 2 % apart, which holds for at least one pin per corner;
+where they are less than 1 % apart the swap is no fault and must pass); per cell ×2/×0.5 of every leakage state
+and of `cell_leakage_power`, the smallest state as the cell's (min for max), the function complemented and
+wrong in one input state only; for the 2-input cells: an arc labelled B where A is meant, the labels of the two
+arcs swapped (timing, internal_power), each table of the two arcs swapped, the two pins' capacitances swapped;
+the slow file with the typ header; `max_capacitance` doubled / set to the default 0.3 pF (0.1 % above it for a
+pin already at the default) / halved (each caught by that check alone). Limit cases: each table figure of
+every arc, at the point where it is largest, set to the independent value ±1.1× its tolerance fails (that figure
+alone) and ±0.9× passes; likewise each leakage state (±5 %) and each pin capacitance (+2 %); the
+`max_capacitance` judge just inside and just past each limit (3.0 ns +0.1 ps fails; 2.9 % below passes, 3.1 %
+fails; at 1.1× equal to the limit fails, 0.1 ps above passes; above the default fails). The bench's own wait for
+the supply tail: with levels held 6 ns it retries, then agrees with its normal run within a fifth of the
+tolerance; with no retry allowed it stops with an error.
+
+The report (`test_report.py`, `reports/neguard_hv_vs_sg13g2_stdcell.md`): ONE table, every cell against
+the kit cell of the same name (ng_hv_X_N → sg13g2_X_N; `-` where the kit has no figure, e.g. an extracted
+netlist): area, row height, capacitance of every input pin, cell_rise, cell_fall and internal energy of every
+arc at the kit's table points P1 and P2, worst-state leakage; FO4 of ng_hv_inv_1 from its hand CDL and from its
+extracted netlist beside sg13g2_inv_1's. The committed file must equal a regeneration BYTE FOR BYTE (headers,
+corner row, row order, notes), and each figure agrees with an independent source: our figures with `indep.py` on
+our netlist (5 % where the report interpolates our tables at the kit's index values, 2 % capacitance, 5 %
+leakage), the kit's Liberty figures with `indep.py` on the kit's schematic netlist (15 %: IHP characterised the
+extracted layout, the kit ships only the schematic; rise/fall order asserted; capacitance 4 %, which separates
+the larger from the smaller of the kit's rise/fall), FO4 from a ring oscillator on the same netlist (3 %), area
+from the LEF views, row height from our LEF SITE and the kit's GDS; rows must be exactly those the cells call
+for. Damage: ×2 on every kind of row and both columns, rise/fall swapped per arc and point, min for max
+(leakage, capacitance) per cell, two pins' capacitances swapped, a row dropped, a figure where the kit has none;
+a 2 % hand edit, swapped column headers and a wrong corner row (caught by the byte-for-byte regeneration).
+Not met (GAPS.md): the kit's input capacitance of sg13g2_nand2_1 and sg13g2_nor2_1 is 4.1–8.4 % above the bench
+on the kit's schematic at the kit's first table point (4 % limit; sg13g2_inv_1 +2.4 %): IHP's quoting convention
+is not reproducible from the schematic (no grid point or average fits all five kit pins); the limit is kept.
