@@ -388,3 +388,9 @@ def test_damage_helpers_pick_the_named_arc():
     assert damage.get_pin_attr(damage.set_pin_attr(text, "c", "B", "capacitance", 5), "c", "A", "capacitance") == "1"
     with pytest.raises(damage.NotFound):
         damage.scale_value(text, "c", "cell_rise", 0, 0, 2, related="C")
+
+
+def test_bench_settle_tolerance_is_gate_7s():
+    """indep.py waits for a supply tail smaller than a tenth of gate 7's energy tolerance: the same figure."""
+    from char import indep
+    assert indep.POWER_TOL == checks.TOL7["power"]

@@ -490,11 +490,6 @@ def test_max_capacitance_damage(meas, corner, name, cell, out):
 
 
 # ---- the bench itself -------------------------------------------------------------------------------------
-def test_bench_tolerance_is_gate_7s():
-    from char import indep
-    assert indep.POWER_TOL == checks.TOL7["power"]
-
-
 @pytest.mark.damage
 def test_bench_waits_for_the_previous_edges_tail(kit, monkeypatch):
     """Levels held far too short for a 0.3 pF load (6 ns): the bench sees the supply current still moving
