@@ -371,7 +371,7 @@ def compare_indep(lib_path: Path, corner: str, meas: dict, cell: str) -> list:
         bad = [s for s in sorted(got) if got[s] != d["truth"][o][s]]
         if bad:
             probs.append(f"{where}.{o} function {f!r} differs from the measured truth table in states "
-                         + ", ".join(L_when(ins, s) for s in bad))
+                         + ", ".join(_state_text(ins, s) for s in bad))
     # the arcs: exactly the input/output pairs the measured truth table sensitises, each once
     for o in outs:
         pin = pins.get(o)
@@ -464,14 +464,14 @@ def compare_indep(lib_path: Path, corner: str, meas: dict, cell: str) -> list:
             probs.append(f"{where} leakage_power: {e}")
             continue
         if st in states:
-            probs.append(f"{where} leakage_power: state {L_when(ins, st)} given twice")
+            probs.append(f"{where} leakage_power: state {_state_text(ins, st)} given twice")
         states[st] = float(g.attr("value"))
     if set(states) != set(d["leakage"]):
-        probs.append(f"{where} leakage states {sorted(L_when(ins, s) for s in states)}, measured "
-                     f"{sorted(L_when(ins, s) for s in d['leakage'])}")
+        probs.append(f"{where} leakage states {sorted(_state_text(ins, s) for s in states)}, measured "
+                     f"{sorted(_state_text(ins, s) for s in d['leakage'])}")
     for st, v in sorted(states.items()):
         if st in d["leakage"] and not within(d["leakage"][st], v, rel, ab):
-            probs.append(f"{where} leakage_power when {L_when(ins, st)}: {v:.5g} pW, independent "
+            probs.append(f"{where} leakage_power when {_state_text(ins, st)}: {v:.5g} pW, independent "
                          f"{d['leakage'][st]:.5g}")
     worst = max(d["leakage"].values())
     if not within(worst, cg.num("cell_leakage_power"), rel, ab):
@@ -480,7 +480,7 @@ def compare_indep(lib_path: Path, corner: str, meas: dict, cell: str) -> list:
     return probs
 
 
-def L_when(pins, state) -> str:
+def _state_text(pins, state) -> str:
     """A state written for messages (pin=level), deliberately not in the Liberty's when syntax."""
     return " ".join(f"{p}={b}" for p, b in zip(pins, state))
 

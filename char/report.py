@@ -18,7 +18,6 @@ from pathlib import Path
 
 from common import kit, paths, spec
 
-from . import cells as cellinfo
 from . import characterise as charz
 from . import liberty as L
 from . import netlist as netlist_mod

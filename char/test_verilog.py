@@ -17,7 +17,7 @@ import pytest
 from char import liberty as L, write_verilog
 from common import paths
 
-LOGIC = [c for c in paths.CELLS]
+CELLS = paths.CELLS
 
 
 @pytest.fixture(scope="module")
@@ -143,7 +143,7 @@ def path_problems(text, lib, cell):
     return [] if got == want else [f"{cell}: specify paths {got}, Liberty arcs {want}"]
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", CELLS)
 def test_model_runs_with_liberty_function_and_delays(model, lib, cell):
     out = run_model(model, paths.run_dir("verilog", "run", cell), bench_body(lib, cell))
     probs = judge(out, lib, cell) + path_problems(model.read_text(), lib, cell)
@@ -204,7 +204,7 @@ def damaged_models(text, lib, cell):
 
 
 @pytest.mark.damage
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", CELLS)
 def test_judge_catches_damaged_models(model, lib, cell):
     text = model.read_text()
     bad = damaged_models(text, lib, cell)
