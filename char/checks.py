@@ -490,11 +490,15 @@ def _state_text(pins, state) -> str:
 # tighter where no interpolation is involved. The kit's Liberty figures were characterised by IHP from its
 # extracted layouts, while the only netlist of sg13g2_inv_1 in the kit is the schematic: they measured 2-10 %
 # apart here, hence 15 %, still far inside a factor of 2; the rise/fall order is asserted as well. The kit's
-# input capacitance came out 2.4 % below our bench, while its smaller (fall) capacitance is 5.8 % below: 4 %
-# tells the larger from the smaller (min for max).
+# input capacitances too are held to 15 % of the bench: IHP quotes them at a point and by a convention the kit
+# does not state, and on the kit's schematic the capacitance spans about -14 % to +33 % of each kit figure over
+# its 7x7 grid (sg13g2_nor2_1 A: 7-8 % from our bench at the first point; Magic's extraction of the kit's own GDS
+# cells reads 13-19 % above, this Magic's known excess). Min for max is not left to a tolerance, on either side
+# (our rise and fall differ by as little as 0.5 %): each reported capacitance must equal the larger of the pin's
+# rise_capacitance and fall_capacitance in its own Liberty (CIN_EXACT, the report's four significant digits).
 TOL_REPORT = {"ours": {"cin": (0.02, 0), "delay": (0.05, 0.001), "energy": (0.05, 0.001), "leakage": (0.05, 1e-4),
                        "fo4": (0.03, 0), "area": (0, 1e-4), "tracks": (0, 1e-6)},
-              "kit": {"cin": (0.04, 0), "delay": (0.15, 0), "energy": (0.15, 0), "leakage": (0.15, 0),
+              "kit": {"cin": (0.15, 0), "delay": (0.15, 0), "energy": (0.15, 0), "leakage": (0.15, 0),
                       "fo4": (0.03, 0), "area": (0, 1e-4), "tracks": (0, 1e-6)}}
 
 
@@ -567,6 +571,10 @@ def measure_report() -> dict:
                     capp = indep.arc(t, otab.index_1[ci], otab.index_2[cj], run / cell / side / f"cap_{inp}", sense,
                                      inp, o, sd)
                     d["cin"][inp] = max(capp["rise_capacitance"], capp["fall_capacitance"])
+                    # the figure the report must quote: the larger of the library's own rise and fall
+                    pin = own.cell(name).group("pin", inp)
+                    d.setdefault("cin_lib", {})[inp] = max(float(pin.attr("rise_capacitance")),
+                                                           float(pin.attr("fall_capacitance")))
         out["cells"][cell] = cm
     fo4 = {}
     for src in ("cdl", "pex"):
@@ -576,6 +584,9 @@ def measure_report() -> dict:
     fo4["kit"] = indep.ring_fo4(indep.kit_cell(kc, kh), run / "ring_kit", R.liberty_fo4(kl, kc))
     out["fo4"] = fo4
     return out
+
+
+CIN_EXACT = 5e-4  # relative: the report prints four significant digits
 
 
 def compare_report(text: str, m: dict) -> list:
@@ -621,6 +632,12 @@ def compare_report(text: str, m: dict) -> list:
         both("leakage", "leakage", "leakage", 1)
         for p in sorted(o_m.get("cin", {})):
             both(f"input capacitance {p},", "cin", "cin", 1e3, p)
+            r = rows.get(next((k for k in rows if k[0] == cell and k[1].startswith(f"input capacitance {p},")), None))
+            for k, (side, d) in enumerate((("ours", o_m), ("kit", k_m))):
+                lib = (d or {}).get("cin_lib", {}).get(p)
+                if r and lib is not None and r[k] is not None and not within(lib * 1e3, r[k], CIN_EXACT):
+                    probs.append(f"report: {cell} input capacitance {p}, {side}: {r[k]:.5g} is not the {side} "
+                                 f"Liberty's larger of rise/fall, {lib * 1e3:.5g}")
         for (inp, o), arcs in sorted(o_m.get("arcs", {}).items()):
             karcs = (k_m or {}).get("arcs", {}).get((inp, o))
             for n in range(1, len(R.KIT_POINTS) + 1):

@@ -183,3 +183,40 @@ def test_wrong_corner_row_caught(committed):
         + "| typ:" + line.split("| typ:", 2)[2]
     bad = committed.replace(line, bad_line)
     assert bad != committed and checks.compare_report_regen(committed, bad)
+
+
+KIT_PINS = [(c, p) for c in LOGIC if report.kit_name(c) for p in cellinfo.CELLS[c]["inputs"]]
+
+
+def _kit_cin(committed, cell, pin):
+    rows = report.parse(committed)
+    return next(v for k, v in rows.items() if k[0] == cell and k[1].startswith(f"input capacitance {pin},"))[1]
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("cell,pin", KIT_PINS)
+@pytest.mark.parametrize("past,ok", [(+1.1, False), (+0.9, True), (-1.1, False), (-0.9, True)])
+def test_kit_capacitance_bench_tolerance_limits(committed, meas, cell, pin, past, ok):
+    """The kit's capacitance at the bench value +-1.1 x its tolerance is flagged against the bench, +-0.9 x not
+    (the exact check against the kit's Liberty fires on both: it is judged on its own below)."""
+    bench = meas["cells"][cell]["kit_side"]["cin"][pin] * 1e3
+    rel, _ = checks.TOL_REPORT["kit"]["cin"]
+    bad = _edit(committed, cell, f"input capacitance {pin},", 1, lambda v: f"{bench * (1 + past * rel):.4g}")
+    flagged = any(f"input capacitance {pin}," in p and "independent" in p for p in checks.compare_report(bad, meas))
+    assert flagged != ok
+
+
+@pytest.mark.damage
+@pytest.mark.parametrize("col,side", [(0, "ours"), (1, "kit")])
+@pytest.mark.parametrize("cell,pin", KIT_PINS)
+def test_capacitance_is_the_liberty_larger_to_the_digit(committed, meas, cell, pin, col, side):
+    """Each capacitance must be its own Liberty's larger rise/fall capacitance to the report's four digits: just
+    inside CIN_EXACT passes, just past fails (both signs); the smaller of the two is test_min_for_max_caught."""
+    d = meas["cells"][cell]["ours" if col == 0 else "kit_side"]
+    lib = d["cin_lib"][pin] * 1e3
+    for factor, ok in ((1 + 0.9 * checks.CIN_EXACT, True), (1 + 1.1 * checks.CIN_EXACT, False),
+                       (1 - 0.9 * checks.CIN_EXACT, True), (1 - 1.1 * checks.CIN_EXACT, False)):
+        bad = _edit(committed, cell, f"input capacitance {pin},", col, lambda _: f"{lib * factor:.8g}")
+        exact = any(f"input capacitance {pin}, {side}:" in p and "Liberty's larger" in p
+                    for p in checks.compare_report(bad, meas))
+        assert exact != ok, (factor, lib)
