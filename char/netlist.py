@@ -78,13 +78,14 @@ def _logical_lines(text: str):
     return out
 
 
-def load(cell: str, r: float = 1.0, c: float = 1.0, source: str = "") -> Netlist:
+def load(cell: str, r: float = 1.0, c: float = 1.0, source: str = "", path: Path = None) -> Netlist:
     """The cell's subcircuit as ngspice text, parasitic R scaled by r and C by c.
 
     Device lines: an M-prefixed kit MOS of the hand CDL becomes an X call (the kit's ngspice HV devices are
     subcircuits, sg13g2_moshv_mod.lib: `.subckt sg13_hv_nmos d g s b`); X lines of the extracted netlist stay.
+    `path` reads another file of the same kind (a damaged layout's extraction, in the gates' own tests).
     """
-    path = source_path(cell, source)
+    path = Path(path) if path else source_path(cell, source)
     if not path.exists():
         hint = "run `make pex`" if (source or SOURCE) == "pex" else "the hand CDL is missing"
         raise NetlistError(f"{path}: missing ({hint})")

@@ -185,7 +185,7 @@ def test_wrong_corner_row_caught(committed):
     assert bad != committed and checks.compare_report_regen(committed, bad)
 
 
-KIT_PINS = [(c, p) for c in LOGIC if report.kit_name(c) for p in cellinfo.CELLS[c]["inputs"]]
+PINS = [(c, p) for c in LOGIC for p in cellinfo.CELLS[c]["inputs"]]
 
 
 def _kit_cin(committed, cell, pin):
@@ -194,11 +194,12 @@ def _kit_cin(committed, cell, pin):
 
 
 @pytest.mark.damage
-@pytest.mark.parametrize("cell,pin", KIT_PINS)
+@pytest.mark.parametrize("cell,pin", PINS)
 @pytest.mark.parametrize("past,ok", [(+1.1, False), (+0.9, True), (-1.1, False), (-0.9, True)])
 def test_kit_capacitance_bench_tolerance_limits(committed, meas, cell, pin, past, ok):
     """The kit's capacitance at the bench value +-1.1 x its tolerance is flagged against the bench, +-0.9 x not
     (the exact check against the kit's Liberty fires on both: it is judged on its own below)."""
+    assert meas["cells"][cell].get("kit_side"), f"{cell} has no kit cell to compare with"
     bench = meas["cells"][cell]["kit_side"]["cin"][pin] * 1e3
     rel, _ = checks.TOL_REPORT["kit"]["cin"]
     bad = _edit(committed, cell, f"input capacitance {pin},", 1, lambda v: f"{bench * (1 + past * rel):.4g}")
@@ -208,11 +209,12 @@ def test_kit_capacitance_bench_tolerance_limits(committed, meas, cell, pin, past
 
 @pytest.mark.damage
 @pytest.mark.parametrize("col,side", [(0, "ours"), (1, "kit")])
-@pytest.mark.parametrize("cell,pin", KIT_PINS)
+@pytest.mark.parametrize("cell,pin", PINS)
 def test_capacitance_is_the_liberty_larger_to_the_digit(committed, meas, cell, pin, col, side):
     """Each capacitance must be its own Liberty's larger rise/fall capacitance to the report's four digits: just
     inside CIN_EXACT passes, just past fails (both signs); the smaller of the two is test_min_for_max_caught."""
-    d = meas["cells"][cell]["ours" if col == 0 else "kit_side"]
+    d = meas["cells"][cell].get("ours" if col == 0 else "kit_side")
+    assert d, f"{cell} has no kit cell to compare with"
     lib = d["cin_lib"][pin] * 1e3
     for factor, ok in ((1 + 0.9 * checks.CIN_EXACT, True), (1 + 1.1 * checks.CIN_EXACT, False),
                        (1 - 0.9 * checks.CIN_EXACT, True), (1 - 1.1 * checks.CIN_EXACT, False)):

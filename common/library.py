@@ -84,3 +84,24 @@ def first_filler() -> str:
     if not cells:
         raise LibraryError(f"the library ({', '.join(paths.CELLS)}) has no device-less cell (filler)")
     return cells[0]
+
+
+def inner_nodes(cell: str) -> list:
+    """[(net, model)] of the cell's stack nodes: nets that are no port and join the source/drain of exactly two
+    devices of one kind (the inner node of a series stack, e.g. a nand2's NMOS pair)."""
+    ports = set(pininfo.read(cell)["ports"])
+    seen = {}
+    for _, nets, model, _ in devices(cell):
+        for n in (nets[0], nets[2]):  # drain, source
+            if n not in ports:
+                seen.setdefault(n, []).append(model)
+    return [(n, ms[0]) for n, ms in seen.items() if len(ms) == 2 and ms[0] == ms[1]]
+
+
+def first_stack_cell() -> str:
+    """The first logic cell with a series stack and two or more inputs (a damage case swaps two inputs and cuts
+    the stack's inner node)."""
+    for c in logic_cells():
+        if inner_nodes(c) and len(pininfo.read(c)["inputs"]) >= 2:
+            return c
+    raise LibraryError(f"the library ({', '.join(paths.CELLS)}) has no cell with a series stack and two inputs")

@@ -84,6 +84,43 @@ def cut_wire(ly, c, net="Y", layers_=("Metal2", "Metal3"), width=100) -> db.Box:
     return band
 
 
+def swap_labels(ly, c, a: str, b: str) -> int:
+    """Swaps the names of two pins: every text `a` becomes `b` and every `b` becomes `a` (the layout's A is wired
+    where the schematic's B is). Returns how many texts changed."""
+    n = 0
+    for li in ly.layer_indexes():
+        for s in list(c.shapes(li).each()):
+            if s.is_text() and s.text_string in (a, b):
+                t = s.text.dup()
+                t.string = b if t.string == a else a
+                s.text = t
+                n += 1
+    if not n:
+        raise ValueError(f"{c.name}: no label {a!r} or {b!r}")
+    return n
+
+
+def cut_stack(ly, c, nmos: bool = True, slit: int = 50, clear: int = 30) -> db.Box:
+    """Cuts the inner node of a series stack: a slit through the shared Activ between the first two gates of one
+    kind (NMOS outside NWell, PMOS inside), `clear` dbu right of the left gate, before the contact column (the
+    PCells' shared Cont and Metal1 stay on the other side). Returns the slit."""
+    activ, nw = _region(ly, c, "Activ"), _region(ly, c, "NWell")
+    poly = _region(ly, c, "GatPoly")
+    channels = (poly & activ) - nw if nmos else (poly & activ) & nw
+    gates = sorted((p.bbox() for p in channels.each()), key=lambda b: b.left)
+    for g1, g2 in zip(gates, gates[1:]):
+        shared = activ.interacting(db.Region(g1)).interacting(db.Region(g2))
+        if shared.count():
+            x = g1.right + clear
+            box = db.Box(x, shared.bbox().bottom - 10, x + slit, shared.bbox().top + 10)
+            li = _li(ly, "Activ")
+            rest = _region(ly, c, "Activ") - db.Region(box)
+            c.shapes(li).clear()
+            c.shapes(li).insert(rest)
+            return box
+    raise ValueError(f"{c.name}: no two {'NMOS' if nmos else 'PMOS'} gates on one Activ")
+
+
 def remove_label(ly, c, net: str) -> int:
     """Removes every text `net` on every layer (the pin then has no name for LVS)."""
     n = 0

@@ -6,6 +6,10 @@ Layout damage on a flat copy of LOGIC (lvs/damage.py):
   gate_cont   every contact on the NFET gate poly removed (the input no longer reaches the NFET)
   y_cut       the output wire cut between the two drains
   no_label_a  the first input's pin label removed (the case where the kit's cross-reference still says "Match")
+Layout damage on a flat copy of STACK, the first logic cell with a series stack and two inputs
+(common.library.first_stack_cell, today the nand2):
+  ab_swapped  its first two inputs' names swapped in the layout (A wired where the schematic's B is)
+  stack_cut   the stack's inner node cut: a slit through the shared Activ between the stack's two gates
 Schematic damage on a copy of the library CDL, against the real layout:
   w_plus / w_minus   the first NMOS's W one grid step (5 nm) wider / narrower (the exact W is the gate itself)
 Array damage on a copy of the library:
@@ -27,10 +31,13 @@ FILL = library.first_filler()
 PINS = pininfo.read(LOGIC)
 IN, OUT = PINS["inputs"][0], PINS["outputs"][0]
 NMOS = next(d[0] for d in library.devices(LOGIC) if "nmos" in d[2])
+STACK = library.first_stack_cell()
+STACK_IN = pininfo.read(STACK)["inputs"]
+STACK_NMOS = library.inner_nodes(STACK)[0][1].endswith("nmos")
 
 
-def _flat(lib, rd, name, hurt=None):
-    ly, c = damage.flat_copy(lib.cell(LOGIC))
+def _flat(lib, rd, name, hurt=None, cell=LOGIC):
+    ly, c = damage.flat_copy(lib.cell(cell))
     if hurt:
         hurt(ly, c)
     gds = rd / f"{name}.gds"
@@ -61,6 +68,11 @@ def results(kit, built):
         "no_label_a": (_flat(lib, rd, "no_label_a", lambda ly, c: damage.remove_label(ly, c, IN)),
                        paths.LIB_CDL, LOGIC, False),
     }
+    jobs["stack_baseline"] = (_flat(lib, rd, "stack_baseline", cell=STACK), paths.LIB_CDL, STACK, False)
+    jobs["ab_swapped"] = (_flat(lib, rd, "ab_swapped", lambda ly, c: damage.swap_labels(ly, c, *STACK_IN[:2]),
+                                cell=STACK), paths.LIB_CDL, STACK, False)
+    jobs["stack_cut"] = (_flat(lib, rd, "stack_cut", lambda ly, c: damage.cut_stack(ly, c, STACK_NMOS), cell=STACK),
+                         paths.LIB_CDL, STACK, False)
     for name, d in (("w_plus", step), ("w_minus", -step)):
         p = rd / f"{name}.cdl"
         p.write_text(damage.with_w(cdl, LOGIC, NMOS, d))
@@ -81,11 +93,13 @@ def results(kit, built):
     return out
 
 
-def test_undamaged_flat_copy_matches(results):
-    assert results["flat_baseline"].match, results["flat_baseline"].summary()
+@pytest.mark.parametrize("case", ["flat_baseline", "stack_baseline"])
+def test_undamaged_flat_copy_matches(results, case):
+    assert results[case].match, results[case].summary()
 
 
-@pytest.mark.parametrize("case", ["gate_cont", "y_cut", "no_label_a", "w_plus", "w_minus", "fill_short"])
+@pytest.mark.parametrize("case", ["gate_cont", "y_cut", "no_label_a", "w_plus", "w_minus", "fill_short",
+                                  "ab_swapped", "stack_cut"])
 def test_damage_is_a_mismatch(results, case):
     res = results[case]
     print(res.summary())

@@ -116,6 +116,10 @@ otherwise), `PDK=ihp-sg13g2`, at most two processes at once (`common/ngspice.py`
   Liberty function) moves the output the way its timing_sense says after the arc's delays (1 ps print); each
   specify path's polarity is its arc's sense. Damage per cell: one path 2 ps slower, two arcs' delays swapped,
   a polarity flipped, the function wrong in one input state (a `buf` for the inverter).
+- A damaged layout (`test_swapped_layout.py`): the first stack cell (today the nand2) with its first two inputs'
+  names swapped in the layout, extracted and characterised again at typ: both arcs and both pin capacitances miss
+  the committed Liberty by more than gate 6's tolerance, and each matches the committed arc of the other input
+  within it (the control: the difference is the swap). The LVS gate catches the same copy.
 
 ## Gate 7 (indep) and its tolerances
 
