@@ -54,7 +54,7 @@ verilog-promote: venv
 
 lib-check: venv liberty verilog
 	$(NEED_KIT)
-	$(PYTEST) char/test_lib_check.py char/test_verilog.py char/test_char_units.py
+	$(PYTEST) char/test_lib_check.py char/test_verilog.py char/test_char_units.py char/test_swapped_layout.py
 
 indep: venv cells pex
 	$(NEED_KIT)
