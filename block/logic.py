@@ -8,8 +8,7 @@ constant) and that every input pin can change its gate's output.
 """
 from pathlib import Path
 
-from common import paths, pininfo
-from lvs.devless import cdl_subckts
+from common import library, paths, pininfo
 
 
 class LogicError(ValueError):
@@ -17,19 +16,13 @@ class LogicError(ValueError):
 
 
 def _devices(cell: str, cdl: Path):
-    subs = cdl_subckts(Path(cdl).read_text())
-    if cell not in subs:
-        raise LogicError(f"{cdl}: no .SUBCKT {cell}")
+    """[(name, d, g, s, 'n'|'p')] of the cell's transistors, read by common.library.devices."""
     out = []
-    for line in subs[cell]["devices"]:
-        w = [t for t in line.split() if "=" not in t]
-        if w[0][0] not in "Mm" or len(w) < 6:
-            raise LogicError(f"{cdl}: {cell}: {line.strip()!r} is not a MOS line (M.. d g s b model)")
-        model = w[5].lower()
-        kind = "n" if "nmos" in model else "p" if "pmos" in model else None
+    for name, (d, g, s, _), model, _ in library.devices(cell, cdl):
+        kind = "n" if "nmos" in model.lower() else "p" if "pmos" in model.lower() else None
         if kind is None:
-            raise LogicError(f"{cdl}: {cell}: {w[0]}: model {w[5]} is neither nmos nor pmos")
-        out.append((w[0], w[1], w[2], w[3], kind))
+            raise LogicError(f"{cdl}: {cell}: {name}: model {model} is neither nmos nor pmos")
+        out.append((name, d, g, s, kind))
     return out
 
 

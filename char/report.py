@@ -53,13 +53,13 @@ def kit_name(cell: str, kl: L.Group = None):
 
 def lef_site_and_pitch():
     """(CoreSite height, Metal1 pitch) from the kit's LEF files, um."""
+    from lef.access import tech_tracks  # the one reader of the tech LEF's track pitches
     cells = kit.stdcell("lef", "sg13g2_stdcell.lef").read_text()
-    tech = kit.stdcell("lef", "sg13g2_tech.lef").read_text()
     m = re.search(r"SITE\s+CoreSite\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", cells, flags=re.S)
-    p = re.search(r"LAYER\s+Metal1\b.*?PITCH\s+([\d.]+)", tech, flags=re.S)
-    if not m or not p:
+    tracks = tech_tracks()
+    if not m or "Metal1" not in tracks:
         raise ValueError("kit LEF: CoreSite SIZE or Metal1 PITCH not found")
-    return float(m.group(2)), float(p.group(1))
+    return float(m.group(2)), tracks["Metal1"][0] / 1000
 
 
 def gds_height_um(cell: str, gds: Path) -> float:

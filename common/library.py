@@ -5,6 +5,7 @@ cell a damage case takes ("the first logic cell", "the first filler") when it ne
 The cells themselves are `common.paths.CELLS` (the folders under cells/); pin directions are
 `common.pininfo.read(cell)` (the CDL's *.PININFO)."""
 import re
+from pathlib import Path
 
 from . import paths, pininfo
 
@@ -33,22 +34,31 @@ def sites(cell: str) -> int:
     return sticks_header(cell)["sites"]
 
 
-def devices(cell: str) -> list:
-    """[(name, [nets...], model, {param: value})] of the transistors (M lines) in the cell's hand-written CDL."""
-    path = paths.cell_source(cell, "cdl")
-    out, inside = [], False
+def devices(cell: str, cdl=None) -> list:
+    """[(name, [nets...], model, {param: value})] of the transistors (M lines) in the cell's hand-written CDL
+    (or in the CDL file `cdl`, which may hold other cells too)."""
+    path = Path(cdl) if cdl else paths.cell_source(cell, "cdl")
+    out, inside, found = [], False, False
     for line in path.read_text().splitlines():
         w = line.split()
         if not w or w[0].startswith("*"):
             continue
         if w[0].upper() == ".SUBCKT":
             inside = len(w) > 1 and w[1] == cell
+            found |= inside
         elif w[0].upper().startswith(".ENDS"):
             inside = False
         elif inside and w[0][0] in "mM":
             params = dict(t.split("=", 1) for t in w[1:] if "=" in t)
             nets = [t for t in w[1:] if "=" not in t]
-            out.append((w[0], nets[:4], nets[4] if len(nets) > 4 else "", params))
+            if len(nets) < 5:
+                raise LibraryError(f"{path}: {cell}: {line.strip()!r} is not a MOS line (M.. d g s b model)")
+            out.append((w[0], nets[:4], nets[4], params))
+        elif inside and not w[0].startswith("."):
+            # only transistors are read: a cell with another element would be misread by every caller
+            raise LibraryError(f"{path}: {cell}: {line.strip()!r}: only MOS devices (M lines) are read here")
+    if not found:
+        raise LibraryError(f"{path}: no .SUBCKT {cell}")
     return out
 
 
